@@ -1,0 +1,35 @@
+# ---------------------------------------------------------------------------
+# Makefile: environment, library build and tests
+# ---------------------------------------------------------------------------
+
+PYTHON ?= /usr/bin/python3.11
+VENV   := .venv
+PY     := $(VENV)/bin/python
+
+.PHONY: all venv build views test signoff clean
+
+all: build
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+build: venv
+	$(PY) -m padring.build
+
+# renew the committed CDL and LEF views after a change of the generator
+views: venv
+	$(PY) -m padring.build --views
+
+test: build
+	$(PY) -m pytest -q tests
+	$(MAKE) signoff
+
+signoff:
+	signoff run signoff/padring.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,241 @@
+# ---------------------------------------------------------------------------
+# draw.py: drawing canvas on the PDKMaster circuit layouter
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from pdkmaster.design import cell as _cell, library as _library
+from pdkmaster.technology import geometry as geo
+
+from c4m.pdk import ihpsg13g2 as kit
+
+tech = kit.tech
+prims = tech.primitives
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+GRID = 0.005
+
+library = _library.Library(name="readout_padring", tech=tech)
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def snap_down(value):
+    import math
+    return round(math.floor(value / GRID + 1e-6) * GRID, 3)
+
+
+def snap_up(value):
+    import math
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
+
+
+@dataclass
+class Box:
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    def rect(self):
+        return geo.Rect(left=snap(self.x0), bottom=snap(self.y0),
+                        right=snap(self.x1), top=snap(self.y1))
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+
+# ---------------------------------------------------------------------------
+# circuit collection
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Device:
+    name: str
+    prim: str
+    terminals: dict
+    params: dict = field(default_factory=dict)
+
+
+class Canvas:
+    """A cell under construction: devices and subcells first, then shapes."""
+
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = list(ports)
+        self.cell = _cell.Cell(name=name, tech=tech, cktfab=kit.cktfab,
+                               layoutfab=kit.layoutfab)
+        library.cells += self.cell
+        self.circuit = self.cell.new_circuit()
+        self._connections = {}
+        self.instances = {}
+        self.devices = []
+        self.layouter = None
+        self.nets = {}
+        self.pins = []
+
+    # circuit ---------------------------------------------------------------
+
+    def device(self, name, prim, terminals, **params):
+        inst = self.circuit.instantiate(prims[prim], name=name, **params)
+        self.instances[name] = inst
+        self.devices.append(Device(name, prim, dict(terminals), dict(params)))
+        for port, net in terminals.items():
+            self._connections.setdefault(net, []).append(inst.ports[port])
+        return inst
+
+    def subcell(self, name, cell, terminals):
+        inst = self.circuit.instantiate(cell, name=name)
+        self.instances[name] = inst
+        for port, net in terminals.items():
+            self._connections.setdefault(net, []).append(inst.ports[port])
+        return inst
+
+    def finish_circuit(self, extra_nets=()):
+        for net in list(self.ports) + list(extra_nets):
+            self._connections.setdefault(net, [])
+        order = sorted(self._connections, key=lambda net: (net not in self.ports, net))
+        for net in order:
+            childports = self._connections[net]
+            self.nets[net] = self.circuit.new_net(
+                name=net, external=net in self.ports, childports=childports)
+        self.layouter = self.cell.new_circuitlayouter()
+
+    # layout ----------------------------------------------------------------
+
+    def place(self, name, x, y, rotation=None, **params):
+        if rotation is not None:
+            params["rotation"] = rotation
+        return self.layouter.place(self.instances[name], x=snap(x), y=snap(y), **params)
+
+    def wire(self, net, layer, box, pin=False, **params):
+        if pin:
+            params["pin"] = prims[f"{layer}.pin"]
+            self.pins.append((net, layer, box))
+        return self.layouter.add_wire(net=self.nets[net], wire=prims[layer],
+                                      shape=box.rect(), **params)
+
+    def ptap(self, net, box):
+        """Activ under pSD with a contact array and Metal1."""
+        self.wire(net, "Activ", box, implant=(prims["pSD"],),
+                  implant_enclosure=(_enclosure(0.18),))
+        self._contacts(net, box, bottom_implant=(prims["pSD"],))
+
+    def ntap(self, net, box, well_box=None):
+        """Activ in NWell with a contact array and Metal1."""
+        well = well_box if well_box is not None else box.grown(0.31)
+        self.layouter.add_wire(net=self.nets[net], wire=prims["NWell"], shape=well.rect())
+        self.wire(net, "Activ", box)
+        self._contacts(net, box)
+
+    def _contacts(self, net, box, **params):
+        inner = box.grown(-0.07 - 0.13)
+        if inner.width < 0.16 or inner.height < 0.16:
+            inner = box.grown(-0.07)
+        self.layouter.add_wire(
+            net=self.nets[net], wire=prims["Cont"], bottom=prims["Activ"],
+            x=snap(inner.cx), y=snap(inner.cy),
+            bottom_width=snap_down(inner.width + 0.14), bottom_height=snap_down(inner.height + 0.14),
+            top_width=snap_down(inner.width + 0.14), top_height=snap_down(inner.height + 0.14),
+            **params)
+        self.wire(net, "Metal1", box)
+
+    def via(self, net, lower, box, space=None):
+        """One via array from metal lower to the metal above it over box."""
+        index = METALS.index(lower)
+        via = prims[VIAS[index]]
+        # V*.b1 asks for 0.29 um inside arrays of more than three rows and columns
+        params = {"space": space if space is not None else (0.29 if index < 4 else via.min_space)}
+        return self.layouter.add_wire(
+            net=self.nets[net], wire=via, x=snap(box.cx), y=snap(box.cy),
+            bottom_width=snap_down(box.width), bottom_height=snap_down(box.height),
+            top_width=snap_down(box.width), top_height=snap_down(box.height), **params)
+
+    def stack(self, net, lower, upper, box):
+        """Via arrays and metal from metal lower up to metal upper over box."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        for index in range(first, last):
+            self.via(net, METALS[index], box)
+
+    def shape(self, layer, box, net=None):
+        """A bare shape on a layer that carries no net of its own (implant, oxide)."""
+        self.layouter.layout.add_shape(layer=prims[layer], net=net, shape=box.rect())
+
+    def boundary(self, box):
+        self.layouter.layout.boundary = box.rect()
+
+
+def _enclosure(value):
+    from pdkmaster.technology import property_ as prp
+    return prp.Enclosure(value)
+
+
+# ---------------------------------------------------------------------------
+# guard rings
+# ---------------------------------------------------------------------------
+
+def ring_sides(inner, width):
+    """Four side boxes of a ring of width around inner; the horizontal sides span the corners."""
+    outer = inner.grown(width)
+    return [
+        Box(outer.x0, outer.y0, outer.x1, inner.y0),
+        Box(outer.x0, inner.y1, outer.x1, outer.y1),
+        Box(outer.x0, inner.y0, inner.x0, inner.y1),
+        Box(inner.x1, inner.y0, outer.x1, inner.y1),
+    ]
+
+
+def guard_ring(canvas, net, kind, inner, width=1.0):
+    """A closed ptap or ntap ring; returns its outer box.
+
+    Each side carries its own contact array kept clear of the corners, because
+    arrays that meet at a corner merge into bars the kit's deck rejects.
+    """
+    outer = inner.grown(width)
+    sides = ring_sides(inner, width)
+    for side in sides:
+        canvas.wire(net, "Activ", side)
+        canvas.wire(net, "Metal1", side)
+    if kind == "ptap":
+        for side in sides:
+            canvas.shape("pSD", side.grown(0.18))
+    else:
+        for side in sides:
+            canvas.layouter.add_wire(net=canvas.nets[net], wire=prims["NWell"],
+                                     shape=side.grown(0.31).rect())
+    implant = {"bottom_implant": (prims["pSD"],)} if kind == "ptap" else {}
+    corner = width + 0.2
+    for index, side in enumerate(sides):
+        if index < 2:
+            region = Box(side.x0 + corner, side.y0 + 0.2, side.x1 - corner, side.y1 - 0.2)
+        else:
+            region = Box(side.x0 + 0.2, side.y0 + 0.2, side.x1 - 0.2, side.y1 - 0.2)
+        if region.width < 0.16 or region.height < 0.16:
+            continue
+        canvas.layouter.add_wire(
+            net=canvas.nets[net], wire=prims["Cont"], bottom=prims["Activ"],
+            x=snap(region.cx), y=snap(region.cy),
+            bottom_width=snap_down(region.width), bottom_height=snap_down(region.height),
+            top_width=snap_down(region.width), top_height=snap_down(region.height),
+            **implant)
+    return outer

@@ -1,0 +1,68 @@
+# ---------------------------------------------------------------------------
+# export.py: GDS and CDL views of a canvas
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import klayout.db as db
+from pdkmaster.io.klayout import export2db
+
+from c4m.pdk import ihpsg13g2 as kit
+
+# layers the technology does not define
+BOUNDARY = (189, 4)
+PDKMASTER_BOUNDARY = (189, 0)
+DIGIBND = (16, 0)
+DIGISUB = (60, 0)
+TEXT_DATATYPE = 25
+PIN_DATATYPE = 2
+DBU = 0.001
+
+
+def write_gds(canvas, path, width, height, islands=()):
+    """Write the canvas as GDS with its boundary and substrate island markers."""
+    layout = export2db(canvas.cell, gds_layers=kit.gds_layers,
+                       textgds_layers=kit.textgds_layers, add_pin_label=False)
+    layout.dbu = DBU
+    top = layout.cell(canvas.name)
+
+    # boundary on the kit's I/O boundary purpose
+    old = layout.find_layer(*PDKMASTER_BOUNDARY)
+    if old is not None:
+        layout.clear_layer(old)
+    boundary = layout.layer(*BOUNDARY)
+    top.shapes(boundary).insert(db.DBox(0, 0, width, height))
+
+    # DigiBnd and DigiSub over each core island; Magic reads only the first
+    for box in islands:
+        for spec in (DIGIBND, DIGISUB):
+            top.shapes(layout.layer(*spec)).insert(db.DBox(box.x0, box.y0, box.x1, box.y1))
+
+    _labels_on_pins(layout, top, canvas.pins)
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
+    return path
+
+
+def _labels_on_pins(layout, top, pins):
+    """One text label at the centre of every pin rectangle, on the metal's text purpose."""
+    for net, layer, box in pins:
+        number = kit.gds_layers[layer][0]
+        index = layout.layer(number, TEXT_DATATYPE)
+        top.shapes(index).insert(db.DText(net, db.DTrans(box.cx, box.cy)))
+
+
+def write_cdl(canvas, path, subcircuits=()):
+    """CDL from the canvas circuit, never from the layout."""
+    lines = [f"* {canvas.name}: written by padring from its device list"]
+    for circuit in subcircuits:
+        lines.append(kit.netlistfab.export_circuit(circuit).rstrip())
+    lines.append(kit.netlistfab.export_circuit(canvas.circuit).rstrip())
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -1,0 +1,55 @@
+# ---------------------------------------------------------------------------
+# frame_parts.py: rails, pad strip and edge keep-out of a pad cell
+# ---------------------------------------------------------------------------
+
+from .draw import Box, METALS
+
+SUPPLIES = ("iovdd", "iovss", "vdd", "vss")
+TOP_METAL_WIDTH = {"TopMetal1": "TM1.a", "TopMetal2": "TM2.a"}
+
+
+def keepout(rules):
+    """Distance from the left and right edges kept free of wells, diffusion and Metal1/2.
+
+    The kit's cells draw NWell up to the overhang past their boundary, on a net
+    this cell does not know, so an abutting cell keeps the spacing of NWells on
+    different nets beyond that overhang.
+    """
+    return rules["kit.overhang"] + rules["NW.b1"]
+
+
+def draw_rails(canvas, frame, width, rules):
+    """Every rail of the frame across the full cell width, labelled as a pin.
+
+    A cell narrower than a top metal's least width draws that rail past both
+    edges, as the kit's narrowest filler does, and keeps the pin inside.
+    """
+    for rail in frame.rails():
+        box = Box(0.0, rail.y0, width, rail.y1)
+        least = rules.get(TOP_METAL_WIDTH.get(rail.layer, ""), 0.0)
+        if width < least:
+            grow = (least - width) / 2
+            canvas.wire(rail.net, rail.layer, box.grown(grow, 0.0))
+        canvas.wire(rail.net, rail.layer, box, pin=True)
+
+
+def rail_box(frame, net, layer, width):
+    """Rail rectangles of one net on one metal, across the cell width."""
+    return [Box(0.0, rail.y0, width, rail.y1)
+            for rail in frame.rails(net=net, layer=layer)]
+
+
+def draw_pad_strip(canvas, frame, via_space=None):
+    """The pad pin along the bottom edge on Metal2 to TopMetal2, stacked together."""
+    strips = {layer: Box(*rect) for layer, rect in frame.pad_rects()}
+    for layer, box in strips.items():
+        canvas.wire("pad", layer, box, pin=True)
+    order = [layer for layer in METALS if layer in strips]
+    for lower, upper in zip(order, order[1:]):
+        overlap = _overlap(strips[lower], strips[upper])
+        canvas.via("pad", lower, overlap.grown(-0.5))
+    return strips
+
+
+def _overlap(a, b):
+    return Box(max(a.x0, b.x0), max(a.y0, b.y0), min(a.x1, b.x1), min(a.y1, b.y1))

@@ -1,0 +1,99 @@
+# ---------------------------------------------------------------------------
+# mosrow.py: rows of thick-oxide gates sharing diffusion
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from .draw import Box, prims, snap
+
+SD_WIDTH = 0.38          # contact 0.16 with Cnt.f 0.11 to each gate
+CONTACT = 0.16
+POLY_EXT = 0.18          # Gat.c
+POLY_SPACE = 0.18        # Gat.b
+BUS_HEIGHT = 0.40
+
+
+@dataclass
+class MosRow:
+    """One row of gates: gates[i] sits between diffusion stripes sd[i] and sd[i+1]."""
+    prefix: str
+    prim: str
+    w: float
+    l: float
+    gates: list
+    sd: list
+    bulk: str
+    names: list = field(default_factory=list)
+
+    @property
+    def pitch(self):
+        return self.l + SD_WIDTH
+
+    @property
+    def pmos(self):
+        return self.prim.endswith("pmos")
+
+    def create(self, canvas):
+        assert len(self.sd) == len(self.gates) + 1
+        for index, gate in enumerate(self.gates):
+            name = f"{self.prefix}{index}"
+            canvas.device(name, self.prim, {
+                "sourcedrain1": self.sd[index], "sourcedrain2": self.sd[index + 1],
+                "gate": gate, "bulk": self.bulk}, w=self.w, l=self.l)
+            self.names.append(name)
+
+    def width(self):
+        return len(self.gates) * self.pitch + SD_WIDTH
+
+    def draw(self, canvas, x0, y0):
+        """Place the row with its diffusion's lower left corner at (x0, y0)."""
+        self.x0, self.y0 = x0, y0
+        self.active = Box(x0, y0, x0 + self.width(), y0 + self.w)
+        for index, name in enumerate(self.names):
+            x = x0 + SD_WIDTH + index * self.pitch + self.l / 2
+            canvas.place(name, x, y0 + self.w / 2, sd_width=SD_WIDTH)
+
+        # diffusion contacts and Metal1 stripes
+        self.stripes = []
+        implant = {"bottom_implant": (prims["pSD"],)} if self.pmos else {}
+        for index, net in enumerate(self.sd):
+            x = x0 + index * self.pitch + SD_WIDTH / 2
+            box = Box(x - CONTACT / 2, y0 + 0.07, x + CONTACT / 2, y0 + self.w - 0.07)
+            canvas.layouter.add_wire(
+                net=canvas.nets[net], wire=prims["Cont"], bottom=prims["Activ"],
+                x=snap(x), y=snap(box.cy),
+                bottom_width=0.30, bottom_height=snap(box.height),
+                top_width=CONTACT, top_height=snap(box.height + 0.10), **implant)
+            self.stripes.append((net, Box(x - CONTACT / 2, box.y0 - 0.05,
+                                          x + CONTACT / 2, box.y1 + 0.05)))
+        return self.active
+
+    def gate_x(self, index):
+        return self.x0 + SD_WIDTH + index * self.pitch + self.l / 2
+
+    def gate_bus(self, canvas, net, side):
+        """Poly bus above or below the diffusion joining every gate of net."""
+        indices = [i for i, gate in enumerate(self.gates) if gate == net]
+        if side == "top":
+            y_bus0 = self.active.y1 + POLY_EXT + POLY_SPACE
+            y_bus1 = y_bus0 + BUS_HEIGHT
+            for i in indices:
+                x = self.gate_x(i)
+                canvas.wire(net, "GatPoly", Box(x - self.l / 2, self.active.y1, x + self.l / 2, y_bus0))
+        else:
+            y_bus1 = self.active.y0 - POLY_EXT - POLY_SPACE
+            y_bus0 = y_bus1 - BUS_HEIGHT
+            for i in indices:
+                x = self.gate_x(i)
+                canvas.wire(net, "GatPoly", Box(x - self.l / 2, y_bus1, x + self.l / 2, self.active.y0))
+        x_first = self.gate_x(indices[0]) - self.l / 2
+        x_last = self.gate_x(indices[-1]) + self.l / 2
+        bus = Box(x_first, y_bus0, x_last, y_bus1)
+        canvas.wire(net, "GatPoly", bus)
+        canvas.layouter.add_wire(
+            net=canvas.nets[net], wire=prims["Cont"], bottom=prims["GatPoly"],
+            x=snap(bus.cx), y=snap(bus.cy),
+            bottom_width=snap(bus.width), bottom_height=BUS_HEIGHT,
+            top_width=snap(bus.width), top_height=0.26)
+        metal = Box(bus.x0, bus.cy - 0.13, bus.x1, bus.cy + 0.13)
+        return metal

@@ -1,0 +1,51 @@
+# ---------------------------------------------------------------------------
+# test_product.py: product modules and built cells
+# ---------------------------------------------------------------------------
+
+import ast
+from pathlib import Path
+
+from padring import original
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _imports(path):
+    tree = ast.parse(path.read_text(), filename=str(path))
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            yield from (alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom) and node.module:
+            yield node.module
+
+
+def test_no_module_imports_the_kit_io_generator():
+    modules = sorted((ROOT / "padring").glob("*.py"))
+    assert modules
+    for path in modules:
+        for name in _imports(path):
+            assert not name.startswith("c4m.flexio"), f"{path.name} imports {name}"
+
+
+def test_the_import_scan_sees_a_flexio_import(tmp_path):
+    probe = tmp_path / "probe.py"
+    probe.write_text("from c4m.flexio import factory\n")
+    assert any(name.startswith("c4m.flexio") for name in _imports(probe))
+
+
+def test_built_cells_are_original_against_the_kit_io_library():
+    cells = sorted((ROOT / "build" / "gds").glob("rhio_*.gds"))
+    assert len(cells) >= 5, "run make build first"
+    kit = original.kit_cells()
+    judged = 0
+    for path in cells:
+        layout = original.read_layout(path)
+        shapes = original.Shapes.from_cell(layout, layout.top_cells()[0])
+        if shapes.is_empty():
+            # A rails-only filler holds none of the three layers, so it can only
+            # equal a kit cell that holds none either, and the kit has no such cell.
+            assert all(not cell.is_empty() for cell in kit)
+            continue
+        assert original.judge(shapes, kit) == [], path.name
+        judged += 1
+    assert judged >= 2

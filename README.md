@@ -1,0 +1,69 @@
+# readout-padring
+
+I/O pad cells for IHP SG13G2 made for the periphery of a detector read-out
+ASIC in a high-radiation beam area. Every cell abuts the kit's `sg13g2_io`
+cells in one ring, shares their rails, and keeps the kit's pin names. The
+output driver is split into two copies of the pre-driver, each driving one
+gate stripe of every driver finger, and every pad-connected transistor sits
+in a double guard ring.
+
+The cells are generated in Python on PDKMaster with c4m-pdk-ihpsg13g2, with
+the small logic from c4m-flexcell and `klayout.db` for the layers PDKMaster
+does not define (the cell boundary and the DigiBnd and DigiSub markers).
+
+## 1 Commands
+
+The library is built and tested with two commands.
+
+| command | does |
+|---|---|
+| `make` | sets up `.venv` on `/usr/bin/python3.11` with the pinned packages of `requirements.txt`, then builds every cell into `build/` (GDS, CDL, LEF) |
+| `make test` | sets up and builds as above, runs the pytest tests, then runs the whole sign-off, `signoff run signoff/padring.toml` |
+
+`make views` copies the rebuilt CDL and LEF over the committed ones in
+`cells/` and `lef/` after a change of the generator. `.ci/run` installs what
+it needs, calls `make test` and prints `signoff/pending`.
+
+## 2 Tools
+
+The project needs these tools on the machine, besides the Python packages it
+installs itself.
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC in the kit's deck, LVS and extraction with Magic and netgen, LEF, committed views, specification rows and planted faults |
+| ngspice 45 | sizing benches and, through `signoff`, every simulation |
+| KLayout, Magic, netgen | called by `signoff` |
+| the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | frame (the kit's I/O LEF), models, rule values, comparisons |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run
+that ends `SIGNOFF OPEN` has failed only on items of `signoff/pending`, the
+list of what is not built or not met yet, and is not signed off.
+
+## 3 Cells
+
+The table below gives the cells built so far.
+
+| cell | size (um) | contents |
+|---|---|---|
+| `rhio_filler_1`, `_2`, `_5`, `_10` | N x 180 | rails on Metal3 to TopMetal2; the 10 um filler also carries a ptap band under iovss and an ntap band under iovdd |
+| `rhio_inout_16ma` | 80 x 180 | the split output driver (8 NMOS and 8 PMOS fingers in double guard rings), the pad strip and the rails; the pre-driver, power-down control, receiver and core-side logic are not drawn yet |
+
+## 4 Layout
+
+- `padring/` holds the generator: frame reader, rule table, sizing reader,
+  drawing canvas, cell generators, views and the project's own checks.
+- `rules/sg13g2_rules.csv` holds the kit rule values the generator uses and
+  the hardening rules HR.1 to HR.3.
+- `sizing/` holds one sizing file per cell.
+- `cells/` and `lef/` hold the committed CDL and LEF views, which the
+  sign-off's `rebuilt` check holds equal to the rebuilt ones.
+- `benches/` holds the ngspice decks.
+- `signoff/` holds the sign-off configuration, the locked specification and
+  the pending list.
+- `doc/design_review.rst` holds the review table.
+
+## 5 Run time
+
+The measured time of one whole `.ci/run` is given in the closing section
+below once it has been run on a clean clone.
