@@ -128,13 +128,13 @@ MACRO rhio_inout_16ma
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 2.520 4.000 77.480 83.620 ;
+      RECT 2.520 4.000 77.480 162.985 ;
     LAYER Metal2 ;
-      RECT 2.720 3.000 77.280 100.000 ;
+      RECT 2.720 3.000 77.280 178.090 ;
     LAYER Via1 ;
-      RECT 2.925 4.480 77.075 83.305 ;
+      RECT 2.925 4.480 77.075 162.935 ;
     LAYER Via2 ;
-      RECT 2.925 0.685 77.075 81.455 ;
+      RECT 2.925 0.685 77.075 160.800 ;
     LAYER Via3 ;
       RECT 5.585 0.685 74.415 2.315 ;
     LAYER Via4 ;

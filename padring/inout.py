@@ -2,6 +2,7 @@
 # inout.py: bidirectional pad cell with split driver
 # ---------------------------------------------------------------------------
 
+from .core import Core
 from .draw import Box, Canvas, snap
 from .driver import Driver
 from .frame_parts import draw_pad_strip, draw_rails, keepout
@@ -24,6 +25,8 @@ def build_inout(name, frame, rules, sizing):
                   driver["pmos_l"], 1, "pu_a", "pu_b", "iovdd")
     nmos.create(canvas)
     pmos.create(canvas)
+    core = Core(x_a=snap(margin + 0.6), x_b=snap(width - margin - 0.6 - 12.0), x_buf=None)
+    core.create(canvas)
     canvas.finish_circuit(extra_nets=("pd_a", "pd_b", "pu_a", "pu_b"))
 
     draw_rails(canvas, frame, width, rules)
@@ -68,11 +71,13 @@ def build_inout(name, frame, rules, sizing):
                     canvas.wire(net, "Metal2", Box(lines[net] - LINE / 2, metal.cy - LINE / 2,
                                                    lines[net] + LINE / 2, top_of_lines))
 
-    # core-side pins where the kit has them
+    # core-side pins where the kit has them, and the decode gates on their island
     for pin in ("c2p", "c2p_en", "p2c"):
         for layer, rect in frame.pin_rects(pin):
             if layer == "Metal2":
                 canvas.wire(pin, "Metal2", Box(*rect), pin=True)
+    canvas.islands = [core.draw(canvas, frame, margin)]
+    canvas.subcircuits = _subcircuits(canvas)
 
     # rings to their rails
     _ring_taps(canvas, nmos, pmos, frame)
@@ -102,3 +107,13 @@ def _ring_taps(canvas, nmos, pmos, frame):
     canvas.wire("iovss", "Metal2", strap)
     canvas.via("iovss", "Metal1", Box(strap.x0, ring.y0 + 0.2, strap.x1, ring.y1 - 0.2))
     canvas.via("iovss", "Metal2", Box(strap.x0, 58.1, strap.x1, 59.8))
+
+
+def _subcircuits(canvas):
+    """Circuits of the placed library gates, each once, for the CDL."""
+    seen = {}
+    for inst in canvas.circuit.instances:
+        cell = getattr(inst, "cell", None)
+        if cell is not None and cell.name not in seen:
+            seen[cell.name] = cell.circuit
+    return [seen[name] for name in sorted(seen)]

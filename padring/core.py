@@ -1,0 +1,131 @@
+# ---------------------------------------------------------------------------
+# core.py: core-side gates on the vss substrate island
+# ---------------------------------------------------------------------------
+
+from c4m.pdk import ihpsg13g2 as kit
+
+from .channel import Channel
+from .draw import Box, snap
+
+ROW_Y = 155.30           # vss rail under the Metal3 vss rail, vdd rail reaching Metal3 vdd
+ISLAND_MARGIN = 2.0
+
+# gate, terminals and the side each pin's stub leaves to (copy suffix added)
+DECODE = (
+    ("tie",      {}),
+    ("inv_x1",   {"i": ("c2p_en", -1), "nq": ("oen", -1)}),
+    ("nand2_x1", {"i0": ("c2p_en", -1), "i1": ("c2p", -1), "nq": ("pu_c", 1)}),
+    ("nor2_x1",  {"i0": ("oen", -1), "i1": ("c2p", -1), "nq": ("pd_c", 1)}),
+    ("inv_x1",   {"i": ("pu_c", 1), "nq": ("pu_cb", -1)}),
+    ("inv_x1",   {"i": ("pd_c", 1), "nq": ("pd_cb", -1)}),
+    ("tie",      {}),
+)
+SHARED = ("c2p", "c2p_en")
+
+
+def _cell(name):
+    return kit.stdcelllib.cells[name]
+
+
+def _net(net, copy):
+    return net if net in SHARED or copy is None else f"{net}_{copy}"
+
+
+class Core:
+    """Decode gates of copies A and B and the receiver's output buffer."""
+
+    def __init__(self, x_a, x_b, x_buf):
+        self.rows = {"a": x_a, "b": x_b}
+        self.x_buf = x_buf
+        self.placed = []
+
+    def create(self, canvas):
+        for copy in self.rows:
+            for index, (gate, pins) in enumerate(DECODE):
+                terminals = {"vdd": "vdd", "vss": "vss"}
+                terminals.update({pin: _net(net, copy) for pin, (net, _) in pins.items()})
+                name = f"core_{copy}{index}"
+                canvas.subcell(name, _cell(gate), terminals)
+                self.placed.append((name, gate, copy, index, pins))
+        canvas.subcell("core_rx", _cell("buf_x1"),
+                       {"vdd": "vdd", "vss": "vss", "i": "rx_dn", "q": "p2c"})
+        for side in ("l", "r"):
+            canvas.subcell(f"core_rx_tie_{side}", _cell("tie"), {"vdd": "vdd", "vss": "vss"})
+
+    def draw(self, canvas, frame, margin):
+        height = _cell("inv_x1").layout.boundary.top
+        lower = Channel(ROW_Y - 0.6, -1)
+        upper = Channel(ROW_Y + height + 0.6, 1)
+        ties = []
+
+        # decode rows
+        for copy, x0 in self.rows.items():
+            x = x0
+            for name, gate, row_copy, index, pins in self.placed:
+                if row_copy != copy:
+                    continue
+                cell = _cell(gate)
+                canvas.place(name, x, ROW_Y)
+                if gate == "tie":
+                    ties.append(Box(x, ROW_Y, x + cell.layout.boundary.right, ROW_Y + height))
+                for pin, (net, side) in pins.items():
+                    pin_box = _pin_box(cell, pin)
+                    px = snap(x + pin_box.cx)
+                    channel = upper if side > 0 else lower
+                    py = ROW_Y + (pin_box.y1 - 0.2 if side > 0 else pin_box.y0 + 0.2)
+                    channel.add(_net(net, copy), px, py)
+                x += cell.layout.boundary.right
+
+        # receiver output buffer onto the p2c pin
+        buf = _cell("buf_x1")
+        tie = _cell("tie").layout.boundary.right
+        q = _pin_box(buf, "q")
+        p2c = [Box(*rect) for layer, rect in frame.pin_rects("p2c") if layer == "Metal2"][0]
+        x_buf = snap(p2c.cx - q.cx)
+        canvas.place("core_rx_tie_l", x_buf - tie, ROW_Y)
+        canvas.place("core_rx", x_buf, ROW_Y)
+        canvas.place("core_rx_tie_r", x_buf + buf.layout.boundary.right, ROW_Y)
+        ties.append(Box(x_buf - tie, ROW_Y, x_buf, ROW_Y + height))
+        ties.append(Box(x_buf + buf.layout.boundary.right, ROW_Y,
+                        x_buf + buf.layout.boundary.right + tie, ROW_Y + height))
+        canvas.via("p2c", "Metal1", Box(p2c.cx - 0.105, ROW_Y + q.y1 - 0.4,
+                                        p2c.cx + 0.105, ROW_Y + q.y1 - 0.11))
+        i = _pin_box(buf, "i")
+        lower.add("rx_dn", snap(x_buf + i.cx), ROW_Y + i.y0 + 0.2)
+
+        # input pins down to the lower channel
+        for pin in SHARED:
+            rect = [Box(*r) for layer, r in frame.pin_rects(pin) if layer == "Metal2"][0]
+            canvas.wire(pin, "Metal2", Box(rect.x0, upper.extent() - 0.2, rect.x1, rect.y0 + 0.5))
+            lower.add(pin, snap(rect.cx), upper.extent(), via=False)
+
+        lower.draw(canvas)
+        upper.draw(canvas)
+        self.lower, self.upper = lower, upper
+
+        # rails of every row to the Metal3 core rails over the tie cells
+        for box in ties:
+            vss = Box(box.x0 + 0.1, ROW_Y + 0.1, box.x1 - 0.1, ROW_Y + 1.02)
+            canvas.wire("vss", "Metal2", vss)
+            canvas.via("vss", "Metal1", vss)
+            canvas.via("vss", "Metal2", vss)
+            vdd = Box(box.x0 + 0.1, ROW_Y + height - 0.9, box.x1 - 0.1, ROW_Y + height + 0.3)
+            canvas.wire("vdd", "Metal1", vdd)
+            canvas.wire("vdd", "Metal2", vdd)
+            canvas.via("vdd", "Metal1", Box(vdd.x0, vdd.y0, vdd.x1, ROW_Y + height - 0.1))
+            canvas.via("vdd", "Metal2", Box(vdd.x0, 160.0 + 0.02, vdd.x1, vdd.y1))
+
+        # substrate island under every thin-oxide gate
+        top = upper.extent() + ISLAND_MARGIN
+        self.island = Box(margin, lower.extent() - ISLAND_MARGIN, frame.pitch - margin,
+                          max(top, ROW_Y + height + ISLAND_MARGIN))
+        return self.island
+
+
+def _pin_box(cell, pin):
+    for shape in cell.layout.filter_polygons(net=cell.circuit.nets[pin], split=True,
+                                             depth=0):
+        if shape.mask.name.endswith(".pin"):
+            bounds = shape.shape.bounds
+            return Box(bounds.left, bounds.bottom, bounds.right, bounds.top)
+    raise ValueError(f"no pin {pin} in {cell.name}")
