@@ -1,0 +1,395 @@
+=============
+Design review
+=============
+
+This is the project's record of every review finding on the design of
+readout-padring, with the fix or the reason for none and the test or run
+that covers it.
+
+
+1 First review
+==============
+
+The first review of the architecture ("Design review of the architecture,
+first round") raised eleven findings (section 1) and stated one limitation
+(section 3). Every figure in this table comes from that review's own run for
+the finding, and the severity is the one it gave. The build order referred
+to is section 9 of "readout-padring architecture".
+
+The table below gives each finding with its fix and its cover.
+
+.. list-table:: First review
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - A DigiSub box alone does not separate ``vss`` from ``iovss`` in
+       Magic's extraction. Two ptap1 patches 28 um apart extract as one net
+       unless the inner one lies under DigiBnd (GDS 16/0), and LVS of the
+       bidirectional cell then reports ``vss`` shorted to ``iovss``.
+     - high
+     - The core-side island carries DigiBnd and DigiSub together and holds
+       no thick-oxide device. The ring block's core is marked the same way
+       (architecture, sections 4.2 and 6.3).
+     - ``signoff extract`` and lvs of ``rhio_inout_16ma``, and
+       ``tests/test_marking.py``, which fails when either marking layer is
+       missing from a cell with thin-oxide devices.
+   * - R2
+     - A shorted RC resistor stops the clamp instead of making it conduct.
+       On the kit's supply cell at tt the 1 ms ramp to 3.3 V draws 21.6 nA
+       intact and 20.4 nA shorted. A 10 ns edge to 5 V gives 0.64 A intact
+       and 2.9 mA shorted, with the gate at 0.26 V.
+     - high
+     - The resistor short is mapped to each supply cell's ESD row, and a
+       second planted fault, the MOS capacitor shorted, to the ramp rows
+       (architecture, sections 3.2 and 6.5). The specification expects a
+       resistor short to make the clamp conduct on the ramp. That does not
+       hold for this clamp, because the short ties the trigger node to the
+       rail and keeps the clamp off on every edge.
+     - Not built yet. Build-order step 3 adds the supply cells, the clamp
+       bench and both planted faults of each supply cell.
+   * - R3
+     - A PMOS sized for a 50 % duty cycle misses IOH. At ss, with NMOS
+       fingers of 12.4 um for 2 mA each, a Wp/Wn of 3.35 gives 14.1 mA for
+       8 fingers against the 16 mA row, where 3.79 is needed. Every IOH row
+       of the ladder misses by 9 to 19 %.
+     - high
+     - Each PMOS finger is sized to source 2 mA at VOH = vddio - 0.4 V at
+       ss, and the duty cycle becomes a measured figure (architecture,
+       section 3.1).
+     - The driver sizing bench ``benches/sizing_finger.sp`` with
+       ``tests/test_sizebench.py``. Later the IOH rows of the drive bench,
+       build-order step 2, not built yet.
+   * - R4
+     - With ``vdd`` at 0 V and ``iovdd`` ramping in 1 us or 100 us, the
+       level shifters of both copies settle with PU at 0 V at tt and at ss.
+       The PMOS driver then sources 75 mA into a pad held low at tt.
+     - high
+     - Each copy has a power-down control on ``iovdd`` that senses ``vdd``
+       and holds PU high and PD low until ``vdd`` is present. The two
+       controls share no node (architecture, section 3.1).
+     - The schematic bench ``benches/predriver_schematic.sp`` for the
+       circuit. The power-down bench of build-order step 2, not built yet,
+       for the figure (pad current at most 1 uA).
+   * - R5
+     - The upset study overruns its budget and stalls. Striking every
+       cross-copy pair in both polarities needs 1,568 to 2,048 runs per
+       corner besides 170 to 185 single-node runs. On the kit's netlist a
+       strike of 0.1 to 1 pC on the driver gate collapses the time step
+       near 1.05 ns.
+     - high
+     - Nodes without diffusion are not struck. Pairs are struck only within
+       one gate-line function and in the polarity that turns their halves
+       on. Each node runs at 1 pC and 10 pC and is bisected only where it
+       upsets. A run that does not finish fails the study, and the solver
+       options are proved on the kit's cell (architecture, section 5).
+     - Not built yet. The upset study of build-order step 5 reports its run
+       count per cell and corner, and one 1 pC run on the kit's driver gate
+       must finish.
+   * - R6
+     - The delay bound was taken at one point of the kit's table and
+       outside its rating. The kit's c2p to pad delay at 4 pF spans 1.71 to
+       2.11 ns at tt and 3.20 to 3.64 ns at ss, and the kit's cell is rated
+       for at most 2.19 pF at ss.
+     - medium
+     - One delay row per edge and corner at a c2p slew of 0.1 ns and 2 pF,
+       each 1.25 times the kit's value at that point (architecture,
+       section 8).
+     - Not built yet. The delay bench of build-order step 2, with one point
+       compared with the Liberty table.
+   * - R7
+     - The receiver is never checked, since the sign-off command never
+       drives the pad. The kit's receiver arrangement trips at 0.56 V at ss
+       and 0.59 V at tt, so ``p2c`` switches about 1.2 ns before a 3.5 ns
+       pad edge reaches mid-swing.
+     - medium
+     - A thick-oxide Schmitt trigger on ``iovdd`` with trip points between
+       0.8 V and 2.0 V, and a receiver bench with OE low (architecture,
+       sections 3.1 and 6.4).
+     - Not built yet. The receiver bench of build-order step 2, with its
+       trip-point rows and one pad to ``p2c`` delay against the Liberty
+       table.
+   * - R8
+     - The clamp's time constant is bounded from below only. At tt a clamp
+       of 26 us draws 19.6 nA on a 1 ms ramp and passes, but draws 0.22 mA
+       on a 100 us ramp. At the kit's own 0.86 us a 1 us hot-plug ramp
+       draws 95 mA.
+     - medium
+     - A 10 us ramp row for each supply cell, and an ESD row that measures
+       the current 300 ns after the edge, bound the time constant from both
+       sides. The 1 us hot-plug current is reported (architecture,
+       sections 3.2 and 8).
+     - Not built yet. The fast-ramp and ESD rows of the clamp bench,
+       build-order step 3.
+   * - R9
+     - The ring block's DRC depends on trusting the library's cells. The
+       kit's 70 um bond pad at the flow's offset gives Pad.fR markers on
+       Metal2 to TopMetal2 at y 3 to 7 um, and a 7 um keep-out does not fit
+       under the ``iovss`` rail, which starts at 7 um.
+     - medium
+     - Each macro of the block names the library's report, and the block
+       runs only after the library's run passes drc and lvs on the same GDS
+       (architecture, section 6.3).
+     - Not built yet. The ring block's sign-off run, build-order step 6.
+   * - R10
+     - The clamp needs more width than planned. An ``sg13_hv_nmos`` at
+       L 0.6 um carries 0.607 mA/um at 5 V at ss, so 0.5 A needs 824 um,
+       where the kit's 757 um gives 0.46 A. The kit's 135 kOhm and 6.3 pF
+       give 0.86 us, under the 1 us lower bound.
+     - low
+     - A clamp NMOS of at least 1,000 um and an rppd of about 160 kOhm
+       (architecture, sections 3.2 and 8).
+     - Not built yet. The ESD row of the clamp bench at ss, build-order
+       step 3.
+   * - R11
+     - The pad capacitance bound was loose. The driver's junctions add
+       about 0.15 pF at ss, against a bound of 1.5 pF and the kit's
+       0.265 pF.
+     - low
+     - The bound is 0.6 pF for the bidirectional cell and 0.5 pF for the
+       digital input (architecture, section 8).
+     - Not built yet. The pad capacitance bench of build-order step 2, with
+       one point compared with a hand calculation from the junction areas.
+   * - L1
+     - With OE low the cell does not hold the pad, and a strike that turns
+       on one driver half pulls a weakly held bus for about the length of
+       the pulse.
+     - stated limitation, not rated
+     - None, because the split protects only the driving states. The least
+       charge that moves a pad held through 1 kOhm past mid-swing is
+       reported without a target (architecture, section 5). Case 2 of
+       the second review gives a figure for this state.
+     - Not built yet. The OE-low runs of the upset study, build-order
+       step 5.
+
+
+2 Second review
+===============
+
+2.1 Method
+----------
+
+A second review of the plan raised six cases. Cases 1 to 5 were each run
+as the smallest block that shows them, on the kit's models at the corners of
+the architecture (section 1.1), one ngspice thread per run. A strike that
+flips a gate line is represented by holding that line at its flipped level,
+so cases 1 and 5 give the level towards which the pad is driven, not how
+long a strike holds it there. Case 2 adds strikes on the PD path, and case 3
+is a strike on one inverter. Each strike is a double-exponential current of
+1 pC (rise time constant 20 ps, fall 200 ps). Case 4 was run on the kit's own
+cell, which has no power-down control and so shows the state that the level
+shifters take by themselves. Case 6 was reasoned and not simulated. No case
+was run on a netlist of a cell of this library.
+
+The blocks use the device sizes below, all at L 0.45 um. Case 4 uses the
+kit's cell as drawn.
+
+.. list-table:: Blocks of the second-review runs
+   :header-rows: 1
+   :widths: 34 22 14 14
+
+   * - block
+     - device
+     - total width
+     - gate stripes
+   * - half NMOS driver (one copy's stripes)
+     - ``sg13_hv_nmos``
+     - 49.6 um
+     - 8
+   * - full NMOS driver
+     - ``sg13_hv_nmos``
+     - 99.2 um
+     - 16
+   * - half PMOS driver (one copy's stripes)
+     - ``sg13_hv_pmos``
+     - 188 um
+     - 8
+   * - full PMOS driver
+     - ``sg13_hv_pmos``
+     - 376 um
+     - 16
+   * - 2 mA pull-up of another chip (one ladder finger)
+     - ``sg13_hv_pmos``
+     - 47 um
+     - 2
+   * - minimum thick-oxide inverter (``inv_x1`` of ``stdcell3v3lib`` in
+       c4m-pdk-ihpsg13g2)
+     - NMOS and PMOS
+     - 1.12 um and 1.19 um
+     - 1
+
+The decks are in ``benches/review``, one per case and corner run, and
+``benches/review/run.py`` runs them. ``tests/test_review_benches.py`` runs
+every deck and holds each figure quoted below to within 10 %.
+
+2.2 Verdicts
+------------
+
+The table below gives each case with its figures, its verdict and the rule
+that follows from it.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 4 36 10 32 18
+
+   * - case
+     - failing case and figures
+     - verdict
+     - rule or fix
+     - bench
+   * - 1
+     - One particle that flips PU_A and PD_A together leaves half the PMOS
+       driver against half the NMOS driver in either pad state. Into 2 pF
+       the pad settles at 1.87 V from both states at ss, against a
+       mid-swing of 1.50 V, and a pad driven low passes mid-swing 0.34 ns
+       after the two lines flip. At tt it settles at 2.24 V against
+       1.65 V and passes mid-swing after 0.08 ns. A pad driven low
+       therefore upsets at both corners whenever the two lines stay flipped
+       for longer than these times and the 0.2 ns of the upset criterion.
+       The planned pair study strikes
+       only pairs in different copies on the same gate-line function, so it
+       cannot find this pair. Resizing cannot help, because a pad held at
+       mid-swing is not a valid level either.
+     - still open
+     - The pair study must strike every pair of gate-line nodes, PU_A with
+       PD_A and PU_B with PD_B included, in the polarities that set two
+       halves against each other, and every pair that upsets must meet the
+       same 10 um spacing. The floorplan must place the PU_A, PD_A, PU_B
+       and PD_B paths in four separate regions at least 10 um apart before
+       layout. Whether 10 um is enough was not simulated.
+     - ``case1_copy_pair_ss.sp``, ``case1_copy_pair_tt.sp``. Later the
+       upset study, build-order step 5, not built yet.
+   * - 2
+     - With ``c2p_en`` low the pad is held high by a 2 mA thick-oxide
+       pull-up on another chip, which sources 1.99 mA at a 0.4 V drop and
+       5.6 mA into a shorted pad at ss. With PD_A held high, half the NMOS
+       driver (7.96 mA at 0.4 V) pulls the pad down to 0.26 V at ss, a
+       false 0 on the bus and at ``p2c``. Struck with 1 pC into 2 pF, with
+       the last two PD stages at the sizes of the pre-driver schematic
+       (2/4 um, then 10/10 um), PD_A itself holds. It rises to 1.11 V and
+       the pad dips to 2.95 V. A strike on the input of the last stage
+       turns the half on, pulls the pad to 0.32 V and holds it below
+       mid-swing for 1.05 ns. The architecture (section 5) runs this state
+       only through 1 kOhm and without a target.
+     - still open (the first review's stated limitation L1, now with
+       figures)
+     - The split cannot protect the off state. The OE-low runs of the
+       upset study must hold the pad each way with one ladder finger as the
+       weakest external driver, besides the 1 kOhm hold, and report the
+       least charge that moves the pad past the receiver's trip point and
+       for how long. Hardening the off state needs every node of the PU
+       and PD paths to hold 1 pC, as the gate line does, which changes the
+       pre-driver and is not part of this issue.
+     - ``case2_disabled_ss.sp``. Later the upset study, build-order step 5,
+       not built yet.
+   * - 3
+     - A 1 pC strike (peak 3.87 mA) on the output of a minimum thick-oxide
+       inverter on ``iovdd`` at ss flips the node for 0.93 ns when it is
+       high and for 0.66 ns when it is low. In the first of these the
+       output of the next stage, an ``inv_x1`` on ``vdd``, flips for
+       0.89 ns, so ``p2c`` would carry a false pulse. The struck node
+       overshoots to -6.3 V and 8.6 V because its small drain junctions
+       barely clamp it, so the times are estimates. At 30 times that width
+       the node holds, at 1.78 V on the high side and 0.26 V on the low side
+       against a mid-supply of 1.5 V. The least width that holds was not searched.
+       The case assumed an inverter on the 1.08 V supply. The receiver is
+       now a Schmitt trigger on ``iovdd``, whose output in the receiver
+       schematic is driven through two 4 um PMOS or two 2 um NMOS in
+       series, within a factor of two of ``inv_x1`` and far from 30 times
+       it (reasoned). The Schmitt trigger and the stages on ``vdd`` after
+       it, which are easier to flip, were not simulated.
+     - not built yet
+     - A false ``p2c`` transition counts as an upset. With OE low and the
+       pad held low and high, every receiver node of ``rhio_inout_16ma``
+       and ``rhio_in`` must keep ``p2c`` steady after a 1 pC strike. The
+       receiver stages are sized or duplicated until they do, and the
+       specification gains a critical-charge row on ``p2c`` for both cells.
+     - ``case3_receiver_ss.sp``. Later the upset study, build-order steps 5
+       and 7, not built yet.
+   * - 4
+     - With ``iovdd`` up and ``vdd`` at 0 V the level shifters get no
+       valid input. On the kit's 16 mA cell (its gate decoder and drivers)
+       at ss, with ``iovdd`` ramped to 3.0 V in 1 us, both gate lines
+       settle near 0 V, so PU = PD = 0. The PMOS driver is on and sources
+       9.4 mA into a pad held at 0 V. This is the state the first review
+       found for this plan's shifters (R4).
+     - fixed, at schematic level
+     - Each copy has its own power-down control that senses ``vdd`` with
+       thick-oxide devices on ``iovdd`` and forces PU high and PD low while
+       ``vdd`` is absent, with no node shared between copies (architecture,
+       section 3.1). The power-down bench holds the pad at 0 V and at
+       vddio, so its pad-current row also catches both drivers conducting
+       at once. With ``vdd`` first, ``iovdd`` is at 0 V and the drivers
+       have no supply to drive from (reasoned, not simulated).
+     - ``case4_kit_powerup_ss.sp`` (the kit's cell, without a control).
+       ``benches/predriver_schematic.sp`` for the control, not run for this
+       table. The power-down bench, build-order step 2, not built yet.
+   * - 5
+     - A strike that turns on half the PMOS driver lifts a pad driven low
+       to 0.60 V at ss and 0.69 V at tt. The opposite strike leaves a pad
+       driven high at 2.55 V at ss and 2.87 V at tt. The receiver is now a
+       Schmitt trigger whose falling trip point is at least 0.8 V and whose
+       rising trip point, above the falling one, is at most 2.0 V, so
+       neither level can change ``p2c``. The margin is smallest at tt for a
+       pad driven low (0.11 V).
+     - wrong
+     - The receiver's trip-point rows (falling at least 0.8 V, rising at
+       most 2.0 V, at both corners) keep the case from holding. Note that
+       a receiver with a lower threshold on the same line, such as the
+       kit's at 0.56 V at ss (R7), would read a false 1, so the datasheet
+       must give these single-strike pad levels.
+     - ``case5_pad_low_ss.sp``, ``case5_pad_low_tt.sp``. Later the
+       receiver bench, build-order step 2, not built yet.
+   * - 6
+     - A pad discharge must reach a rail before a rail clamp can carry it.
+       The case holds for the cells of the second release. ``rhio_in`` has
+       only the rppd resistor and the secondary diodes behind it, and
+       0.5 A through even 200 Ohm is 100 V. ``rhio_out_2ma`` would put the
+       whole discharge on the drains of one NMOS and one PMOS finger.
+       In ``rhio_inout_16ma`` the only primary path is the drain junctions
+       of the drivers, the n+ drains of 8 NMOS fingers to the ``iovss``
+       substrate and the p+ drains of 8 PMOS fingers to the ``iovdd``
+       well, each forward in one polarity, with a rail clamp needed for the
+       other. No row tests that path. The rail clamps themselves are not
+       built yet. Reasoned, not simulated.
+     - not built yet for ``rhio_in``, the out cells and the rail clamps,
+       still open for ``rhio_inout_16ma``
+     - Every signal cell carries a primary diode pair at the pad, ahead of
+       the rppd resistor, an n+ diode from ``iovss`` to the pad and a p+
+       diode from the pad to ``iovdd``. Each is at least as large as the
+       kit's (two 27.78 um by 1.26 um diodes, as in every signal cell of
+       the kit's I/O netlist) and is counted in the pad capacitance row.
+       Each signal cell gains an ESD row that drives 0.5 A from the pad
+       into each rail and bounds the pad voltage, the bound to be set with
+       the clamp bench of build-order step 3.
+     - None yet. The clamp bench, build-order step 3, and the second
+       release, build-order step 7, not built yet.
+
+
+3 Findings while building
+=========================
+
+The table below gives the findings made while the first release was being
+built.
+
+.. list-table:: Findings while building
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - finding
+     - fix
+     - covered by
+   * - B1
+     - The receiver's Schmitt trigger output swings to ``iovdd``, so a
+       thin-oxide inverter on the core supply cannot take it directly,
+       because its gate oxide is rated for the 1.2 V core supply only.
+     - A thick-oxide inverter on ``vdd`` is placed between them. The kit's
+       own receiver also uses a thick-oxide inverter on the core supply.
+     - The receiver schematic bench ``benches/receiver_schematic.sp``. Later
+       the receiver bench, build-order step 2, not built yet.

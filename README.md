@@ -47,7 +47,19 @@ The table below gives the cells built so far.
 | cell | size (um) | contents |
 |---|---|---|
 | `rhio_filler_1`, `_2`, `_5`, `_10` | N x 180 | rails on Metal3 to TopMetal2; the 10 um filler also carries a ptap band under iovss and an ntap band under iovdd |
-| `rhio_inout_16ma` | 80 x 180 | the split output driver (8 NMOS and 8 PMOS fingers in double guard rings), the pad strip and the rails; the pre-driver, power-down control, receiver and core-side logic are not drawn yet |
+| `rhio_inout_16ma` | 80 x 180 | rails, pad strip, the split output driver (8 NMOS and 8 PMOS fingers, each in its double guard ring) and the core-side decode gates of both copies on the vss island; the level shifters, power-down control, ring-side buffers and receiver are not drawn yet, so the cell does not yet drive its pad from `c2p` |
+
+The cells keep every well, diffusion, poly, Metal1 and Metal2 shape 2.42 um
+from their left and right edges (the kit's NWell overhang of 0.62 um plus
+NW.b1), so guard rings close inside each cell and the 1, 2 and 5 um fillers
+carry rails only. The rails of each metal are separate pieces, as in the
+kit's fillers, and the ring above joins them (`joined` in
+`signoff/padring.toml`).
+
+The sign-off's `original` check compares only cells with devices and only
+against the kit's standard cells. `padring/original.py` compares every built
+cell with every cell of the kit's I/O library, and `tests/test_product.py`
+runs it.
 
 ## 4 Layout
 
