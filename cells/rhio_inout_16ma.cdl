@@ -88,20 +88,24 @@ Xmp0_44 iovdd pu_a pad iovdd sg13_hv_pmos l=4.5e-07 w=8.02e-06
 Xmp0_45 pad pu_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=8.02e-06
 Xmp0_46 iovdd pu_a pad iovdd sg13_hv_pmos l=4.5e-07 w=8.02e-06
 Xmp0_47 pad pu_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=8.02e-06
-Xcore_a0 vdd vss tie
-Xcore_a1 vdd vss c2p_en oen_a inv_x1
-Xcore_a2 vdd vss pu_c_a c2p_en c2p nand2_x1
-Xcore_a3 vdd vss pd_c_a oen_a c2p nor2_x1
-Xcore_a4 vdd vss pu_c_a pu_cb_a inv_x1
-Xcore_a5 vdd vss pd_c_a pd_cb_a inv_x1
-Xcore_a6 vdd vss tie
-Xcore_b0 vdd vss tie
-Xcore_b1 vdd vss c2p_en oen_b inv_x1
-Xcore_b2 vdd vss pu_c_b c2p_en c2p nand2_x1
-Xcore_b3 vdd vss pd_c_b oen_b c2p nor2_x1
-Xcore_b4 vdd vss pu_c_b pu_cb_b inv_x1
-Xcore_b5 vdd vss pd_c_b pd_cb_b inv_x1
-Xcore_b6 vdd vss tie
+Xcore_a_pu0 vdd vss tie
+Xcore_a_pu1 vdd vss pu_c_a c2p_en c2p nand2_x1
+Xcore_a_pu2 vdd vss pu_c_a pu_cb_a inv_x1
+Xcore_a_pu3 vdd vss tie
+Xcore_a_pd0 vdd vss tie
+Xcore_a_pd1 vdd vss c2p_en oen_a inv_x1
+Xcore_a_pd2 vdd vss pd_c_a oen_a c2p nor2_x1
+Xcore_a_pd3 vdd vss pd_c_a pd_cb_a inv_x1
+Xcore_a_pd4 vdd vss tie
+Xcore_b_pd0 vdd vss tie
+Xcore_b_pd1 vdd vss c2p_en oen_b inv_x1
+Xcore_b_pd2 vdd vss pd_c_b oen_b c2p nor2_x1
+Xcore_b_pd3 vdd vss pd_c_b pd_cb_b inv_x1
+Xcore_b_pd4 vdd vss tie
+Xcore_b_pu0 vdd vss tie
+Xcore_b_pu1 vdd vss pu_c_b c2p_en c2p nand2_x1
+Xcore_b_pu2 vdd vss pu_c_b pu_cb_b inv_x1
+Xcore_b_pu3 vdd vss tie
 Xcore_rx vdd vss rx_dn p2c buf_x1
 Xcore_rx_tie_l vdd vss tie
 Xcore_rx_tie_r vdd vss tie

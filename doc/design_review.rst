@@ -261,7 +261,11 @@ that follows from it.
        halves against each other, and every pair that upsets must meet the
        same 10 um spacing. The floorplan must place the PU_A, PD_A, PU_B
        and PD_B paths in four separate regions at least 10 um apart before
-       layout. Whether 10 um is enough was not simulated.
+       layout. Whether 10 um is enough was not simulated. In
+       ``rhio_inout_16ma`` the core-side gates now stand in four groups
+       (PU_A, PD_A, PD_B, PU_B from left to right) whose diffusions are at
+       least 10 um apart, taken from the group origins in
+       ``padring/inout.py``. The ring-side paths are not drawn yet.
      - ``case1_copy_pair_ss.sp``, ``case1_copy_pair_tt.sp``. Later the
        upset study, build-order step 5, not built yet.
    * - 2

@@ -10,16 +10,24 @@ from .draw import Box, snap
 ROW_Y = 155.30           # vss rail under the Metal3 vss rail, vdd rail reaching Metal3 vdd
 ISLAND_MARGIN = 2.0
 
-# gate, terminals and the side each pin's stub leaves to (copy suffix added)
-DECODE = (
-    ("tie",      {}),
-    ("inv_x1",   {"i": ("c2p_en", -1), "nq": ("oen", -1)}),
-    ("nand2_x1", {"i0": ("c2p_en", -1), "i1": ("c2p", -1), "nq": ("pu_c", 1)}),
-    ("nor2_x1",  {"i0": ("oen", -1), "i1": ("c2p", -1), "nq": ("pd_c", 1)}),
-    ("inv_x1",   {"i": ("pu_c", 1), "nq": ("pu_cb", -1)}),
-    ("inv_x1",   {"i": ("pd_c", 1), "nq": ("pd_cb", -1)}),
-    ("tie",      {}),
-)
+# gate, terminals and the side each pin's stub leaves to (copy suffix added);
+# the PU and PD paths of each copy are separate groups so that no two gate
+# line paths sit closer than the pair spacing
+GROUPS = {
+    "pu": (
+        ("tie",      {}),
+        ("nand2_x1", {"i0": ("c2p_en", -1), "i1": ("c2p", -1), "nq": ("pu_c", 1)}),
+        ("inv_x1",   {"i": ("pu_c", 1), "nq": ("pu_cb", -1)}),
+        ("tie",      {}),
+    ),
+    "pd": (
+        ("tie",      {}),
+        ("inv_x1",   {"i": ("c2p_en", -1), "nq": ("oen", -1)}),
+        ("nor2_x1",  {"i0": ("oen", -1), "i1": ("c2p", -1), "nq": ("pd_c", 1)}),
+        ("inv_x1",   {"i": ("pd_c", 1), "nq": ("pd_cb", -1)}),
+        ("tie",      {}),
+    ),
+}
 SHARED = ("c2p", "c2p_en")
 
 
@@ -34,19 +42,19 @@ def _net(net, copy):
 class Core:
     """Decode gates of copies A and B and the receiver's output buffer."""
 
-    def __init__(self, x_a, x_b, x_buf):
-        self.rows = {"a": x_a, "b": x_b}
-        self.x_buf = x_buf
+    def __init__(self, origins):
+        """origins maps (copy, group) to the left edge of that group's gates."""
+        self.rows = dict(origins)
         self.placed = []
 
     def create(self, canvas):
-        for copy in self.rows:
-            for index, (gate, pins) in enumerate(DECODE):
+        for (copy, group), _ in self.rows.items():
+            for index, (gate, pins) in enumerate(GROUPS[group]):
                 terminals = {"vdd": "vdd", "vss": "vss"}
                 terminals.update({pin: _net(net, copy) for pin, (net, _) in pins.items()})
-                name = f"core_{copy}{index}"
+                name = f"core_{copy}_{group}{index}"
                 canvas.subcell(name, _cell(gate), terminals)
-                self.placed.append((name, gate, copy, index, pins))
+                self.placed.append((name, gate, (copy, group), index, pins))
         canvas.subcell("core_rx", _cell("buf_x1"),
                        {"vdd": "vdd", "vss": "vss", "i": "rx_dn", "q": "p2c"})
         for side in ("l", "r"):
@@ -58,11 +66,12 @@ class Core:
         upper = Channel(ROW_Y + height + 0.6, 1)
         ties = []
 
-        # decode rows
-        for copy, x0 in self.rows.items():
+        # decode groups
+        for key, x0 in self.rows.items():
+            copy = key[0]
             x = x0
-            for name, gate, row_copy, index, pins in self.placed:
-                if row_copy != copy:
+            for name, gate, row_key, index, pins in self.placed:
+                if row_key != key:
                     continue
                 cell = _cell(gate)
                 canvas.place(name, x, ROW_Y)

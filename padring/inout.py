@@ -9,6 +9,15 @@ from .frame_parts import draw_pad_strip, draw_rails, keepout
 
 PORTS = ("c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss")
 LINE = 0.40              # Metal2 gate line width
+
+# left edges of the core-side gate groups; each gate line path keeps 10 um
+# from the others, clear of the c2p and c2p_en pins and of the p2c buffer
+CORE_GROUPS = {
+    ("a", "pu"): 3.2,
+    ("a", "pd"): 25.0,
+    ("b", "pd"): 42.0,
+    ("b", "pu"): 70.2,
+}
 LINE_PITCH = 0.80
 
 
@@ -25,7 +34,7 @@ def build_inout(name, frame, rules, sizing):
                   driver["pmos_l"], 1, "pu_a", "pu_b", "iovdd")
     nmos.create(canvas)
     pmos.create(canvas)
-    core = Core(x_a=snap(margin + 0.6), x_b=snap(width - margin - 0.6 - 12.0), x_buf=None)
+    core = Core(CORE_GROUPS)
     core.create(canvas)
     canvas.finish_circuit(extra_nets=("pd_a", "pd_b", "pu_a", "pu_b"))
 
