@@ -379,7 +379,11 @@ that follows from it.
 =========================
 
 The table below gives the findings made while the first release was being
-built.
+built. B1 was found while the receiver was designed. C1 to C7 come from a
+review of the changes of this issue (the edge keep-out, the rail pieces, the
+PMOS row, the receiver's down-shift stage and the pre-driver sizes), made on
+the kit's models, GDS and documents with only the issue and the changes to
+hand.
 
 .. list-table:: Findings while building
    :header-rows: 1
@@ -397,3 +401,76 @@ built.
        own receiver also uses a thick-oxide inverter on the core supply.
      - The receiver schematic bench ``benches/receiver_schematic.sp``. Later
        the receiver bench, build-order step 2, not built yet.
+   * - C1
+     - The kit's cells carry an NWell band on ``iovdd`` from y 5.38 to
+       61.62 um with ntap and Metal1 strips (y 6 to 61 um) running to both
+       edges, and a ptap band on ``iovss`` from y 65 to 140 um. Only the
+       kit's ``iovdd`` pad ties the NWell band to its rail. The cells of
+       this library keep 2.42 um clear of both edges, so they cut the bands,
+       and a run of kit cells between two library cells without a kit
+       ``iovdd`` pad keeps a floating NWell. Measured on the kit's I/O GDS
+       with KLayout by a design review of the changes of this issue.
+     - Every cell and filler continues the kit's edge profile (the NWell
+       and ntap band on ``iovdd``, the ptap band on ``iovss``) across its
+       edges and ties each band to its rail. Not done in this issue, so the
+       fillers do not yet continue the guard-ring bands to their edges.
+     - Not covered yet. The ring block of build-order step 6 joins these
+       cells with the kit's.
+   * - C2
+     - In the schematic of the pre-driver, the power-down override
+       releases at ``vdd`` 0.67 V (tt) and 0.65 V (ss), while the level
+       shifters can be written only above 0.84 V and 0.82 V. A shifter that
+       powered up in the wrong state then drives the pad and draws 17.5 to
+       27.7 mA of crowbar current on a 1 ms ``vdd`` ramp. Simulated on the
+       kit's models by the same review.
+     - The override must also reset each shifter to its safe state while
+       it is asserted, or release only once the shifters can be written.
+       The schematic changes with the drawing of the pre-driver.
+     - Not covered yet. The power-down bench of build-order step 2, run on
+       a ``vdd`` ramp.
+   * - C3
+     - The power-down sense draws 1.68 uA (tt) and 0.93 uA (ss) from
+       ``iovdd`` in each copy with ``vdd`` up, against the aim of 1 uA.
+       Simulated by the same review.
+     - A 0.3 um by 54 um pull-up draws 0.56 uA at tt, together with the
+       fix of C2, which it moves.
+     - Not covered yet. The pre-driver schematic bench and the supply
+       current of the power-down bench.
+   * - C4
+     - Each NMOS drain strap of ``rhio_inout_16ma`` is Metal2 0.5 um wide
+       and carries 2 mA at IOL 16 mA, twice the kit's Metal2
+       electromigration limit of 2 mA/um. Reckoned from the kit's process
+       specification by the same review.
+     - Wider drain diffusion (see C5) lets the straps grow to at least
+       1.0 um. Not done in this issue.
+     - Not covered yet. The drive bench of build-order step 2 measures the
+       current, not the density.
+   * - C5
+     - The pad-side drains have one contact column 0.11 um from each gate
+       (0.38 um of diffusion), where the kit's 16 mA driver uses 1.18 um
+       drains with 0.51 um from contact to gate. The kit's rules set no
+       value, so this departs from the kit's practice and leaves the ESD
+       robustness of the drain unknown. Measured on the kit's GDS by the
+       same review.
+     - Draw the pad-side drain as the kit does. The PMOS row then no longer
+       fits beside the NMOS row and the driver floorplan changes. Not done
+       in this issue.
+     - Not covered yet. ESD rows of build-order step 3.
+   * - C6
+     - At ss the PMOS driver gives VOH 2.613 V at 16 mA, and the 24 drain
+       straps drop 11.5 to 13.4 mV, which leaves the pad at 2.600 V against
+       the 2.600 V of the IOH row. Simulated and reckoned by the same
+       review.
+     - The drive bench on the extracted netlist decides. If it misses,
+       the PMOS finger grows by about 3 % or the straps widen.
+     - The drive bench's IOH row, build-order step 2.
+   * - C7
+     - Above Metal3 the kit swaps the core rails (``vdd`` low and ``vss``
+       high on Metal4 to TopMetal1) and carries TopMetal2 rails for
+       ``iovss`` and ``iovdd``. A cell that copied Metal3's order upward
+       would short ``vdd`` to ``vss`` on abutment. Measured by the same
+       review.
+     - The frame reader takes every rail from the kit's LEF layer by layer,
+       the Metal4 notch and the TopMetal2 rails included, so the case does
+       not arise.
+     - The lef and drc checks of ``signoff run`` and ``tests/test_frame.py``.
