@@ -86,13 +86,13 @@ MACRO rhio_filler_10
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 2.730 18.750 7.270 79.250 ;
+      RECT 0.220 19.000 9.780 130.500 ;
     LAYER Metal2 ;
-      RECT 2.730 18.750 7.270 79.250 ;
+      RECT 4.700 19.000 5.300 130.500 ;
     LAYER Via1 ;
-      RECT 2.745 18.915 7.255 79.085 ;
+      RECT 4.905 19.165 5.095 130.335 ;
     LAYER Via2 ;
-      RECT 2.745 18.915 7.255 79.085 ;
+      RECT 4.905 66.215 5.095 130.335 ;
   END
 END rhio_filler_10
 

@@ -84,6 +84,10 @@ MACRO rhio_filler_2
         RECT 0.000 160.000 2.000 178.000 ;
     END
   END vss
+  OBS
+    LAYER Metal1 ;
+      RECT 0.220 19.000 1.780 130.500 ;
+  END
 END rhio_filler_2
 
 END LIBRARY

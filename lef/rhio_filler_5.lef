@@ -84,6 +84,16 @@ MACRO rhio_filler_5
         RECT 0.000 160.000 5.000 178.000 ;
     END
   END vss
+  OBS
+    LAYER Metal1 ;
+      RECT 0.220 19.000 4.780 130.500 ;
+    LAYER Metal2 ;
+      RECT 2.200 19.000 2.800 130.500 ;
+    LAYER Via1 ;
+      RECT 2.405 19.165 2.595 130.335 ;
+    LAYER Via2 ;
+      RECT 2.405 66.215 2.595 130.335 ;
+  END
 END rhio_filler_5
 
 END LIBRARY

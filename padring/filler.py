@@ -2,15 +2,21 @@
 # filler.py: filler cells of the pad ring
 # ---------------------------------------------------------------------------
 
-from .draw import Box, Canvas, snap
-from .frame_parts import SUPPLIES, draw_rails, keepout
+from .draw import Box, Canvas
+from .frame_parts import SUPPLIES, draw_rails
 
-# tap bands, each centred on a rail of its own net
-BANDS = (
-    ("ptap", "iovss", 19.25),
-    ("ntap", "iovdd", 78.75),
-)
-TAP_WIDTH = 1.0
+# The kit's pad cells carry an NWell band on iovdd and a pSD band on iovss
+# that run through their left and right edges; a filler continues both so the
+# bands of its neighbours join, and ties them to their rails where it is wide
+# enough to hold the straps clear of its edges.
+NWELL_BAND = (5.38, 61.62)
+PSD_BAND = (64.82, 140.35)
+OVERHANG = {"NWell": 0.62, "pSD": 0.18}
+NTAPS = ((19.0, 20.0), (47.0, 48.0))
+PTAPS = ((77.0, 78.0), (105.0, 106.0), (129.5, 130.5))
+TAP_INSET = 0.22
+STRAP = 0.60
+TIED_WIDTH = 5
 
 
 def build_filler(width, frame, rules):
@@ -20,18 +26,65 @@ def build_filler(width, frame, rules):
 
     draw_rails(canvas, frame, width, rules)
 
-    margin = keepout(rules)
-    if width - 2 * margin >= TAP_WIDTH:
-        for kind, net, centre in BANDS:
-            box = Box(snap(margin + 0.31), centre - TAP_WIDTH / 2,
-                      snap(width - margin - 0.31), centre + TAP_WIDTH / 2)
-            if kind == "ptap":
-                canvas.ptap(net, box)
-            else:
-                canvas.ntap(net, box)
-            canvas.wire(net, "Metal2", box)
-            canvas.via(net, "Metal1", box)
-            canvas.via(net, "Metal2", box)
+    # bands through both edges
+    grow = OVERHANG["NWell"]
+    canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=canvas_prim("NWell"),
+                             shape=Box(-grow, NWELL_BAND[0], width + grow, NWELL_BAND[1]).rect())
+    grow = OVERHANG["pSD"]
+    canvas.shape("pSD", Box(-grow, PSD_BAND[0], width + grow, PSD_BAND[1]))
+
+    # tap strips
+    for y0, y1 in NTAPS:
+        box = Box(TAP_INSET, y0, width - TAP_INSET, y1)
+        canvas.wire("iovdd", "Activ", box)
+        canvas.wire("iovdd", "Metal1", box)
+        _contacts(canvas, "iovdd", box, ptap=False)
+    for y0, y1 in PTAPS:
+        box = Box(TAP_INSET, y0, width - TAP_INSET, y1)
+        canvas.wire("iovss", "Activ", box)
+        canvas.wire("iovss", "Metal1", box)
+        _contacts(canvas, "iovss", box, ptap=True)
+
+    if width >= TIED_WIDTH:
+        _tie(canvas, width, frame)
 
     canvas.boundary(Box(0, 0, width, frame.height))
     return canvas
+
+
+def canvas_prim(name):
+    from .draw import prims
+    return prims[name]
+
+
+def _contacts(canvas, net, box, ptap):
+    from .draw import prims, snap, snap_down
+    inner = box.grown(-0.07)
+    params = {"bottom_implant": (prims["pSD"],)} if ptap else {}
+    canvas.layouter.add_wire(
+        net=canvas.nets[net], wire=prims["Cont"], bottom=prims["Activ"],
+        x=snap(inner.cx), y=snap(inner.cy),
+        bottom_width=snap_down(inner.width), bottom_height=snap_down(inner.height),
+        top_width=snap_down(inner.width), top_height=snap_down(inner.height), **params)
+
+
+def _tie(canvas, width, frame):
+    """Metal2 straps from the tap strips to the Metal3 rails, in the middle of the cell."""
+    x0, x1 = width / 2 - STRAP / 2, width / 2 + STRAP / 2
+    iovdd = min(rail.y0 for rail in frame.rails("iovdd", "Metal3"))
+    iovss_top = [rail for rail in frame.rails("iovss", "Metal3") if rail.y0 > iovdd][0]
+
+    # ntap strips up to the lower iovdd rail
+    low, high = NTAPS[0][0], iovdd + 1.0
+    canvas.wire("iovdd", "Metal2", Box(x0, low, x1, high))
+    for y0, y1 in NTAPS:
+        canvas.via("iovdd", "Metal1", Box(x0, y0, x1, y1))
+    canvas.via("iovdd", "Metal2", Box(x0, iovdd + 0.1, x1, high))
+
+    # ptap strips joined on Metal1, down to the upper iovss rail
+    canvas.wire("iovss", "Metal1", Box(x0, PTAPS[0][0], x1, PTAPS[-1][1]))
+    strip = PTAPS[-1]
+    box = Box(x0, max(strip[0], iovss_top.y0 + 0.1), x1, strip[1])
+    canvas.wire("iovss", "Metal2", box)
+    canvas.via("iovss", "Metal1", box)
+    canvas.via("iovss", "Metal2", box)

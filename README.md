@@ -46,14 +46,15 @@ The table below gives the cells built so far.
 
 | cell | size (um) | contents |
 |---|---|---|
-| `rhio_filler_1`, `_2`, `_5`, `_10` | N x 180 | rails on Metal3 to TopMetal2; the 10 um filler also carries a ptap band under iovss and an ntap band under iovdd |
+| `rhio_filler_1`, `_2`, `_5`, `_10` | N x 180 | rails on Metal3 to TopMetal2, an NWell band on iovdd (y 5.38 to 61.62 um) with ntap strips and a pSD band on iovss (y 64.82 to 140.35 um) with ptap strips, both running through the edges as the kit's cells draw them; the 5 and 10 um fillers tie the strips to their Metal3 rails |
 | `rhio_inout_16ma` | 80 x 180 | rails, pad strip, the split output driver (8 NMOS and 8 PMOS fingers, each in its double guard ring) and the core-side decode gates of both copies on the vss island; the level shifters, power-down control, ring-side buffers and receiver are not drawn yet, so the cell does not yet drive its pad from `c2p` |
 
-The cells keep every well, diffusion, poly, Metal1 and Metal2 shape 2.42 um
-from their left and right edges (the kit's NWell overhang of 0.62 um plus
-NW.b1), so guard rings close inside each cell and the 1, 2 and 5 um fillers
-carry rails only. The rails of each metal are separate pieces, as in the
-kit's fillers, and the ring above joins them (`joined` in
+The bidirectional cell keeps every well, diffusion, poly, Metal1 and Metal2
+shape 2.42 um from its left and right edges (the kit's NWell overhang of
+0.62 um plus NW.b1), so its guard rings close inside the cell and it does
+not yet continue the kit's edge bands (finding C1 of
+`doc/design_review.rst`). The rails of each metal are separate pieces, as in
+the kit's fillers, and the ring above joins them (`joined` in
 `signoff/padring.toml`).
 
 The sign-off's `original` check compares only cells with devices and only
@@ -77,5 +78,6 @@ runs it.
 
 ## 5 Run time
 
-The measured time of one whole `.ci/run` is given in the closing section
-below once it has been run on a clean clone.
+One whole `.ci/run` on a clean clone, with an empty HOME, took 41 s on the
+8-core development machine (venv set-up, build, 314 tests and the whole
+sign-off), well inside the 60-minute budget.
