@@ -412,8 +412,10 @@ hand.
        with KLayout by a design review of the changes of this issue.
      - Every cell and filler continues the kit's edge profile (the NWell
        and ntap band on ``iovdd``, the ptap band on ``iovss``) across its
-       edges and ties each band to its rail. Not done in this issue, so the
-       fillers do not yet continue the guard-ring bands to their edges.
+       edges and ties each band to its rail. The fillers now do, and the 5
+       and 10 um fillers tie both bands to their Metal3 rails.
+       ``rhio_inout_16ma`` still keeps 2.42 um clear of its edges and cuts
+       the bands, so the finding stays open for it.
      - Not covered yet. The ring block of build-order step 6 joins these
        cells with the kit's.
    * - C2
