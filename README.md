@@ -57,6 +57,12 @@ not yet continue the kit's edge bands (finding C1 of
 the kit's fillers, and the ring above joins them (`joined` in
 `signoff/padring.toml`).
 
+`tests/test_ringprobe.py` abuts every cell between kit I/O cells of other
+kinds (`padring/ringprobe.py`) and runs the kit's KLayout deck on the row
+with density and the extra rules left out, because density needs a filled
+chip. The sign-off's abutment check covers row cells only, and the ring
+block of build-order step 6 will cover a real ring.
+
 The sign-off's `original` check compares only cells with devices and only
 against the kit's standard cells. `padring/original.py` compares every built
 cell with every cell of the kit's I/O library, and `tests/test_product.py`
