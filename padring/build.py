@@ -11,24 +11,14 @@ from .export import write_cdl, write_gds
 from .filler import build_filler
 from .frame import read_frame
 from .inout import build_inout
-from .lef import write_lef
+from .lef import DEFAULT_PINS, write_lef
 from .rules import read_rules
 from .sizing import read_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# cell class and pins of each kind
+# LEF class of each kind
 CLASSES = {"filler": "PAD SPACER", "inout": "PAD INOUT"}
-PINS = {
-    "c2p":    ("INPUT", "SIGNAL"),
-    "c2p_en": ("INPUT", "SIGNAL"),
-    "p2c":    ("OUTPUT", "SIGNAL"),
-    "pad":    ("INOUT", "SIGNAL"),
-    "iovdd":  ("INOUT", "POWER"),
-    "iovss":  ("INOUT", "GROUND"),
-    "vdd":    ("INOUT", "POWER"),
-    "vss":    ("INOUT", "GROUND"),
-}
 
 
 def cells(frame, rules):
@@ -48,7 +38,7 @@ def build(out):
                         islands=getattr(canvas, "islands", ()))
         write_cdl(canvas, out / "cells" / f"{canvas.name}.cdl",
                   subcircuits=getattr(canvas, "subcircuits", ()))
-        pins = {name: PINS[name] for name in canvas.ports}
+        pins = {name: DEFAULT_PINS[name] for name in canvas.ports}
         write_lef(gds, canvas.name, pins, CLASSES[kind], out / "lef" / f"{canvas.name}.lef")
         built.append(canvas.name)
     return built

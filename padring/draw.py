@@ -2,7 +2,8 @@
 # draw.py: drawing canvas on the PDKMaster circuit layouter
 # ---------------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+import math
+from dataclasses import dataclass
 
 from pdkmaster.design import cell as _cell, library as _library
 from pdkmaster.technology import geometry as geo
@@ -24,13 +25,7 @@ def snap(value):
 
 
 def snap_down(value):
-    import math
     return round(math.floor(value / GRID + 1e-6) * GRID, 3)
-
-
-def snap_up(value):
-    import math
-    return round(math.ceil(value / GRID - 1e-6) * GRID, 3)
 
 
 @dataclass
@@ -69,14 +64,6 @@ class Box:
 # circuit collection
 # ---------------------------------------------------------------------------
 
-@dataclass
-class Device:
-    name: str
-    prim: str
-    terminals: dict
-    params: dict = field(default_factory=dict)
-
-
 class Canvas:
     """A cell under construction: devices and subcells first, then shapes."""
 
@@ -89,7 +76,6 @@ class Canvas:
         self.circuit = self.cell.new_circuit()
         self._connections = {}
         self.instances = {}
-        self.devices = []
         self.layouter = None
         self.nets = {}
         self.pins = []
@@ -99,7 +85,6 @@ class Canvas:
     def device(self, name, prim, terminals, **params):
         inst = self.circuit.instantiate(prims[prim], name=name, **params)
         self.instances[name] = inst
-        self.devices.append(Device(name, prim, dict(terminals), dict(params)))
         for port, net in terminals.items():
             self._connections.setdefault(net, []).append(inst.ports[port])
         return inst
@@ -135,31 +120,6 @@ class Canvas:
         return self.layouter.add_wire(net=self.nets[net], wire=prims[layer],
                                       shape=box.rect(), **params)
 
-    def ptap(self, net, box):
-        """Activ under pSD with a contact array and Metal1."""
-        self.wire(net, "Activ", box, implant=(prims["pSD"],),
-                  implant_enclosure=(_enclosure(0.18),))
-        self._contacts(net, box, bottom_implant=(prims["pSD"],))
-
-    def ntap(self, net, box, well_box=None):
-        """Activ in NWell with a contact array and Metal1."""
-        well = well_box if well_box is not None else box.grown(0.31)
-        self.layouter.add_wire(net=self.nets[net], wire=prims["NWell"], shape=well.rect())
-        self.wire(net, "Activ", box)
-        self._contacts(net, box)
-
-    def _contacts(self, net, box, **params):
-        inner = box.grown(-0.07 - 0.13)
-        if inner.width < 0.16 or inner.height < 0.16:
-            inner = box.grown(-0.07)
-        self.layouter.add_wire(
-            net=self.nets[net], wire=prims["Cont"], bottom=prims["Activ"],
-            x=snap(inner.cx), y=snap(inner.cy),
-            bottom_width=snap_down(inner.width + 0.14), bottom_height=snap_down(inner.height + 0.14),
-            top_width=snap_down(inner.width + 0.14), top_height=snap_down(inner.height + 0.14),
-            **params)
-        self.wire(net, "Metal1", box)
-
     def via(self, net, lower, box, space=None):
         """One via array from metal lower to the metal above it over box."""
         index = METALS.index(lower)
@@ -171,23 +131,12 @@ class Canvas:
             bottom_width=snap_down(box.width), bottom_height=snap_down(box.height),
             top_width=snap_down(box.width), top_height=snap_down(box.height), **params)
 
-    def stack(self, net, lower, upper, box):
-        """Via arrays and metal from metal lower up to metal upper over box."""
-        first, last = METALS.index(lower), METALS.index(upper)
-        for index in range(first, last):
-            self.via(net, METALS[index], box)
-
     def shape(self, layer, box, net=None):
         """A bare shape on a layer that carries no net of its own (implant, oxide)."""
         self.layouter.layout.add_shape(layer=prims[layer], net=net, shape=box.rect())
 
     def boundary(self, box):
         self.layouter.layout.boundary = box.rect()
-
-
-def _enclosure(value):
-    from pdkmaster.technology import property_ as prp
-    return prp.Enclosure(value)
 
 
 # ---------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 # filler.py: filler cells of the pad ring
 # ---------------------------------------------------------------------------
 
-from .draw import Box, Canvas
+from .draw import Box, Canvas, prims, snap, snap_down
 from .frame_parts import SUPPLIES, draw_rails
 
 # The kit's pad cells carry an NWell band on iovdd and a pSD band on iovss
@@ -28,7 +28,7 @@ def build_filler(width, frame, rules):
 
     # bands through both edges
     grow = OVERHANG["NWell"]
-    canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=canvas_prim("NWell"),
+    canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=prims["NWell"],
                              shape=Box(-grow, NWELL_BAND[0], width + grow, NWELL_BAND[1]).rect())
     grow = OVERHANG["pSD"]
     canvas.shape("pSD", Box(-grow, PSD_BAND[0], width + grow, PSD_BAND[1]))
@@ -52,13 +52,7 @@ def build_filler(width, frame, rules):
     return canvas
 
 
-def canvas_prim(name):
-    from .draw import prims
-    return prims[name]
-
-
 def _contacts(canvas, net, box, ptap):
-    from .draw import prims, snap, snap_down
     inner = box.grown(-0.07)
     params = {"bottom_implant": (prims["pSD"],)} if ptap else {}
     canvas.layouter.add_wire(

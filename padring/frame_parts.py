@@ -33,12 +33,6 @@ def draw_rails(canvas, frame, width, rules):
         canvas.wire(rail.net, rail.layer, box, pin=True)
 
 
-def rail_box(frame, net, layer, width):
-    """Rail rectangles of one net on one metal, across the cell width."""
-    return [Box(0.0, rail.y0, width, rail.y1)
-            for rail in frame.rails(net=net, layer=layer)]
-
-
 def draw_pad_strip(canvas, frame, via_space=None):
     """The pad pin along the bottom edge on Metal2 to TopMetal2, stacked together."""
     strips = {layer: Box(*rect) for layer, rect in frame.pad_rects()}
