@@ -411,13 +411,18 @@ hand.
        ``iovdd`` pad keeps a floating NWell. Measured on the kit's I/O GDS
        with KLayout by a design review of the changes of this issue.
      - Every cell and filler continues the kit's edge profile (the NWell
-       and ntap band on ``iovdd``, the ptap band on ``iovss``) across its
-       edges and ties each band to its rail. The fillers now do, and the 5
-       and 10 um fillers tie both bands to their Metal3 rails.
-       ``rhio_inout_16ma`` still keeps 2.42 um clear of its edges and cuts
-       the bands, so the finding stays open for it.
-     - Not covered yet. The ring block of build-order step 6 joins these
-       cells with the kit's.
+       and ntap band on ``iovdd``, the ptap band on ``iovss``) to its
+       boundary, where the kit's overhang merges with it, and its tap metal
+       runs to the boundary to join the kit's wide tap metal. The 5 and
+       10 um fillers tie both bands to their Metal3 rails, and
+       ``rhio_inout_16ma`` ties its NWell columns to the NMOS driver's outer
+       ring.
+     - ``tests/test_ringprobe.py``, which abuts every cell between kit I/O
+       cells and to each other and runs the kit's deck on the row. Its
+       first run after the bands were drawn found six M1.f faults where
+       the tap metal stopped 0.3 um short of the kit's wide tap metal,
+       mended since. The 1 and 2 um fillers leave their bands to the
+       neighbours, as the kit's narrow fillers do.
    * - C2
      - In the schematic of the pre-driver, the power-down override
        releases at ``vdd`` 0.67 V (tt) and 0.65 V (ss), while the level
@@ -443,10 +448,11 @@ hand.
        and carries 2 mA at IOL 16 mA, twice the kit's Metal2
        electromigration limit of 2 mA/um. Reckoned from the kit's process
        specification by the same review.
-     - Wider drain diffusion (see C5) lets the straps grow to at least
-       1.0 um. Not done in this issue.
-     - Not covered yet. The drive bench of build-order step 2 measures the
-       current, not the density.
+     - The pad-side drains are now 1.18 um wide (see C5), and each NMOS
+       drain carries a Metal2 strap 1.2 um wide (2.4 mA at 2 mA/um) and
+       each PMOS drain one 1.0 um wide.
+     - The widths are set in ``padring/inout.py``. No check measures the
+       current density.
    * - C5
      - The pad-side drains have one contact column 0.11 um from each gate
        (0.38 um of diffusion), where the kit's 16 mA driver uses 1.18 um
@@ -454,10 +460,13 @@ hand.
        value, so this departs from the kit's practice and leaves the ESD
        robustness of the drain unknown. Measured on the kit's GDS by the
        same review.
-     - Draw the pad-side drain as the kit does. The PMOS row then no longer
-       fits beside the NMOS row and the driver floorplan changes. Not done
-       in this issue.
-     - Not covered yet. ESD rows of build-order step 3.
+     - The pad-side drains are drawn as the kit draws them, 1.18 um wide
+       with their contact column 0.51 um from each gate. The PMOS driver
+       then moved to the left of the cell and the NMOS driver to the
+       lower right, and the PMOS drains reach the pad through a Metal3 bus
+       in the gap between the iovss and iovdd rails.
+     - Not covered by a check. The ESD rows of build-order step 3 will
+       bench the pad path.
    * - C6
      - At ss the PMOS driver gives VOH 2.613 V at 16 mA, and the 24 drain
        straps drop 11.5 to 13.4 mV, which leaves the pad at 2.600 V against

@@ -86,7 +86,7 @@ MACRO rhio_filler_1
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0.220 19.000 0.780 130.500 ;
+      RECT 0.000 19.000 1.000 130.500 ;
     LAYER TopMetal1 ;
       RECT -0.320 7.000 1.320 178.000 ;
     LAYER TopMetal2 ;

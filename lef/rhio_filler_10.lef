@@ -86,7 +86,7 @@ MACRO rhio_filler_10
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0.220 19.000 9.780 130.500 ;
+      RECT 0.000 19.000 10.000 130.500 ;
     LAYER Metal2 ;
       RECT 4.700 19.000 5.300 130.500 ;
     LAYER Via1 ;

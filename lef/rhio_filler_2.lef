@@ -86,7 +86,7 @@ MACRO rhio_filler_2
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0.220 19.000 1.780 130.500 ;
+      RECT 0.000 19.000 2.000 130.500 ;
   END
 END rhio_filler_2
 

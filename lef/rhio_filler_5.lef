@@ -86,7 +86,7 @@ MACRO rhio_filler_5
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0.220 19.000 4.780 130.500 ;
+      RECT 0.000 19.000 5.000 130.500 ;
     LAYER Metal2 ;
       RECT 2.200 19.000 2.800 130.500 ;
     LAYER Via1 ;

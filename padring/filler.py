@@ -6,15 +6,15 @@ from .draw import Box, Canvas, prims, snap, snap_down
 from .frame_parts import SUPPLIES, draw_rails
 
 # The kit's pad cells carry an NWell band on iovdd and a pSD band on iovss
-# that run through their left and right edges; a filler continues both so the
-# bands of its neighbours join, and ties them to their rails where it is wide
-# enough to hold the straps clear of its edges.
+# that run through their left and right edges; a filler continues both to its
+# boundary, where the kit's overhang merges with them, and ties them to their
+# rails where it is wide enough to hold the straps clear of its edges. Tap
+# metal runs to the boundary, because the kit's wide tap metal does.
 NWELL_BAND = (5.38, 61.62)
 PSD_BAND = (64.82, 140.35)
-OVERHANG = {"NWell": 0.62, "pSD": 0.18}
 NTAPS = ((19.0, 20.0), (47.0, 48.0))
 PTAPS = ((77.0, 78.0), (105.0, 106.0), (129.5, 130.5))
-TAP_INSET = 0.22
+TAP_INSET = 0.30
 STRAP = 0.60
 TIED_WIDTH = 5
 
@@ -27,22 +27,20 @@ def build_filler(width, frame, rules):
     draw_rails(canvas, frame, width, rules)
 
     # bands through both edges
-    grow = OVERHANG["NWell"]
     canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=prims["NWell"],
-                             shape=Box(-grow, NWELL_BAND[0], width + grow, NWELL_BAND[1]).rect())
-    grow = OVERHANG["pSD"]
-    canvas.shape("pSD", Box(-grow, PSD_BAND[0], width + grow, PSD_BAND[1]))
+                             shape=Box(0, NWELL_BAND[0], width, NWELL_BAND[1]).rect())
+    canvas.shape("pSD", Box(0, PSD_BAND[0], width, PSD_BAND[1]))
 
     # tap strips
     for y0, y1 in NTAPS:
         box = Box(TAP_INSET, y0, width - TAP_INSET, y1)
         canvas.wire("iovdd", "Activ", box)
-        canvas.wire("iovdd", "Metal1", box)
+        canvas.wire("iovdd", "Metal1", Box(0, y0, width, y1))
         _contacts(canvas, "iovdd", box, ptap=False)
     for y0, y1 in PTAPS:
         box = Box(TAP_INSET, y0, width - TAP_INSET, y1)
         canvas.wire("iovss", "Activ", box)
-        canvas.wire("iovss", "Metal1", box)
+        canvas.wire("iovss", "Metal1", Box(0, y0, width, y1))
         _contacts(canvas, "iovss", box, ptap=True)
 
     if width >= TIED_WIDTH:
@@ -53,7 +51,7 @@ def build_filler(width, frame, rules):
 
 
 def _contacts(canvas, net, box, ptap):
-    inner = box.grown(-0.07)
+    inner = box
     params = {"bottom_implant": (prims["pSD"],)} if ptap else {}
     canvas.layouter.add_wire(
         net=canvas.nets[net], wire=prims["Cont"], bottom=prims["Activ"],

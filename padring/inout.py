@@ -9,6 +9,21 @@ from .frame_parts import draw_pad_strip, draw_rails, keepout
 
 PORTS = ("c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss")
 LINE = 0.40              # Metal2 gate line width
+LINE_PITCH = 0.80
+LINES_TOP = 100.0
+
+# Metal2 drain straps: 2 mA an NMOS drain and 0.67 mA a PMOS drain against
+# the kit's 2 mA/um for Metal2
+NMOS_DRAIN_STRAP = 1.20
+PMOS_DRAIN_STRAP = 1.00
+
+# PMOS drains meet on a Metal3 bus in the gap between the rails; those clear
+# of the NMOS driver carry on down to the pad strip
+PAD_BUS = (60.70, 65.30)
+
+# the kit's edge bands: an NWell band on iovdd and a pSD band on iovss
+NWELL_BAND = (5.38, 61.62)
+PSD_BAND = (64.82, 140.35)
 
 # left edges of the core-side gate groups; each gate line path keeps 10 um
 # from the others, clear of the c2p and c2p_en pins and of the p2c buffer
@@ -18,7 +33,6 @@ CORE_GROUPS = {
     ("b", "pd"): 42.0,
     ("b", "pu"): 70.2,
 }
-LINE_PITCH = 0.80
 
 
 def build_inout(name, frame, rules, sizing):
@@ -28,10 +42,10 @@ def build_inout(name, frame, rules, sizing):
     margin = keepout(rules)
 
     nmos = Driver("nmos", driver["nmos_fingers"], driver["nmos_finger_w"] / 2,
-                  driver["nmos_l"], 1, "pd_a", "pd_b", "iovss")
+                  driver["nmos_l"], "pd_a", "pd_b", "iovss", NMOS_DRAIN_STRAP)
     pmos = Driver("pmos", driver["pmos_fingers"] * driver["pmos_rows"],
                   driver["pmos_finger_w"] / (2 * driver["pmos_rows"]),
-                  driver["pmos_l"], 1, "pu_a", "pu_b", "iovdd")
+                  driver["pmos_l"], "pu_a", "pu_b", "iovdd", PMOS_DRAIN_STRAP)
     nmos.create(canvas)
     pmos.create(canvas)
     core = Core(CORE_GROUPS)
@@ -41,44 +55,35 @@ def build_inout(name, frame, rules, sizing):
     draw_rails(canvas, frame, width, rules)
     draw_pad_strip(canvas, frame)
 
-    # drivers side by side, gate lines in the gap
-    n_box = nmos.draw(canvas, snap(margin + 0.1), 4.0, other_rail="iovdd")
-    p_width, _ = pmos.size()
-    p_x0 = snap(width - margin - 0.1 - p_width)
-    p_box = pmos.draw(canvas, p_x0, 66.0, other_rail="iovss")
-    lines = {net: snap(n_box.x1 + 0.6 + LINE / 2 + index * LINE_PITCH)
-             for index, net in enumerate(("pd_a", "pd_b", "pu_b", "pu_a"))}
-    assert lines["pu_a"] + LINE / 2 + 0.6 <= p_box.x0, "no room for the gate lines"
-    top_of_lines = 100.0
+    # PMOS at the left under iovdd, gate lines at its right, NMOS under iovss
+    # at the lower right with its lines beyond the PMOS lines
+    p_box = pmos.draw(canvas, snap(margin + 0.1), 66.0, other_rail="iovss")
+    order = ("pu_a", "pu_b", "pd_a", "pd_b")
+    lines = {net: snap(p_box.x1 + 0.6 + LINE / 2 + index * LINE_PITCH)
+             for index, net in enumerate(order)}
+    n_width, _ = nmos.size()
+    n_x1 = snap(lines["pd_a"] - LINE / 2 - 0.3)
+    n_box = nmos.draw(canvas, snap(n_x1 - n_width), 4.0, other_rail="iovdd")
+    assert lines["pd_b"] + LINE / 2 + 0.9 <= width - margin, "no room for the gate lines"
+    pmos.exit_gates(canvas, lines, LINES_TOP, LINE)
+    nmos.exit_gates(canvas, lines, LINES_TOP, LINE)
 
-    # driver sources to their rails, drains to the pad strip
-    pad_y = frame.pad_rects()[0][1][3] - 1.0
+    # sources to their rails
     for drv in (nmos, pmos):
         for box in drv.source_boxes:
             canvas.via(drv.rail, "Metal2", box)
-        for box in drv.drain_boxes:
-            canvas.wire("pad", "Metal2", Box(box.x0, pad_y, box.x1, box.y1))
 
-    # gate buses out to their lines
-    for drv, side in ((nmos, "right"), (pmos, "left")):
-        for net, metals in drv.gate_metal.items():
-            for metal in metals:
-                if side == "right":
-                    end = Box(drv.inner.x1 - 0.9, metal.y0, drv.inner.x1 - 0.3, metal.y1)
-                    canvas.wire(net, "Metal1", Box(metal.x0, metal.y0, end.x1, metal.y1))
-                    canvas.via(net, "Metal1", end.grown(0, 0.04))
-                    canvas.wire(net, "Metal2", Box(end.x0, metal.cy - LINE / 2,
-                                                   lines[net] + LINE / 2, metal.cy + LINE / 2))
-                    canvas.wire(net, "Metal2", Box(lines[net] - LINE / 2, metal.cy - LINE / 2,
-                                                   lines[net] + LINE / 2, top_of_lines))
-                else:
-                    end = Box(drv.inner.x0 + 0.3, metal.y0, drv.inner.x0 + 0.9, metal.y1)
-                    canvas.wire(net, "Metal1", Box(end.x0, metal.y0, metal.x1, metal.y1))
-                    canvas.via(net, "Metal1", end.grown(0, 0.04))
-                    canvas.wire(net, "Metal2", Box(lines[net] - LINE / 2, metal.cy - LINE / 2,
-                                                   end.x1, metal.cy + LINE / 2))
-                    canvas.wire(net, "Metal2", Box(lines[net] - LINE / 2, metal.cy - LINE / 2,
-                                                   lines[net] + LINE / 2, top_of_lines))
+    # drains to the pad
+    pad_y = frame.pad_rects()[0][1][3] - 1.0
+    for box in nmos.drain_boxes:
+        canvas.wire("pad", "Metal2", Box(box.x0, pad_y, box.x1, box.y1))
+    bus = Box(p_box.x0 + 1.5, PAD_BUS[0], p_box.x1, PAD_BUS[1])
+    canvas.wire("pad", "Metal3", bus)
+    for box in pmos.drain_boxes:
+        # drains clear of the NMOS driver run on down to the pad strip
+        bottom = pad_y if box.x1 <= n_box.x0 - 1.0 else bus.y0 + 0.2
+        canvas.wire("pad", "Metal2", Box(box.x0, bottom, box.x1, box.y1))
+        canvas.via("pad", "Metal2", Box(box.x0, bus.y0 + 0.2, box.x1, bus.y1 - 0.2))
 
     # core-side pins where the kit has them, and the decode gates on their island
     for pin in ("c2p", "c2p_en", "p2c"):
@@ -88,14 +93,14 @@ def build_inout(name, frame, rules, sizing):
     canvas.islands = [core.draw(canvas, frame, margin)]
     canvas.subcircuits = _subcircuits(canvas)
 
-    # rings to their rails
-    _ring_taps(canvas, nmos, pmos, frame)
+    _ring_taps(canvas, nmos, pmos, width)
+    _edge_bands(canvas, nmos, pmos, width)
 
     canvas.boundary(Box(0, 0, width, height))
     return canvas
 
 
-def _ring_taps(canvas, nmos, pmos, frame):
+def _ring_taps(canvas, nmos, pmos, width):
     # inner rings sit under their own rail
     for drv in (nmos, pmos):
         ring = drv.inner_ring
@@ -104,18 +109,64 @@ def _ring_taps(canvas, nmos, pmos, frame):
         canvas.via(drv.rail, "Metal1", side.grown(-0.1))
         canvas.via(drv.rail, "Metal2", side.grown(-0.1))
 
-    # NMOS outer ring up to iovdd, PMOS outer ring down to iovss
+    # NMOS outer ring out to the right and up to iovdd
     ring = nmos.outer_ring
-    strap = Box(ring.x0 + 0.2, ring.y0 + 0.2, ring.x0 + 0.8, 67.5)
+    x = snap(ring.x1 + 2.0)
+    canvas.wire("iovdd", "Metal1", Box(ring.x1 - 0.5, ring.y0, x + 0.6, ring.y0 + 1.0))
+    strap = Box(x, ring.y0 + 0.1, x + 0.6, 67.5)
     canvas.wire("iovdd", "Metal2", strap)
-    canvas.via("iovdd", "Metal1", Box(strap.x0, ring.y0 + 0.2, strap.x1, ring.y1 - 0.2))
+    canvas.via("iovdd", "Metal1", Box(strap.x0, ring.y0 + 0.1, strap.x1, ring.y0 + 0.9))
     canvas.via("iovdd", "Metal2", Box(strap.x0, 66.2, strap.x1, 67.4))
 
+    # PMOS outer ring down to iovss along its left side
     ring = pmos.outer_ring
-    strap = Box(ring.x1 - 0.8, 58.0, ring.x1 - 0.2, ring.y1 - 0.2)
+    strap = Box(ring.x0 + 0.2, 58.0, ring.x0 + 0.8, ring.y1 - 0.2)
     canvas.wire("iovss", "Metal2", strap)
     canvas.via("iovss", "Metal1", Box(strap.x0, ring.y0 + 0.2, strap.x1, ring.y1 - 0.2))
     canvas.via("iovss", "Metal2", Box(strap.x0, 58.1, strap.x1, 59.8))
+
+
+def _edge_bands(canvas, nmos, pmos, width):
+    """Continue the kit's iovdd NWell band and iovss pSD band through both edges."""
+    # The bands stop at the boundary, where the kit's overhang merges with
+    # them; Metal1 runs to the boundary to join the kit's wide tap metal.
+    for x0, x1, edge0, edge1 in ((0.30, 0.86, 0.0, 1.62), (width - 0.86, width - 0.30,
+                                                          width - 1.62, width)):
+        ntap = Box(x0, NWELL_BAND[0] + 0.62, x1, NWELL_BAND[1] - 0.62)
+        canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=_prim("NWell"),
+                                 shape=Box(edge0, NWELL_BAND[0], edge1, NWELL_BAND[1]).rect())
+        canvas.wire("iovdd", "Activ", ntap)
+        canvas.wire("iovdd", "Metal1", Box(edge0 if edge0 == 0.0 else ntap.x0, ntap.y0,
+                                           ntap.x1 if edge0 == 0.0 else width, ntap.y1))
+        _contact_column(canvas, "iovdd", ntap, ptap=False)
+        ptap = Box(x0, PSD_BAND[0] + 0.18, x1, PSD_BAND[1] - 0.18)
+        canvas.shape("pSD", Box(edge0, PSD_BAND[0], edge1, PSD_BAND[1]))
+        canvas.wire("iovss", "Activ", ptap)
+        canvas.wire("iovss", "Metal1", Box(edge0 if edge0 == 0.0 else ptap.x0, ptap.y0,
+                                           ptap.x1 if edge0 == 0.0 else width, ptap.y1))
+        _contact_column(canvas, "iovss", ptap, ptap=True)
+
+    # NWell columns tied to the NMOS outer ring on Metal1
+    ring = nmos.outer_ring
+    y0 = NWELL_BAND[0] + 0.62
+    canvas.wire("iovdd", "Metal1", Box(0.0, y0, ring.x0 + 0.5, y0 + 1.0))
+    canvas.wire("iovdd", "Metal1", Box(ring.x1 - 0.5, y0, width, y0 + 1.0))
+
+
+def _prim(name):
+    from .draw import prims
+    return prims[name]
+
+
+def _contact_column(canvas, net, box, ptap):
+    from .draw import prims, snap_down
+    inner = box
+    params = {"bottom_implant": (prims["pSD"],)} if ptap else {}
+    canvas.layouter.add_wire(
+        net=canvas.nets[net], wire=prims["Cont"], bottom=prims["Activ"],
+        x=snap(inner.cx), y=snap(inner.cy),
+        bottom_width=snap_down(inner.width), bottom_height=snap_down(inner.height),
+        top_width=snap_down(inner.width), top_height=snap_down(inner.height), **params)
 
 
 def _subcircuits(canvas):

@@ -23,11 +23,14 @@ class MosRow:
     gates: list
     sd: list
     bulk: str
+    wide: dict = field(default_factory=dict)
     names: list = field(default_factory=list)
 
-    @property
-    def pitch(self):
-        return self.l + SD_WIDTH
+    def sd_width(self, index):
+        return self.wide.get(self.sd[index], SD_WIDTH)
+
+    def stripe_x0(self, index):
+        return self.x0 + sum(self.sd_width(k) for k in range(index)) + index * self.l
 
     @property
     def pmos(self):
@@ -43,21 +46,28 @@ class MosRow:
             self.names.append(name)
 
     def width(self):
-        return len(self.gates) * self.pitch + SD_WIDTH
+        return sum(self.sd_width(k) for k in range(len(self.sd))) + len(self.gates) * self.l
 
     def draw(self, canvas, x0, y0):
         """Place the row with its diffusion's lower left corner at (x0, y0)."""
         self.x0, self.y0 = x0, y0
         self.active = Box(x0, y0, x0 + self.width(), y0 + self.w)
         for index, name in enumerate(self.names):
-            x = x0 + SD_WIDTH + index * self.pitch + self.l / 2
-            canvas.place(name, x, y0 + self.w / 2, sd_width=SD_WIDTH)
+            canvas.place(name, self.gate_x(index), y0 + self.w / 2, sd_width=SD_WIDTH)
+
+        # wide stripes get their diffusion between the gates' own
+        for index, net in enumerate(self.sd):
+            if self.sd_width(index) > SD_WIDTH:
+                left = self.stripe_x0(index)
+                canvas.wire(net, "Activ", Box(left, y0, left + self.sd_width(index), y0 + self.w))
+        if self.pmos:
+            canvas.shape("pSD", self.active.grown(0.18))
 
         # diffusion contacts and Metal1 stripes
         self.stripes = []
         implant = {"bottom_implant": (prims["pSD"],)} if self.pmos else {}
         for index, net in enumerate(self.sd):
-            x = x0 + index * self.pitch + SD_WIDTH / 2
+            x = self.stripe_x0(index) + self.sd_width(index) / 2
             box = Box(x - CONTACT / 2, y0 + 0.07, x + CONTACT / 2, y0 + self.w - 0.07)
             canvas.layouter.add_wire(
                 net=canvas.nets[net], wire=prims["Cont"], bottom=prims["Activ"],
@@ -69,7 +79,7 @@ class MosRow:
         return self.active
 
     def gate_x(self, index):
-        return self.x0 + SD_WIDTH + index * self.pitch + self.l / 2
+        return self.stripe_x0(index) + self.sd_width(index) + self.l / 2
 
     def gate_bus(self, canvas, net, side):
         """Poly bus above or below the diffusion joining every gate of net."""

@@ -47,21 +47,19 @@ The table below gives the cells built so far.
 | cell | size (um) | contents |
 |---|---|---|
 | `rhio_filler_1`, `_2`, `_5`, `_10` | N x 180 | rails on Metal3 to TopMetal2, an NWell band on iovdd (y 5.38 to 61.62 um) with ntap strips and a pSD band on iovss (y 64.82 to 140.35 um) with ptap strips, both running through the edges as the kit's cells draw them; the 5 and 10 um fillers tie the strips to their Metal3 rails |
-| `rhio_inout_16ma` | 80 x 180 | rails, pad strip, the split output driver (8 NMOS and 8 PMOS fingers, each in its double guard ring) and the core-side decode gates of both copies on the vss island; the level shifters, power-down control, ring-side buffers and receiver are not drawn yet, so the cell does not yet drive its pad from `c2p` |
+| `rhio_inout_16ma` | 80 x 180 | rails, pad strip, the split output driver (8 NMOS and 8 PMOS fingers, each in its double guard ring, pad-side drains drawn as the kit draws them), the kit's edge bands, and the core-side decode gates of both copies on the vss island; the level shifters, power-down control, ring-side buffers and receiver are not drawn yet, so the cell does not yet drive its pad from `c2p` |
 
-The bidirectional cell keeps every well, diffusion, poly, Metal1 and Metal2
-shape 2.42 um from its left and right edges (the kit's NWell overhang of
-0.62 um plus NW.b1), so its guard rings close inside the cell and it does
-not yet continue the kit's edge bands (finding C1 of
-`doc/design_review.rst`). The rails of each metal are separate pieces, as in
+Apart from the edge bands, every well, diffusion, poly, Metal1 and Metal2
+shape keeps 2.42 um from the left and right edges (the kit's NWell overhang
+of 0.62 um plus NW.b1). The rails of each metal are separate pieces, as in
 the kit's fillers, and the ring above joins them (`joined` in
 `signoff/padring.toml`).
 
 `tests/test_ringprobe.py` abuts every cell between kit I/O cells of other
-kinds (`padring/ringprobe.py`) and runs the kit's KLayout deck on the row
-with density and the extra rules left out, because density needs a filled
-chip. The sign-off's abutment check covers row cells only, and the ring
-block of build-order step 6 will cover a real ring.
+kinds and to each other (`padring/ringprobe.py`) and runs the kit's KLayout
+deck on the row with density and the extra rules left out, because density
+needs a filled chip. The sign-off's abutment check covers row cells only,
+and the ring block of build-order step 6 will cover a real ring.
 
 The sign-off's `original` check compares only cells with devices and only
 against the kit's standard cells. `padring/original.py` compares every built
