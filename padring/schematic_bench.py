@@ -36,6 +36,8 @@ class Corner:
     vddio: float
 
 
+# vdd_low is 0.9 V at ss and the same fraction of nominal at tt. The level
+# shifters are checked there with the power-down control released.
 CORNERS = {
     "tt": Corner(mos="mos_tt", res="res_typ", dio="dio_tt", temp=25,
                  vdd=1.20, vdd_low=1.00, vddio=3.30),
@@ -179,16 +181,35 @@ TROUBLE = re.compile(
     r"error|warning|failed|too small|aborted|singular|no convergence",
     re.IGNORECASE,
 )
+STEP_FAILED = re.compile(r"^Warning: (dynamic|true) gmin stepping failed$", re.IGNORECASE)
+STEP_DONE = re.compile(r"^Note: (true gmin|source) stepping completed$", re.IGNORECASE)
+STEP_START = re.compile(r"^Note: Starting dynamic gmin stepping$", re.IGNORECASE)
+
+
+def recovered(lines, index) -> bool:
+    for line in lines[index + 1:]:
+        line = line.strip()
+        if STEP_DONE.match(line):
+            return True
+        if STEP_START.match(line) or (TROUBLE.search(line) and not STEP_FAILED.match(line)):
+            return False
+    return False
 
 
 def parse_output(text: str, names) -> dict:
-    for line in text.splitlines():
+    # ngspice falls back from dynamic gmin stepping to true gmin and then
+    # source stepping, so a failed step passes once a later method completes
+    # the same operating point.
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if STEP_FAILED.match(line.strip()) and recovered(lines, index):
+            continue
         if TROUBLE.search(line):
             raise BenchError(f"ngspice reported: {line.strip()}")
 
     wanted = set(names)
     figures = {}
-    for line in text.splitlines():
+    for line in lines:
         match = FIGURE_LINE.match(line)
         if not match or match.group(1) not in wanted:
             continue
