@@ -128,15 +128,15 @@ MACRO rhio_inout_16ma
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0.000 4.000 80.000 162.985 ;
+      RECT 0.000 4.000 80.000 161.485 ;
     LAYER Metal2 ;
-      RECT 2.720 3.000 74.900 178.090 ;
+      RECT 2.720 3.000 74.840 178.090 ;
     LAYER Metal3 ;
       RECT 4.020 60.700 70.340 65.300 ;
     LAYER Via1 ;
-      RECT 2.925 4.165 74.695 162.935 ;
+      RECT 2.925 4.165 74.635 161.435 ;
     LAYER Via2 ;
-      RECT 2.925 0.685 74.695 160.800 ;
+      RECT 2.925 0.685 74.635 160.800 ;
     LAYER Via3 ;
       RECT 5.585 0.685 74.415 2.315 ;
     LAYER Via4 ;

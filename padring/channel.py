@@ -8,37 +8,90 @@ STUB = 0.20              # Metal2 stub width
 TRACK = 0.26             # Metal1 track width
 TRACK_PITCH = 0.50
 STUB_PITCH = 0.41        # Mn.a plus Mn.b
+TRACK_END = 0.20         # track beyond its outer stubs
+TRACK_SPACE = 0.40       # between two nets sharing a track
 
 
 class Channel:
-    """Metal1 tracks, one a net, reached by vertical Metal2 stubs.
+    """Metal1 tracks reached by vertical Metal2 stubs.
 
     The edge is the channel side nearest the row; direction is -1 for a channel
-    below the row and +1 above it.
+    below the row and +1 above it. Nets whose spans do not overlap share a
+    track, and the tracks are assigned when the channel is drawn.
     """
 
     def __init__(self, edge, direction):
         self.edge = edge
         self.direction = direction
-        self.order = []
         self.stubs = {}
-
-    def track_y(self, net):
-        if net not in self.order:
-            self.order.append(net)
-        index = self.order.index(net)
-        return self.edge + self.direction * (TRACK / 2 + index * TRACK_PITCH)
+        self.passes = []
+        self.tracks = None
 
     def add(self, net, x, y, via=True):
         """A stub from (x, y) to the net's track; via drops to Metal1 at (x, y)."""
+        if self.tracks is not None:
+            raise ValueError(f"channel already drawn, no stub for {net}")
         self.stubs.setdefault(net, []).append((x, y, via))
-        self.track_y(net)
+
+    def passing(self, net, x, y0, y1):
+        """Metal2 of net drawn elsewhere that crosses the channel, kept clear of its stubs."""
+        self.passes.append((x, min(y0, y1), max(y0, y1), net))
+
+    def span(self, net):
+        xs = [x for x, _, _ in self.stubs[net]]
+        return min(xs) - TRACK_END, max(xs) + TRACK_END
+
+    def _below(self):
+        """Pairs (a, b): a must lie on a track nearer the edge than b.
+
+        A stub that enters from the edge side and one that enters from the far
+        side at nearly the same x overlap unless the first one's track comes
+        first.
+        """
+        pairs = set()
+        entries = []
+        for net, stubs in self.stubs.items():
+            for x, y, _ in stubs:
+                near = (y - self.edge) * self.direction <= 0
+                entries.append((x, net, near))
+        for x, net, near in entries:
+            for other_x, other, other_near in entries:
+                if other == net or abs(x - other_x) >= STUB_PITCH:
+                    continue
+                if near and not other_near:
+                    pairs.add((net, other))
+        return pairs
+
+    def assign(self):
+        """Left-edge packing onto tracks, nearest track first, keeping stub order."""
+        below = self._below()
+        self.tracks = {}
+        left_nets = sorted(self.stubs, key=lambda net: (self.span(net)[0], net))
+        index = 0
+        while left_nets:
+            ready = [net for net in left_nets
+                     if not any(b == net and a in left_nets for a, b in below)]
+            if not ready:
+                raise ValueError(f"stub order has a cycle among {', '.join(left_nets[:6])}")
+            end = None
+            for net in ready:
+                start, stop = self.span(net)
+                if end is None or end + TRACK_SPACE <= start:
+                    self.tracks[net] = index
+                    left_nets.remove(net)
+                    end = stop
+            index += 1
+        return index
+
+    def track_y(self, net):
+        return self.edge + self.direction * (TRACK / 2 + self.tracks[net] * TRACK_PITCH)
 
     def check(self):
         spans = []
         for net, stubs in self.stubs.items():
             for x, y, _ in stubs:
                 spans.append((x, min(y, self.track_y(net)), max(y, self.track_y(net)), net))
+        spans.extend(self.passes)
         for index, (x, low, high, net) in enumerate(spans):
             for other_x, other_low, other_high, other in spans[index + 1:]:
                 if other == net:
@@ -47,18 +100,46 @@ class Channel:
                     raise ValueError(f"stubs of {net} and {other} collide at x {x:.3f}")
 
     def draw(self, canvas):
+        if self.tracks is None:
+            self.assign()
         self.check()
         for net, stubs in self.stubs.items():
             y_track = self.track_y(net)
-            xs = [x for x, _, _ in stubs]
-            canvas.wire(net, "Metal1", Box(min(xs) - 0.2, y_track - TRACK / 2,
-                                           max(xs) + 0.2, y_track + TRACK / 2))
+            left, right = self.span(net)
+            canvas.wire(net, "Metal1", Box(left, y_track - TRACK / 2, right, y_track + TRACK / 2))
             for x, y, via in stubs:
-                canvas.wire(net, "Metal2", Box(x - STUB / 2, min(y, y_track) - 0.15,
-                                               x + STUB / 2, max(y, y_track) + 0.15))
-                canvas.via(net, "Metal1", Box(x - 0.105, y_track - 0.145, x + 0.105, y_track + 0.145))
+                canvas.wire(net, "Metal2", Box(x - STUB / 2, min(y, y_track) - 0.145,
+                                               x + STUB / 2, max(y, y_track) + 0.145))
                 if via:
                     canvas.via(net, "Metal1", Box(x - 0.105, y - 0.145, x + 0.105, y + 0.145))
 
+            # stubs of one net closer than a pitch share one track via and a
+            # Metal2 plate over their common run, which leaves no notch
+            for cluster in _clusters(stubs):
+                x = cluster[0][0]
+                canvas.via(net, "Metal1", Box(x - 0.105, y_track - 0.145, x + 0.105, y_track + 0.145))
+                if len(cluster) < 2:
+                    continue
+                low = max(min(y, y_track) for _, y, _ in cluster)
+                high = min(max(y, y_track) for _, y, _ in cluster)
+                xs = [x for x, _, _ in cluster]
+                canvas.wire(net, "Metal2", Box(min(xs) - STUB / 2, low - 0.145,
+                                               max(xs) + STUB / 2, high + 0.145))
+
     def extent(self):
-        return self.edge + self.direction * (TRACK / 2 + len(self.order) * TRACK_PITCH)
+        if self.tracks is None:
+            self.assign()
+        count = max(self.tracks.values(), default=-1) + 1
+        return self.edge + self.direction * (TRACK / 2 + count * TRACK_PITCH)
+
+
+def _clusters(stubs):
+    """Stubs of one net grouped where neighbours lie closer than a pitch."""
+    ordered = sorted(stubs, key=lambda stub: stub[0])
+    groups = [[ordered[0]]]
+    for stub in ordered[1:]:
+        if stub[0] - groups[-1][-1][0] < STUB_PITCH:
+            groups[-1].append(stub)
+        else:
+            groups.append([stub])
+    return groups

@@ -9,14 +9,17 @@ from .draw import Box, snap
 
 ROW_Y = 155.30           # vss rail under the Metal3 vss rail, vdd rail reaching Metal3 vdd
 ISLAND_MARGIN = 2.0
+FEED_DEPTH = 12.0        # feeds and risers hand over this far below the row
 
 # gate, terminals and the side each pin's stub leaves to (copy suffix added);
-# the PU and PD paths of each copy are separate groups so that no two gate
-# line paths sit closer than the pair spacing
+# a fill cell named by a net is a feed column taking that net down to the
+# ring side. The PU and PD paths of each copy are separate groups so that no
+# two gate line paths sit closer than the pair spacing.
 GROUPS = {
     "pu": (
         ("tie",      {}),
         ("nand2_x1", {"i0": ("c2p_en", -1), "i1": ("c2p", -1), "nq": ("pu_c", 1)}),
+        ("fill",     "pu_c"),
         ("inv_x1",   {"i": ("pu_c", 1), "nq": ("pu_cb", -1)}),
         ("tie",      {}),
     ),
@@ -24,11 +27,13 @@ GROUPS = {
         ("tie",      {}),
         ("inv_x1",   {"i": ("c2p_en", -1), "nq": ("oen", -1)}),
         ("nor2_x1",  {"i0": ("oen", -1), "i1": ("c2p", -1), "nq": ("pd_c", 1)}),
+        ("fill",     "pd_c"),
         ("inv_x1",   {"i": ("pd_c", 1), "nq": ("pd_cb", -1)}),
+        ("fill",     "vdd"),
         ("tie",      {}),
     ),
 }
-SHARED = ("c2p", "c2p_en")
+SHARED = ("c2p", "c2p_en", "vdd")
 
 
 def _cell(name):
@@ -46,25 +51,30 @@ class Core:
         """origins maps (copy, group) to the left edge of that group's gates."""
         self.rows = dict(origins)
         self.placed = []
+        self.risers = []
 
     def create(self, canvas):
         for (copy, group), _ in self.rows.items():
             for index, (gate, pins) in enumerate(GROUPS[group]):
                 terminals = {"vdd": "vdd", "vss": "vss"}
-                terminals.update({pin: _net(net, copy) for pin, (net, _) in pins.items()})
+                if isinstance(pins, dict):
+                    terminals.update({pin: _net(net, copy) for pin, (net, _) in pins.items()})
                 name = f"core_{copy}_{group}{index}"
                 canvas.subcell(name, _cell(gate), terminals)
                 self.placed.append((name, gate, (copy, group), index, pins))
-        canvas.subcell("core_rx", _cell("buf_x1"),
+        canvas.subcell("core_rx", _cell("buf_x2"),
                        {"vdd": "vdd", "vss": "vss", "i": "rx_dn", "q": "p2c"})
         for side in ("l", "r"):
             canvas.subcell(f"core_rx_tie_{side}", _cell("tie"), {"vdd": "vdd", "vss": "vss"})
 
-    def draw(self, canvas, frame, margin):
+    def place(self, canvas, frame):
+        """Place the gates and collect their stubs; risers leave at y = self.handover."""
         height = _cell("inv_x1").layout.boundary.top
-        lower = Channel(ROW_Y - 0.6, -1)
-        upper = Channel(ROW_Y + height + 0.6, 1)
-        ties = []
+        self.height = height
+        self.lower = Channel(ROW_Y - 0.6, -1)
+        self.upper = Channel(ROW_Y + height + 0.6, 1)
+        self.handover = ROW_Y - FEED_DEPTH
+        self.ties = []
 
         # decode groups
         for key, x0 in self.rows.items():
@@ -75,18 +85,22 @@ class Core:
                     continue
                 cell = _cell(gate)
                 canvas.place(name, x, ROW_Y)
+                width = cell.layout.boundary.right
                 if gate == "tie":
-                    ties.append(Box(x, ROW_Y, x + cell.layout.boundary.right, ROW_Y + height))
-                for pin, (net, side) in pins.items():
-                    pin_box = _pin_box(cell, pin)
-                    px = snap(x + pin_box.cx)
-                    channel = upper if side > 0 else lower
-                    py = ROW_Y + (pin_box.y1 - 0.2 if side > 0 else pin_box.y0 + 0.2)
-                    channel.add(_net(net, copy), px, py)
-                x += cell.layout.boundary.right
+                    self.ties.append(Box(x, ROW_Y, x + width, ROW_Y + height))
+                elif isinstance(pins, str):
+                    self._feed(canvas, _net(pins, copy), snap(x + width / 2))
+                else:
+                    for pin, (net, side) in pins.items():
+                        pin_box = _pin_box(cell, pin)
+                        px = snap(x + pin_box.cx)
+                        channel = self.upper if side > 0 else self.lower
+                        py = ROW_Y + (pin_box.y1 - 0.2 if side > 0 else pin_box.y0 + 0.2)
+                        channel.add(_net(net, copy), px, py)
+                x += width
 
         # receiver output buffer onto the p2c pin
-        buf = _cell("buf_x1")
+        buf = _cell("buf_x2")
         tie = _cell("tie").layout.boundary.right
         q = _pin_box(buf, "q")
         p2c = [Box(*rect) for layer, rect in frame.pin_rects("p2c") if layer == "Metal2"][0]
@@ -94,26 +108,45 @@ class Core:
         canvas.place("core_rx_tie_l", x_buf - tie, ROW_Y)
         canvas.place("core_rx", x_buf, ROW_Y)
         canvas.place("core_rx_tie_r", x_buf + buf.layout.boundary.right, ROW_Y)
-        ties.append(Box(x_buf - tie, ROW_Y, x_buf, ROW_Y + height))
-        ties.append(Box(x_buf + buf.layout.boundary.right, ROW_Y,
-                        x_buf + buf.layout.boundary.right + tie, ROW_Y + height))
+        self.ties.append(Box(x_buf - tie, ROW_Y, x_buf, ROW_Y + height))
+        self.ties.append(Box(x_buf + buf.layout.boundary.right, ROW_Y,
+                             x_buf + buf.layout.boundary.right + tie, ROW_Y + height))
         canvas.via("p2c", "Metal1", Box(p2c.cx - 0.105, ROW_Y + q.y1 - 0.4,
                                         p2c.cx + 0.105, ROW_Y + q.y1 - 0.11))
         i = _pin_box(buf, "i")
-        lower.add("rx_dn", snap(x_buf + i.cx), ROW_Y + i.y0 + 0.2)
+        self.rx_x = snap(x_buf + i.cx)
+        self.lower.add("rx_dn", self.rx_x, ROW_Y + i.y0 + 0.2)
 
         # input pins down to the lower channel
-        for pin in SHARED:
+        for pin in ("c2p", "c2p_en"):
             rect = [Box(*r) for layer, r in frame.pin_rects(pin) if layer == "Metal2"][0]
-            canvas.wire(pin, "Metal2", Box(rect.x0, upper.extent() - 0.2, rect.x1, rect.y0 + 0.5))
-            lower.add(pin, snap(rect.cx), upper.extent(), via=False)
+            self.lower.add(pin, snap(rect.cx), rect.y0 + 0.3, via=False)
 
+    def _feed(self, canvas, net, x):
+        """A net taken down through a fill cell to the lower channel, from its upper
+        track or from the vdd rail."""
+        edge = self.lower.edge
+        if net == "vdd":
+            y_rail = ROW_Y + self.height - 0.56
+            canvas.via("vdd", "Metal1", Box(x - 0.105, y_rail - 0.145, x + 0.105, y_rail + 0.145))
+            canvas.wire("vdd", "Metal2", Box(x - 0.1, edge - 0.145, x + 0.1, y_rail + 0.145))
+        else:
+            self.upper.add(net, x, edge, via=False)
+        self.lower.add(net, x, edge, via=False)
+
+    def riser(self, net, x):
+        """Take net from its lower track down to the hand-over height at x."""
+        self.lower.add(net, x, self.handover, via=False)
+        self.risers.append((net, x))
+
+    def route(self, canvas, frame, margin):
+        """Draw both channels, the rail taps and the island; returns the island."""
+        lower, upper, height = self.lower, self.upper, self.height
         lower.draw(canvas)
         upper.draw(canvas)
-        self.lower, self.upper = lower, upper
 
         # rails of every row to the Metal3 core rails over the tie cells
-        for box in ties:
+        for box in self.ties:
             vss = Box(box.x0 + 0.1, ROW_Y + 0.1, box.x1 - 0.1, ROW_Y + 1.02)
             canvas.wire("vss", "Metal2", vss)
             canvas.via("vss", "Metal1", vss)

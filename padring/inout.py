@@ -6,11 +6,16 @@ from .core import Core
 from .draw import Box, Canvas, snap
 from .driver import Driver
 from .frame_parts import draw_pad_strip, draw_rails, keepout
+from .matrix import Matrix, pack
+from .predriver import blocks
 
 PORTS = ("c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss")
 LINE = 0.40              # Metal2 gate line width
 LINE_PITCH = 0.80
 LINES_TOP = 100.0
+MATRIX_Y = 95.5          # ntap strip of the pre-driver matrix, under the iovdd rail
+MATRIX_RIGHT = 69.6      # clear of the gate lines
+RISER_CLEAR = 0.55
 
 # Metal2 drain straps: 2 mA an NMOS drain and 0.67 mA a PMOS drain against
 # the kit's 2 mA/um for Metal2
@@ -31,7 +36,7 @@ CORE_GROUPS = {
     ("a", "pu"): 3.2,
     ("a", "pd"): 25.0,
     ("b", "pd"): 42.0,
-    ("b", "pu"): 70.2,
+    ("b", "pu"): 63.6,
 }
 
 
@@ -50,6 +55,8 @@ def build_inout(name, frame, rules, sizing):
     pmos.create(canvas)
     core = Core(CORE_GROUPS)
     core.create(canvas)
+    matrix = Matrix("pre", blocks("a") + blocks("b", order=-1), p_limit=MATRIX_Y + 5.0)
+    matrix.create(canvas)
     canvas.finish_circuit(extra_nets=("pd_a", "pd_b", "pu_a", "pu_b"))
 
     draw_rails(canvas, frame, width, rules)
@@ -90,7 +97,9 @@ def build_inout(name, frame, rules, sizing):
         for layer, rect in frame.pin_rects(pin):
             if layer == "Metal2":
                 canvas.wire(pin, "Metal2", Box(*rect), pin=True)
-    canvas.islands = [core.draw(canvas, frame, margin)]
+    core.place(canvas, frame)
+    _predriver(canvas, matrix, core, lines, margin)
+    canvas.islands = [core.route(canvas, frame, margin)]
     canvas.subcircuits = _subcircuits(canvas)
 
     _ring_taps(canvas, nmos, pmos, width)
@@ -98,6 +107,86 @@ def build_inout(name, frame, rules, sizing):
 
     canvas.boundary(Box(0, 0, width, height))
     return canvas
+
+
+def _predriver(canvas, matrix, core, lines, margin):
+    """Both pre-driver copies in one matrix, copy A on the left, B on the right.
+
+    The core's outputs come down on risers, each in a widened gap just left
+    of the first NMOS block that takes it.
+    """
+    gate_lines = [(net, lines[net], LINES_TOP, False) for net in ("pu_a", "pu_b", "pd_a", "pd_b")]
+
+    # NMOS blocks are nudged until no two stubs need each other's track first
+    for attempt in range(60):
+        places, risers = _places(matrix, snap(margin + 1.2), 0.1 * attempt)
+        extra = gate_lines + [(net, x, core.handover, False) for net, x in risers]
+        try:
+            matrix.tracks(canvas, places, extra)
+            break
+        except ValueError:
+            continue
+    else:
+        raise ValueError("no order of the pre-driver channel's tracks found")
+    for kind in ("n", "p"):
+        ends = {copy: [(places[b.name], places[b.name] + b.row.width()) for b in matrix.blocks
+                       if b.kind == kind and b.name.startswith(copy)] for copy in ("a", "b")}
+        assert max(e for _, e in ends["a"]) + 1.0 <= min(s for s, _ in ends["b"]), \
+            f"copies A and B overlap in the {kind} band"
+        assert max(e for _, e in ends["b"]) <= MATRIX_RIGHT + 0.01, f"{kind} band past the gate lines"
+    for net, x in risers:
+        core.riser(net, x)
+    channel = matrix.draw(canvas, MATRIX_Y, places, extra)
+    channel.draw(canvas)
+
+    # tap strips to the Metal3 rails, clear of the risers
+    ntap = matrix.ntap.grown(-0.3, -0.1)
+    canvas.wire("iovdd", "Metal2", ntap)
+    canvas.via("iovdd", "Metal1", ntap)
+    canvas.via("iovdd", "Metal2", ntap)
+    strip = matrix.ptap
+    clear = sorted((x - RISER_CLEAR, x + RISER_CLEAR) for _, x in risers)
+    x = strip.x0 + 0.3
+    for left_edge, right_edge in clear + [(strip.x1 - 0.3, strip.x1)]:
+        if left_edge - x >= 1.0:
+            piece = Box(x, strip.y0 + 0.1, left_edge, strip.y1 - 0.1)
+            canvas.wire("iovss", "Metal2", piece)
+            canvas.via("iovss", "Metal1", piece)
+            canvas.via("iovss", "Metal2", piece)
+        x = max(x, right_edge)
+
+
+RISER_NETS = ("pu_c", "pu_cb", "pd_c", "pd_cb", "vdd")
+GAP = 0.30
+RISER_GAP = 0.50
+
+
+def _places(matrix, left, nudge):
+    """Left edges of the blocks and the riser x positions.
+
+    Copy A packs from left and copy B against the right edge; NMOS blocks
+    move right by nudge.
+    """
+    places, risers = {}, []
+    for copy in ("a", "b"):
+        for kind in ("n", "p"):
+            band = [b for b in matrix.blocks if b.kind == kind and b.name.startswith(copy)]
+            wanted = {f"{name}_{copy}" if name != "vdd" else name for name in RISER_NETS}
+            layout, width = [], 0.0
+            for index, block in enumerate(band):
+                nets = [net for net in block.gates if net in wanted] if kind == "n" else []
+                gap = (RISER_GAP if nets else GAP) if index else (RISER_GAP if nets else 0.0)
+                layout.append((block, width + gap, nets))
+                width += gap + block.row.width()
+                for net in nets:
+                    wanted.discard(net)
+            shift = nudge if kind == "n" else 0.0
+            x0 = left + shift if copy == "a" else MATRIX_RIGHT - width - shift
+            for block, offset, nets in layout:
+                places[block.name] = snap(x0 + offset)
+                for net in nets:
+                    risers.append((net, snap(x0 + offset - RISER_GAP / 2)))
+    return places, risers
 
 
 def _ring_taps(canvas, nmos, pmos, width):

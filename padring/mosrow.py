@@ -72,7 +72,7 @@ class MosRow:
             canvas.layouter.add_wire(
                 net=canvas.nets[net], wire=prims["Cont"], bottom=prims["Activ"],
                 x=snap(x), y=snap(box.cy),
-                bottom_width=0.30, bottom_height=snap(box.height),
+                bottom_width=0.30, bottom_height=snap(self.w),
                 top_width=CONTACT, top_height=snap(box.height + 0.10), **implant)
             self.stripes.append((net, Box(x - CONTACT / 2, box.y0 - 0.05,
                                           x + CONTACT / 2, box.y1 + 0.05)))
