@@ -191,4 +191,8 @@ Xpre_b_p_nand_0 iovdd pu_lsb_b pu_m_b iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
 Xpre_b_p_nand_1 pu_m_b pdn_b_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
 Xpre_b_p_lspu_0 pu_lsb_b pu_ls_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=5e-07
 Xpre_b_p_lspu_1 iovdd pu_lsb_b pu_ls_b iovdd sg13_hv_pmos l=4.5e-07 w=5e-07
+Xctl_a_pull_0 pdn_s_a vdd iovdd iovdd sg13_hv_pmos l=1.8e-05 w=3e-07
+Xctl_a_cap_0 iovdd pdn_s_a iovdd iovdd sg13_hv_pmos l=2e-06 w=4e-06
+Xctl_b_pull_0 pdn_s_b vdd iovdd iovdd sg13_hv_pmos l=1.8e-05 w=3e-07
+Xctl_b_cap_0 iovdd pdn_s_b iovdd iovdd sg13_hv_pmos l=2e-06 w=4e-06
 .ends rhio_inout_16ma

@@ -130,11 +130,11 @@ MACRO rhio_inout_16ma
     LAYER Metal1 ;
       RECT 0.000 4.000 80.000 161.485 ;
     LAYER Metal2 ;
-      RECT 2.720 3.000 74.840 178.090 ;
+      RECT 2.570 3.000 74.840 178.090 ;
     LAYER Metal3 ;
       RECT 4.020 60.700 70.340 65.300 ;
     LAYER Via1 ;
-      RECT 2.925 4.165 74.635 161.435 ;
+      RECT 2.675 4.165 74.635 161.435 ;
     LAYER Via2 ;
       RECT 2.925 0.685 74.635 160.800 ;
     LAYER Via3 ;

@@ -6,7 +6,7 @@ from .core import Core
 from .draw import Box, Canvas, snap
 from .driver import Driver
 from .frame_parts import draw_pad_strip, draw_rails, keepout
-from .matrix import Matrix, pack
+from .matrix import Block, Matrix
 from .predriver import blocks
 
 PORTS = ("c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss")
@@ -15,6 +15,9 @@ LINE_PITCH = 0.80
 LINES_TOP = 100.0
 MATRIX_Y = 95.5          # ntap strip of the pre-driver matrix, under the iovdd rail
 MATRIX_RIGHT = 69.6      # clear of the gate lines
+CONTROL_Y = 131.0        # ntap strip of the power-down pull-ups and capacitors
+CONTROL_PLACES = {"a_pull": 4.0, "a_cap": 24.5, "b_pull": 34.0, "b_cap": 54.5}
+IOVDD_RISER = (2.62, 2.92)
 RISER_CLEAR = 0.55
 
 # Metal2 drain straps: 2 mA an NMOS drain and 0.67 mA a PMOS drain against
@@ -57,6 +60,8 @@ def build_inout(name, frame, rules, sizing):
     core.create(canvas)
     matrix = Matrix("pre", blocks("a") + blocks("b", order=-1), p_limit=MATRIX_Y + 5.0)
     matrix.create(canvas)
+    control = Matrix("ctl", control_blocks(), p_limit=CONTROL_Y + 1.0)
+    control.create(canvas)
     canvas.finish_circuit(extra_nets=("pd_a", "pd_b", "pu_a", "pu_b"))
 
     draw_rails(canvas, frame, width, rules)
@@ -98,7 +103,8 @@ def build_inout(name, frame, rules, sizing):
             if layer == "Metal2":
                 canvas.wire(pin, "Metal2", Box(*rect), pin=True)
     core.place(canvas, frame)
-    _predriver(canvas, matrix, core, lines, margin)
+    ups = _predriver(canvas, matrix, core, lines, margin)
+    _control(canvas, control, matrix, core, ups)
     canvas.islands = [core.route(canvas, frame, margin)]
     canvas.subcircuits = _subcircuits(canvas)
 
@@ -120,7 +126,8 @@ def _predriver(canvas, matrix, core, lines, margin):
     # NMOS blocks are nudged until no two stubs need each other's track first
     for attempt in range(60):
         places, risers = _places(matrix, snap(margin + 1.2), 0.1 * attempt)
-        extra = gate_lines + [(net, x, core.handover, False) for net, x in risers]
+        extra = gate_lines + [(net, x, CONTROL_Y if net.startswith("pdn_s") else core.handover,
+                               False) for net, x in risers]
         try:
             matrix.tracks(canvas, places, extra)
             break
@@ -134,8 +141,10 @@ def _predriver(canvas, matrix, core, lines, margin):
         assert max(e for _, e in ends["a"]) + 1.0 <= min(s for s, _ in ends["b"]), \
             f"copies A and B overlap in the {kind} band"
         assert max(e for _, e in ends["b"]) <= MATRIX_RIGHT + 0.01, f"{kind} band past the gate lines"
+    ups = [(net, x) for net, x in risers if net.startswith("pdn_s")]
     for net, x in risers:
-        core.riser(net, x)
+        if not net.startswith("pdn_s"):
+            core.riser(net, x)
     channel = matrix.draw(canvas, MATRIX_Y, places, extra)
     channel.draw(canvas)
 
@@ -154,11 +163,59 @@ def _predriver(canvas, matrix, core, lines, margin):
             canvas.via("iovss", "Metal1", piece)
             canvas.via("iovss", "Metal2", piece)
         x = max(x, right_edge)
+    return ups
 
 
-RISER_NETS = ("pu_c", "pu_cb", "pd_c", "pd_cb", "vdd")
+RISER_NETS = ("pu_c", "pu_cb", "pd_c", "pd_cb", "vdd", "pdn_s")
 GAP = 0.30
 RISER_GAP = 0.50
+RISER_PITCH = 0.45
+
+
+def control_blocks():
+    """Power-down pull-up and MOS capacitor of each copy, long devices kept apart."""
+    found = []
+    for copy in ("a", "b"):
+        node = f"pdn_s_{copy}"
+        found.append(Block(f"{copy}_pull", "p", ["vdd"], [node, "iovdd"], 0.3, 18.0))
+        found.append(Block(f"{copy}_cap", "p", [node], ["iovdd", "iovdd"], 4.0, 2.0))
+    return found
+
+
+def _control(canvas, control, matrix, core, ups):
+    """Pull-ups and capacitors above the pre-driver matrix, on their own channel."""
+    extra = [(net, x, CONTROL_Y - 0.5, False) for net, x in ups]
+    extra += [("vdd", x, core.handover, False) for net, x in core.risers if net == "vdd"]
+    # each block moves right until its stubs keep clear of every riser
+    crossing = [x for _, x in core.risers] + [x for _, x in ups]
+    places = {}
+    end = 0.0
+    for block in control.blocks:
+        x = max(CONTROL_PLACES[block.name], snap(end + 1.0))
+        while True:
+            block.row.x0 = x
+            stubs = [x_ for _, (kind, b, index) in control.stubs(canvas) if b is block
+                     for x_ in [control._stub_x(kind, block, index)]]
+            if all(abs(a - b) >= 0.5 for a in stubs for b in crossing):
+                break
+            x = snap(x + 0.1)
+        places[block.name] = x
+        end = x + block.row.width()
+    assert end <= MATRIX_RIGHT, "power-down devices past the gate lines"
+    channel = control.draw(canvas, CONTROL_Y, places, extra)
+    for net, x in core.risers:
+        if net != "vdd":
+            channel.passing(net, x, core.handover, CONTROL_Y)
+    channel.draw(canvas)
+
+    # iovdd from the matrix's ntap strip up the left edge
+    low, high = matrix.ntap, control.ntap
+    x0, x1 = IOVDD_RISER
+    canvas.wire("iovdd", "Metal1", Box(x0 - 0.1, low.y0, low.x0 + 0.5, low.y1))
+    canvas.wire("iovdd", "Metal1", Box(x0 - 0.1, high.y0, high.x0 + 0.5, high.y1))
+    canvas.wire("iovdd", "Metal2", Box(x0, low.y0 + 0.1, x1, high.y1 - 0.1))
+    canvas.via("iovdd", "Metal1", Box(x0 - 0.05, low.y0 + 0.2, x1 + 0.05, low.y1 - 0.2))
+    canvas.via("iovdd", "Metal1", Box(x0 - 0.05, high.y0 + 0.2, x1 + 0.05, high.y1 - 0.2))
 
 
 def _places(matrix, left, nudge):
@@ -174,8 +231,10 @@ def _places(matrix, left, nudge):
             wanted = {f"{name}_{copy}" if name != "vdd" else name for name in RISER_NETS}
             layout, width = [], 0.0
             for index, block in enumerate(band):
-                nets = [net for net in block.gates if net in wanted] if kind == "n" else []
-                gap = (RISER_GAP if nets else GAP) if index else (RISER_GAP if nets else 0.0)
+                used = list(block.gates) + list(block.sd)
+                nets = list(dict.fromkeys(net for net in used if net in wanted)) if kind == "n" else []
+                slot = RISER_GAP + RISER_PITCH * (len(nets) - 1) if nets else 0.0
+                gap = max(slot, GAP if index else 0.0)
                 layout.append((block, width + gap, nets))
                 width += gap + block.row.width()
                 for net in nets:
@@ -184,8 +243,9 @@ def _places(matrix, left, nudge):
             x0 = left + shift if copy == "a" else MATRIX_RIGHT - width - shift
             for block, offset, nets in layout:
                 places[block.name] = snap(x0 + offset)
-                for net in nets:
-                    risers.append((net, snap(x0 + offset - RISER_GAP / 2)))
+                start = x0 + offset - RISER_GAP / 2 - RISER_PITCH * (len(nets) - 1)
+                for number, net in enumerate(nets):
+                    risers.append((net, snap(start + RISER_PITCH * number)))
     return places, risers
 
 

@@ -113,7 +113,7 @@ class Matrix:
         channel_y0 = p_top + GATE_REACH
         channel_y1 = channel_y0 + tracks * 0.5
         y_n = channel_y1 + GATE_REACH
-        n_top = y_n + max(b.w for b in n_blocks)
+        n_top = y_n + max((b.w for b in n_blocks), default=0.0)
         y_ptap = n_top + TAP_GAP
         self.channel = Channel(channel_y0, +1)
 
@@ -125,7 +125,8 @@ class Matrix:
 
             # stripes: rail on Metal1 to the tap strip, the rest on Metal1 for a stub
             for net, stripe in row.stripes:
-                strap = Box(stripe.cx - 0.13, stripe.y0, stripe.cx + 0.13, stripe.y1)
+                grow = max(0.0, (0.36 - stripe.height) / 2)
+                strap = Box(stripe.cx - 0.13, stripe.y0 - grow, stripe.cx + 0.13, stripe.y1 + grow)
                 if net == rail:
                     if block.pmos:
                         strap = Box(strap.x0, tap_edge - 0.1, strap.x1, strap.y1)
@@ -164,20 +165,25 @@ class Matrix:
         # tap strips, wells and oxide
         p_span = Box(min(places[b.name] for b in p_blocks) - 0.6, y_ntap,
                      max(places[b.name] + b.row.width() for b in p_blocks) + 0.6, y_ntap + TAP)
-        n_span = Box(min(places[b.name] for b in n_blocks) - 0.6, y_ptap,
-                     max(places[b.name] + b.row.width() for b in n_blocks) + 0.6, y_ptap + TAP)
-        self.ntap, self.ptap = p_span, n_span
-        self.box = Box(min(p_span.x0, n_span.x0), y_ntap, max(p_span.x1, n_span.x1), y_ptap + TAP)
+        self.ntap = p_span
         _tap(canvas, self.nwell, p_span, ptap=False)
-        _tap(canvas, self.substrate, n_span, ptap=True)
+        if n_blocks:
+            n_span = Box(min(places[b.name] for b in n_blocks) - 0.6, y_ptap,
+                         max(places[b.name] + b.row.width() for b in n_blocks) + 0.6, y_ptap + TAP)
+            self.ptap = n_span
+            _tap(canvas, self.substrate, n_span, ptap=True)
+            canvas.shape("ThickGateOx", Box(n_span.x0 - 0.3, y_n - 0.9, n_span.x1 + 0.3,
+                                            y_ptap + TAP + 0.3))
+            self.box = Box(min(p_span.x0, n_span.x0), y_ntap, max(p_span.x1, n_span.x1),
+                           y_ptap + TAP)
+        else:
+            self.box = Box(p_span.x0, y_ntap, p_span.x1, channel_y1)
         well = Box(p_span.x0 - 0.7, y_ntap - 0.7, p_span.x1 + 0.7, p_top + 0.7)
         canvas.layouter.add_wire(net=canvas.nets[self.nwell], wire=prims["NWell"],
                                  shape=well.rect())
         canvas.shape("pSD", Box(p_span.x0 + 0.3, y_p - 0.45, p_span.x1 - 0.3, p_top + 0.7))
         canvas.shape("ThickGateOx", Box(p_span.x0 - 0.3, y_ntap - 0.3, p_span.x1 + 0.3,
                                         p_top + 0.9))
-        canvas.shape("ThickGateOx", Box(n_span.x0 - 0.3, y_n - 0.9, n_span.x1 + 0.3,
-                                        y_ptap + TAP + 0.3))
         return self.channel
 
     @staticmethod
