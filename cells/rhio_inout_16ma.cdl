@@ -195,4 +195,15 @@ Xctl_a_pull_0 pdn_s_a vdd iovdd iovdd sg13_hv_pmos l=1.8e-05 w=3e-07
 Xctl_a_cap_0 iovdd pdn_s_a iovdd iovdd sg13_hv_pmos l=2e-06 w=4e-06
 Xctl_b_pull_0 pdn_s_b vdd iovdd iovdd sg13_hv_pmos l=1.8e-05 w=3e-07
 Xctl_b_cap_0 iovdd pdn_s_b iovdd iovdd sg13_hv_pmos l=2e-06 w=4e-06
+Xrx_rx_p_0 iovdd rx_in rx_px iovdd sg13_hv_pmos l=4.5e-07 w=4e-06
+Xrx_rx_p_1 rx_px rx_in rx_st iovdd sg13_hv_pmos l=4.5e-07 w=4e-06
+Xrx_rx_pf_0 rx_px rx_st iovss iovdd sg13_hv_pmos l=4.5e-07 w=3e-06
+Xrx_rx_n_0 rx_st rx_in rx_nx iovss sg13_hv_nmos l=4.5e-07 w=2e-06
+Xrx_rx_n_1 rx_nx rx_in iovss iovss sg13_hv_nmos l=4.5e-07 w=2e-06
+Xrx_rx_nf_0 rx_nx rx_st iovdd iovss sg13_hv_nmos l=4.5e-07 w=8e-07
+Xdn_dn_p_0 rx_dn rx_st vdd vdd sg13_hv_pmos l=4.5e-07 w=3e-06
+Xdn_dn_n_0 rx_dn rx_st vss iovss sg13_hv_nmos l=4.5e-07 w=1e-06
+Xrx_r pad rx_in rppd l=2.5e-06 w=2e-06
+Xrx_dn_diode iovss rx_in dantenna w=4e-06 l=8e-07
+Xrx_dp_diode rx_in iovdd dpantenna w=4e-06 l=8e-07
 .ends rhio_inout_16ma

@@ -130,13 +130,13 @@ MACRO rhio_inout_16ma
     LAYER Metal1 ;
       RECT 0.000 4.000 80.000 161.485 ;
     LAYER Metal2 ;
-      RECT 2.570 3.000 74.840 178.090 ;
+      RECT 2.570 3.000 77.305 178.090 ;
     LAYER Metal3 ;
       RECT 4.020 60.700 70.340 65.300 ;
     LAYER Via1 ;
-      RECT 2.675 4.165 74.635 161.435 ;
+      RECT 2.675 4.165 77.295 161.435 ;
     LAYER Via2 ;
-      RECT 2.925 0.685 74.635 160.800 ;
+      RECT 2.925 0.685 77.295 160.800 ;
     LAYER Via3 ;
       RECT 5.585 0.685 74.415 2.315 ;
     LAYER Via4 ;

@@ -7,7 +7,7 @@ from .draw import Box, Canvas, snap
 from .driver import Driver
 from .frame_parts import draw_pad_strip, draw_rails, keepout
 from .matrix import Block, Matrix
-from .predriver import blocks
+from .predriver import blocks, down_shift_blocks, schmitt_blocks
 
 PORTS = ("c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss")
 LINE = 0.40              # Metal2 gate line width
@@ -18,6 +18,18 @@ MATRIX_RIGHT = 69.6      # clear of the gate lines
 CONTROL_Y = 131.0        # ntap strip of the power-down pull-ups and capacitors
 CONTROL_PLACES = {"a_pull": 4.0, "a_cap": 24.5, "b_pull": 34.0, "b_cap": 54.5}
 IOVDD_RISER = (2.62, 2.92)
+
+# receiver: Schmitt trigger beside the NMOS driver under the lower iovss rail,
+# the down-shift inverter on vdd in the corridor right of the pre-driver
+RX_Y = 24.0
+RX_X = 46.0
+RX_LINE = 75.6           # rx_st up the right corridor
+DN_Y = 117.4
+DN_X = 72.6
+DN_VDD = 74.4
+DN_OUT = 76.6
+DN_VSS = 77.2
+VSS_TAP = 140.6          # vss taken off its Metal3 rail
 RISER_CLEAR = 0.55
 
 # Metal2 drain straps: 2 mA an NMOS drain and 0.67 mA a PMOS drain against
@@ -62,6 +74,15 @@ def build_inout(name, frame, rules, sizing):
     matrix.create(canvas)
     control = Matrix("ctl", control_blocks(), p_limit=CONTROL_Y + 1.0)
     control.create(canvas)
+    rx = Matrix("rx", schmitt_blocks(), p_limit=RX_Y + 5.0)
+    rx.create(canvas)
+    down = Matrix("dn", down_shift_blocks(), nwell="vdd", p_limit=DN_Y + 3.0)
+    down.create(canvas)
+    canvas.device("rx_r", "Rppd", {"port1": "pad", "port2": "rx_in"}, width=2.0, length=2.5)
+    canvas.device("rx_dn_diode", "ndiode", {"anode": "iovss", "cathode": "rx_in"},
+                  width=4.0, height=0.8)
+    canvas.device("rx_dp_diode", "pdiode", {"anode": "rx_in", "cathode": "iovdd"},
+                  width=4.0, height=0.8)
     canvas.finish_circuit(extra_nets=("pd_a", "pd_b", "pu_a", "pu_b"))
 
     draw_rails(canvas, frame, width, rules)
@@ -105,6 +126,7 @@ def build_inout(name, frame, rules, sizing):
     core.place(canvas, frame)
     ups = _predriver(canvas, matrix, core, lines, margin)
     _control(canvas, control, matrix, core, ups)
+    _receiver(canvas, rx, down, core, pmos, nmos)
     canvas.islands = [core.route(canvas, frame, margin)]
     canvas.subcircuits = _subcircuits(canvas)
 
@@ -216,6 +238,94 @@ def _control(canvas, control, matrix, core, ups):
     canvas.wire("iovdd", "Metal2", Box(x0, low.y0 + 0.1, x1, high.y1 - 0.1))
     canvas.via("iovdd", "Metal1", Box(x0 - 0.05, low.y0 + 0.2, x1 + 0.05, low.y1 - 0.2))
     canvas.via("iovdd", "Metal1", Box(x0 - 0.05, high.y0 + 0.2, x1 + 0.05, high.y1 - 0.2))
+
+
+def _receiver(canvas, rx, down, core, pmos, nmos):
+    """Secondary resistor, clamp diodes and Schmitt trigger low; the down-shift high."""
+    # Schmitt trigger with the diodes at its right, in its own matrix
+    places = {"rx_p": RX_X, "rx_pf": snap(RX_X + 2.4), "rx_n": RX_X, "rx_nf": snap(RX_X + 2.4)}
+    for block in rx.blocks:
+        block.row.x0 = places[block.name]
+    x_diode = snap(RX_X + 6.0)
+    x_tap = snap(RX_X - 0.2)
+    pad_strap = min(pmos.drain_boxes, key=lambda box: abs(box.cx - 66.0))
+    x_res = snap(pad_strap.cx)
+    y_res = 49.0
+
+    def stubs(geometry):
+        y_p, p_top, _, _, y_n, _, y_ptap = geometry
+        return [
+            ("iovdd", snap(RX_X + 4.0), RX_Y + 0.5, True),
+            ("iovss", snap(RX_X - 0.5), y_ptap + 0.5, True),
+            ("rx_in", x_diode + 0.6, y_p + 0.71, True),
+            ("rx_in", x_diode + 1.4, y_n + 0.4, True),
+            ("rx_in", x_res, y_res - 1.53, True),
+            ("rx_st", RX_LINE, DN_Y - 0.4, False),
+        ]
+
+    guess = stubs((RX_Y + 1, RX_Y + 2, 0, 0, RX_Y + 40, 0, RX_Y + 45))
+    geometry = rx.geometry(RX_Y, rx.tracks(canvas, places, guess))
+    y_p, p_top, _, _, y_n, _, y_ptap = geometry
+    channel = rx.draw(canvas, RX_Y, places, stubs(geometry))
+    channel.draw(canvas)
+
+    # diodes: the p+ one in the Schmitt trigger's well, the n+ one beside its NMOS
+    canvas.place("rx_dp_diode", x_diode + 2.0, y_p + 0.71)
+    canvas.place("rx_dn_diode", x_diode + 2.0, y_n + 0.4)
+    canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=_prim("NWell"),
+                             shape=Box(RX_X - 1.3, RX_Y - 0.7, x_diode + 4.6, p_top + 0.7).rect())
+    for name, y, ptap in (("rx_dp_diode", y_p + 0.71, True), ("rx_dn_diode", y_n + 0.4, False)):
+        box = Box(x_diode, y - 0.4, x_diode + 4.0, y + 0.4)
+        _diode_contacts(canvas, "rx_in", box, ptap)
+
+    # secondary resistor: pad strap down to its upper head, rx_in from the lower one
+    canvas.place("rx_r", x_res, y_res)
+    canvas.wire("pad", "Metal2", Box(pad_strap.x0, y_res + 1.3, pad_strap.x1, pad_strap.y0 + 0.1))
+    canvas.via("pad", "Metal1", Box(x_res - 0.6, y_res + 1.385, x_res + 0.6, y_res + 1.675))
+
+    # taps: ntap down to the NMOS driver's outer ring, ptap up to the iovss rail
+    ring = nmos.outer_ring
+    canvas.wire("iovdd", "Metal1", Box(RX_X - 0.4, ring.y1 - 0.5, RX_X + 0.4, RX_Y + 0.5))
+    piece = rx.ptap.grown(-0.3, -0.1)
+    piece = Box(piece.x0 + 1.0, piece.y0, piece.x1, piece.y1)
+    canvas.wire("iovss", "Metal2", piece)
+    canvas.via("iovss", "Metal1", piece)
+    canvas.via("iovss", "Metal2", piece)
+
+    # down-shift inverter on vdd
+    places = {"dn_p": DN_X, "dn_n": DN_X}
+    for block in down.blocks:
+        block.row.x0 = places[block.name]
+    extra = [
+        ("rx_st", RX_LINE, DN_Y - 0.4, False),
+        ("vdd", DN_VDD, DN_Y + 0.5, True),
+        ("vdd", DN_VDD, core.handover, False),
+        ("rx_dn", DN_OUT, core.handover, False),
+        ("vss", DN_VSS, VSS_TAP, False),
+    ]
+    channel = down.draw(canvas, DN_Y, places, extra)
+    channel.draw(canvas)
+    core.riser("vdd", DN_VDD)
+    core.riser("rx_dn", DN_OUT)
+    vss = Box(DN_VSS - 0.1, VSS_TAP - 0.4, DN_VSS + 0.1, VSS_TAP + 0.4)
+    canvas.wire("vss", "Metal2", vss)
+    canvas.via("vss", "Metal2", Box(vss.x0 - 0.005, VSS_TAP - 0.3, vss.x1 + 0.005, VSS_TAP + 0.3))
+    piece = down.ptap.grown(-0.3, -0.1)
+    piece = Box(piece.x0, piece.y0, min(piece.x1, DN_VDD - 0.55), piece.y1)
+    canvas.wire("iovss", "Metal2", piece)
+    canvas.via("iovss", "Metal1", piece)
+    canvas.via("iovss", "Metal2", piece)
+
+
+def _diode_contacts(canvas, net, box, ptap):
+    """Contacts and Metal1 on a clamp diode; the Metal1 overlaps it by 0.05 um (M1.c1)."""
+    from .draw import prims
+    params = {"bottom_implant": (prims["pSD"],)} if ptap else {}
+    canvas.layouter.add_wire(
+        net=canvas.nets[net], wire=prims["Cont"], bottom=prims["Activ"],
+        x=snap(box.cx), y=snap(box.cy), bottom_width=box.width, bottom_height=box.height,
+        top_width=box.width, top_height=box.height, **params)
+    canvas.wire(net, "Metal1", box.grown(0.05))
 
 
 def _places(matrix, left, nudge):

@@ -94,6 +94,16 @@ class Matrix:
             dry.add(net, x, -1.0 if y < self._p_limit else 1.0)
         return dry.assign()
 
+    def geometry(self, y_ntap, tracks):
+        """Heights of the bands: PMOS bottom and top, channel, NMOS bottom and top, ptap."""
+        y_p = y_ntap + TAP + TAP_GAP
+        p_top = y_p + max(b.w for b in self.blocks if b.pmos)
+        channel_y0 = p_top + GATE_REACH
+        channel_y1 = channel_y0 + tracks * 0.5
+        y_n = channel_y1 + GATE_REACH
+        n_top = y_n + max((b.w for b in self.blocks if not b.pmos), default=0.0)
+        return y_p, p_top, channel_y0, channel_y1, y_n, n_top, n_top + TAP_GAP
+
     def draw(self, canvas, y_ntap, places, extra_stubs=()):
         """Draw with each block's left diffusion edge at places[name]; returns the channel.
 
@@ -108,13 +118,7 @@ class Matrix:
 
         tracks = self.tracks(canvas, places, extra_stubs)
 
-        y_p = y_ntap + TAP + TAP_GAP
-        p_top = y_p + max(b.w for b in p_blocks)
-        channel_y0 = p_top + GATE_REACH
-        channel_y1 = channel_y0 + tracks * 0.5
-        y_n = channel_y1 + GATE_REACH
-        n_top = y_n + max((b.w for b in n_blocks), default=0.0)
-        y_ptap = n_top + TAP_GAP
+        y_p, p_top, channel_y0, channel_y1, y_n, n_top, y_ptap = self.geometry(y_ntap, tracks)
         self.channel = Channel(channel_y0, +1)
 
         for block in self.blocks:

@@ -53,3 +53,21 @@ def blocks(copy, order=1):
                                 [net(g, copy) for g in gates], [net(s, copy) for s in sd],
                                 width, length))
     return result
+
+
+# receiver: Schmitt trigger on iovdd and the down-shift inverter on vdd,
+# as in benches/receiver_schematic.sp
+def schmitt_blocks():
+    return [
+        Block("rx_p",  "p", ["rx_in", "rx_in"], ["iovdd", "rx_px", "rx_st"], 4.0),
+        Block("rx_pf", "p", ["rx_st"],          ["rx_px", "iovss"],          3.0),
+        Block("rx_n",  "n", ["rx_in", "rx_in"], ["rx_st", "rx_nx", "iovss"], 2.0),
+        Block("rx_nf", "n", ["rx_st"],          ["rx_nx", "iovdd"],          0.8),
+    ]
+
+
+def down_shift_blocks():
+    return [
+        Block("dn_p", "p", ["rx_st"], ["rx_dn", "vdd"], 3.0),
+        Block("dn_n", "n", ["rx_st"], ["rx_dn", "vss"], 1.0),
+    ]
