@@ -7,7 +7,7 @@ from .draw import Box, Canvas, snap
 from .driver import Driver
 from .frame_parts import draw_pad_strip, draw_rails, keepout
 from .matrix import Block, Matrix
-from .predriver import blocks, down_shift_blocks, schmitt_blocks
+from .predriver import blocks, control_blocks, down_shift_blocks, schmitt_blocks
 
 PORTS = ("c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss")
 LINE = 0.40              # Metal2 gate line width
@@ -70,19 +70,21 @@ def build_inout(name, frame, rules, sizing):
     pmos.create(canvas)
     core = Core(CORE_GROUPS)
     core.create(canvas)
-    matrix = Matrix("pre", blocks("a") + blocks("b", order=-1), p_limit=MATRIX_Y + 5.0)
+    pre, rec = sizing["predriver"], sizing["receiver"]
+    matrix = Matrix("pre", blocks("a", pre) + blocks("b", pre, order=-1), p_limit=MATRIX_Y + 5.0)
     matrix.create(canvas)
-    control = Matrix("ctl", control_blocks(), p_limit=CONTROL_Y + 1.0)
+    control = Matrix("ctl", control_blocks(pre), p_limit=CONTROL_Y + 1.0)
     control.create(canvas)
-    rx = Matrix("rx", schmitt_blocks(), p_limit=RX_Y + 5.0)
+    rx = Matrix("rx", schmitt_blocks(rec), p_limit=RX_Y + 5.0)
     rx.create(canvas)
-    down = Matrix("dn", down_shift_blocks(), nwell="vdd", p_limit=DN_Y + 3.0)
+    down = Matrix("dn", down_shift_blocks(rec), nwell="vdd", p_limit=DN_Y + 3.0)
     down.create(canvas)
-    canvas.device("rx_r", "Rppd", {"port1": "pad", "port2": "rx_in"}, width=2.0, length=2.5)
+    canvas.device("rx_r", "Rppd", {"port1": "pad", "port2": "rx_in"},
+                  width=rec["rppd_w"], length=rec["rppd_l"])
     canvas.device("rx_dn_diode", "ndiode", {"anode": "iovss", "cathode": "rx_in"},
-                  width=4.0, height=0.8)
+                  width=rec["dn_w"], height=rec["dn_l"])
     canvas.device("rx_dp_diode", "pdiode", {"anode": "rx_in", "cathode": "iovdd"},
-                  width=4.0, height=0.8)
+                  width=rec["dp_w"], height=rec["dp_l"])
     canvas.finish_circuit(extra_nets=("pd_a", "pd_b", "pu_a", "pu_b"))
 
     draw_rails(canvas, frame, width, rules)
@@ -126,7 +128,7 @@ def build_inout(name, frame, rules, sizing):
     core.place(canvas, frame)
     ups = _predriver(canvas, matrix, core, lines, margin)
     _control(canvas, control, matrix, core, ups)
-    _receiver(canvas, rx, down, core, pmos, nmos)
+    _receiver(canvas, rx, down, core, pmos, nmos, rec)
     canvas.islands = [core.route(canvas, frame, margin)]
     canvas.subcircuits = _subcircuits(canvas)
 
@@ -194,16 +196,6 @@ RISER_GAP = 0.50
 RISER_PITCH = 0.45
 
 
-def control_blocks():
-    """Power-down pull-up and MOS capacitor of each copy, long devices kept apart."""
-    found = []
-    for copy in ("a", "b"):
-        node = f"pdn_s_{copy}"
-        found.append(Block(f"{copy}_pull", "p", ["vdd"], [node, "iovdd"], 0.3, 18.0))
-        found.append(Block(f"{copy}_cap", "p", [node], ["iovdd", "iovdd"], 4.0, 2.0))
-    return found
-
-
 def _control(canvas, control, matrix, core, ups):
     """Pull-ups and capacitors above the pre-driver matrix, on their own channel."""
     extra = [(net, x, CONTROL_Y - 0.5, False) for net, x in ups]
@@ -240,7 +232,7 @@ def _control(canvas, control, matrix, core, ups):
     canvas.via("iovdd", "Metal1", Box(x0 - 0.05, high.y0 + 0.2, x1 + 0.05, high.y1 - 0.2))
 
 
-def _receiver(canvas, rx, down, core, pmos, nmos):
+def _receiver(canvas, rx, down, core, pmos, nmos, rec):
     """Secondary resistor, clamp diodes and Schmitt trigger low; the down-shift high."""
     # Schmitt trigger with the diodes at its right, in its own matrix
     places = {"rx_p": RX_X, "rx_pf": snap(RX_X + 2.4), "rx_n": RX_X, "rx_nf": snap(RX_X + 2.4)}
@@ -257,8 +249,8 @@ def _receiver(canvas, rx, down, core, pmos, nmos):
         return [
             ("iovdd", snap(RX_X + 4.0), RX_Y + 0.5, True),
             ("iovss", snap(RX_X - 0.5), y_ptap + 0.5, True),
-            ("rx_in", x_diode + 0.6, y_p + 0.71, True),
-            ("rx_in", x_diode + 1.4, y_n + 0.4, True),
+            ("rx_in", x_diode + 0.6, y_p + 0.31 + rec["dp_l"] / 2, True),
+            ("rx_in", x_diode + 1.4, y_n + rec["dn_l"] / 2, True),
             ("rx_in", x_res, y_res - 1.53, True),
             ("rx_st", RX_LINE, DN_Y - 0.4, False),
         ]
@@ -270,12 +262,16 @@ def _receiver(canvas, rx, down, core, pmos, nmos):
     channel.draw(canvas)
 
     # diodes: the p+ one in the Schmitt trigger's well, the n+ one beside its NMOS
-    canvas.place("rx_dp_diode", x_diode + 2.0, y_p + 0.71)
-    canvas.place("rx_dn_diode", x_diode + 2.0, y_n + 0.4)
+    y_dp = y_p + 0.31 + rec["dp_l"] / 2
+    y_dn = y_n + rec["dn_l"] / 2
+    canvas.place("rx_dp_diode", x_diode + rec["dp_w"] / 2, y_dp)
+    canvas.place("rx_dn_diode", x_diode + rec["dn_w"] / 2, y_dn)
     canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=_prim("NWell"),
-                             shape=Box(RX_X - 1.3, RX_Y - 0.7, x_diode + 4.6, p_top + 0.7).rect())
-    for name, y, ptap in (("rx_dp_diode", y_p + 0.71, True), ("rx_dn_diode", y_n + 0.4, False)):
-        box = Box(x_diode, y - 0.4, x_diode + 4.0, y + 0.4)
+                             shape=Box(RX_X - 1.3, RX_Y - 0.7, x_diode + rec["dp_w"] + 0.6,
+                                       p_top + 0.7).rect())
+    for width, length, y, ptap in ((rec["dp_w"], rec["dp_l"], y_dp, True),
+                                   (rec["dn_w"], rec["dn_l"], y_dn, False)):
+        box = Box(x_diode, y - length / 2, x_diode + width, y + length / 2)
         _diode_contacts(canvas, "rx_in", box, ptap)
 
     # secondary resistor: pad strap down to its upper head, rx_in from the lower one

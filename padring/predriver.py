@@ -1,52 +1,63 @@
 # ---------------------------------------------------------------------------
-# predriver.py: ring-side devices of one pre-driver copy
+# predriver.py: ring-side devices of the bidirectional cell
 # ---------------------------------------------------------------------------
 
 from .matrix import Block
 
 # The ring-side gates are drawn as plain devices with the sizes of the
-# c4m-flexcell thick-oxide gates (NMOS 1.12 um, PMOS 1.19 um), so that every
-# ring-side device shares one routing channel. Names follow the schematic
-# bench, benches/predriver_schematic.sp; widths are one finger each.
-GLOBAL = ("iovss", "iovdd", "vdd")
-
-NMOS = (
-    ("lspu1",  ["pu_c", "pu_c"],      ["pu_lsb", "iovss", "pu_lsb"], 10.0, 0.45),
-    ("lspu2",  ["pu_cb", "pu_cb"],    ["pu_ls", "iovss", "pu_ls"],   10.0, 0.45),
-    ("nand",   ["pu_lsb", "pdn_b"],   ["iovss", "nx", "pu_m"],        1.12, 0.45),
-    ("pu1",    ["pu_m"],              ["pu_1", "iovss"],              3.0, 0.45),
-    ("pu",     ["pu_1", "pu_1"],      ["pu", "iovss", "pu"],          7.5, 0.45),
-    ("sense",  ["vdd"],               ["pdn_s", "iovss"],             0.4, 3.0),
-    ("pdninv", ["pdn_s", "pdn_b"],    ["pdn_b", "iovss", "pdn"],      1.12, 0.45),
-    ("lspd1",  ["pd_c", "pd_c"],      ["pd_lsb", "iovss", "pd_lsb"], 10.0, 0.45),
-    ("lspd2",  ["pd_cb", "pd_cb"],    ["pd_ls", "iovss", "pd_ls"],   10.0, 0.45),
-    ("nor",    ["pd_lsb", "pdn"],     ["iovss", "pd_m", "iovss"],     1.12, 0.45),
-    ("pd1",    ["pd_m"],              ["pd_1", "iovss"],              2.0, 0.45),
-    ("pd",     ["pd_1"],              ["pd", "iovss"],               10.0, 0.45),
-)
-
-PMOS = (
-    ("lspu",   ["pu_ls", "pu_lsb"],   ["pu_lsb", "iovdd", "pu_ls"],   0.5, 0.45),
-    ("nand",   ["pu_lsb", "pdn_b"],   ["iovdd", "pu_m", "iovdd"],     1.19, 0.45),
-    ("pu1",    ["pu_m"],              ["pu_1", "iovdd"],              6.0, 0.45),
-    ("pu",     ["pu_1"] * 3,          ["pu", "iovdd", "pu", "iovdd"], 10.0, 0.45),
-    ("pdninv", ["pdn_s", "pdn_b"],    ["pdn_b", "iovdd", "pdn"],      1.19, 0.45),
-    ("lspd",   ["pd_ls", "pd_lsb"],   ["pd_lsb", "iovdd", "pd_ls"],   0.5, 0.45),
-    ("nor",    ["pd_lsb", "pdn"],     ["iovdd", "px", "pd_m"],        1.19, 0.45),
-    ("pd1",    ["pd_m"],              ["pd_1", "iovdd"],              4.0, 0.45),
-    ("pd",     ["pd_1"],              ["pd", "iovdd"],               10.0, 0.45),
-)
+# c4m-flexcell thick-oxide gates, so that every ring-side device shares one
+# routing channel. The devices follow the schematic benches,
+# benches/predriver_schematic.sp and benches/receiver_schematic.sp.
+GLOBAL = ("iovss", "iovdd", "vdd", "vss")
 
 
 def net(name, copy):
-    """Net of a copy: shared supplies keep their names, the rest take the copy's suffix."""
+    """Net of a copy: supplies keep their names, the rest take the copy's suffix."""
     return name if name in GLOBAL else f"{name}_{copy}"
 
 
-def blocks(copy, order=1):
-    """The blocks of one copy, N first; order -1 reverses them left to right."""
+def _tables(p):
+    gate_n, gate_p, l = p["gate_nmos_w"], p["gate_pmos_w"], p["gate_l"]
+    ls = p["ls_nmos_fingers"]
+    nmos = (
+        ("lspu1",  ["pu_c"] * ls,   _alternate("pu_lsb", "iovss", ls),  p["ls_nmos_w"], l),
+        ("lspu2",  ["pu_cb"] * ls,  _alternate("pu_ls", "iovss", ls),   p["ls_nmos_w"], l),
+        ("nand",   ["pu_lsb", "pdn_b"], ["iovss", "nx", "pu_m"],        gate_n, l),
+        ("pu1",    ["pu_m"],         ["pu_1", "iovss"],                 p["pu1_nmos_w"], l),
+        ("pu",     ["pu_1"] * p["pu_nmos_fingers"],
+                   _alternate("pu", "iovss", p["pu_nmos_fingers"]),     p["pu_nmos_w"], l),
+        ("sense",  ["vdd"],          ["pdn_s", "iovss"],                p["sense_w"], p["sense_l"]),
+        ("pdninv", ["pdn_s", "pdn_b"], ["pdn_b", "iovss", "pdn"],       gate_n, l),
+        ("lspd1",  ["pd_c"] * ls,   _alternate("pd_lsb", "iovss", ls),  p["ls_nmos_w"], l),
+        ("lspd2",  ["pd_cb"] * ls,  _alternate("pd_ls", "iovss", ls),   p["ls_nmos_w"], l),
+        ("nor",    ["pd_lsb", "pdn"], ["iovss", "pd_m", "iovss"],       gate_n, l),
+        ("pd1",    ["pd_m"],         ["pd_1", "iovss"],                 p["pd1_nmos_w"], l),
+        ("pd",     ["pd_1"],         ["pd", "iovss"],                   p["pd_nmos_w"], l),
+    )
+    pmos = (
+        ("lspu",   ["pu_ls", "pu_lsb"], ["pu_lsb", "iovdd", "pu_ls"],   p["ls_pmos_w"], l),
+        ("nand",   ["pu_lsb", "pdn_b"], ["iovdd", "pu_m", "iovdd"],     gate_p, l),
+        ("pu1",    ["pu_m"],         ["pu_1", "iovdd"],                 p["pu1_pmos_w"], l),
+        ("pu",     ["pu_1"] * p["pu_pmos_fingers"],
+                   _alternate("pu", "iovdd", p["pu_pmos_fingers"]),     p["pu_pmos_w"], l),
+        ("pdninv", ["pdn_s", "pdn_b"], ["pdn_b", "iovdd", "pdn"],       gate_p, l),
+        ("lspd",   ["pd_ls", "pd_lsb"], ["pd_lsb", "iovdd", "pd_ls"],   p["ls_pmos_w"], l),
+        ("nor",    ["pd_lsb", "pdn"], ["iovdd", "px", "pd_m"],          gate_p, l),
+        ("pd1",    ["pd_m"],         ["pd_1", "iovdd"],                 p["pd1_pmos_w"], l),
+        ("pd",     ["pd_1"],         ["pd", "iovdd"],                   p["pd_pmos_w"], l),
+    )
+    return nmos, pmos
+
+
+def _alternate(drain, source, fingers):
+    """Diffusion stripes of fingers gates: drain, source, drain, ..."""
+    return [drain if index % 2 == 0 else source for index in range(fingers + 1)]
+
+
+def blocks(copy, sizes, order=1):
+    """The pre-driver blocks of one copy, N first; order -1 reverses them left to right."""
     result = []
-    for kind, table in (("n", NMOS), ("p", PMOS)):
+    for kind, table in zip(("n", "p"), _tables(sizes)):
         rows = table if order > 0 else tuple(reversed(table))
         for name, gates, sd, width, length in rows:
             result.append(Block(f"{copy}_{kind}_{name}", kind,
@@ -55,19 +66,31 @@ def blocks(copy, order=1):
     return result
 
 
-# receiver: Schmitt trigger on iovdd and the down-shift inverter on vdd,
-# as in benches/receiver_schematic.sp
-def schmitt_blocks():
+def control_blocks(sizes):
+    """Power-down pull-up and MOS capacitor of each copy, long devices kept apart."""
+    found = []
+    for copy in ("a", "b"):
+        node = f"pdn_s_{copy}"
+        found.append(Block(f"{copy}_pull", "p", ["vdd"], [node, "iovdd"],
+                           sizes["pull_w"], sizes["pull_l"]))
+        found.append(Block(f"{copy}_cap", "p", [node], ["iovdd", "iovdd"],
+                           sizes["cap_w"], sizes["cap_l"]))
+    return found
+
+
+def schmitt_blocks(r):
+    """Schmitt trigger on iovdd."""
     return [
-        Block("rx_p",  "p", ["rx_in", "rx_in"], ["iovdd", "rx_px", "rx_st"], 4.0),
-        Block("rx_pf", "p", ["rx_st"],          ["rx_px", "iovss"],          3.0),
-        Block("rx_n",  "n", ["rx_in", "rx_in"], ["rx_st", "rx_nx", "iovss"], 2.0),
-        Block("rx_nf", "n", ["rx_st"],          ["rx_nx", "iovdd"],          0.8),
+        Block("rx_p",  "p", ["rx_in", "rx_in"], ["iovdd", "rx_px", "rx_st"], r["st_pmos_w"], r["st_l"]),
+        Block("rx_pf", "p", ["rx_st"],          ["rx_px", "iovss"],          r["st_fb_pmos_w"], r["st_l"]),
+        Block("rx_n",  "n", ["rx_in", "rx_in"], ["rx_st", "rx_nx", "iovss"], r["st_nmos_w"], r["st_l"]),
+        Block("rx_nf", "n", ["rx_st"],          ["rx_nx", "iovdd"],          r["st_fb_nmos_w"], r["st_l"]),
     ]
 
 
-def down_shift_blocks():
+def down_shift_blocks(r):
+    """Down-shift inverter on vdd; its NMOS body is the common substrate."""
     return [
-        Block("dn_p", "p", ["rx_st"], ["rx_dn", "vdd"], 3.0),
-        Block("dn_n", "n", ["rx_st"], ["rx_dn", "vss"], 1.0),
+        Block("dn_p", "p", ["rx_st"], ["rx_dn", "vdd"], r["down_pmos_w"], r["st_l"]),
+        Block("dn_n", "n", ["rx_st"], ["rx_dn", "vss"], r["down_nmos_w"], r["st_l"]),
     ]

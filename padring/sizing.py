@@ -67,15 +67,28 @@ SCHEMA = {
             "ring_space":    (float, POSITIVE),
         },
         "predriver": {
-            "ls_nmos_w":     (float, POSITIVE),
-            "ls_nmos_l":     (float, POSITIVE),
-            "ls_pmos_w":     (float, POSITIVE),
-            "ls_pmos_l":     (float, POSITIVE),
-            "buf_stages":    (int, POSITIVE),
-            "pd_sense_w":    (float, POSITIVE),
-            "pd_sense_l":    (float, POSITIVE),
-            "pd_pull_w":     (float, POSITIVE),
-            "pd_pull_l":     (float, POSITIVE),
+            "ls_nmos_w":       (float, POSITIVE),
+            "ls_nmos_fingers": (int, POSITIVE),
+            "ls_pmos_w":       (float, POSITIVE),
+            "gate_nmos_w":     (float, POSITIVE),
+            "gate_pmos_w":     (float, POSITIVE),
+            "gate_l":          (float, POSITIVE),
+            "pu1_nmos_w":      (float, POSITIVE),
+            "pu1_pmos_w":      (float, POSITIVE),
+            "pu_nmos_w":       (float, POSITIVE),
+            "pu_nmos_fingers": (int, POSITIVE),
+            "pu_pmos_w":       (float, POSITIVE),
+            "pu_pmos_fingers": (int, POSITIVE),
+            "pd1_nmos_w":      (float, POSITIVE),
+            "pd1_pmos_w":      (float, POSITIVE),
+            "pd_nmos_w":       (float, POSITIVE),
+            "pd_pmos_w":       (float, POSITIVE),
+            "sense_w":         (float, POSITIVE),
+            "sense_l":         (float, POSITIVE),
+            "pull_w":          (float, POSITIVE),
+            "pull_l":          (float, POSITIVE),
+            "cap_w":           (float, POSITIVE),
+            "cap_l":           (float, POSITIVE),
         },
         "receiver": {
             "rppd_w":        (float, POSITIVE),
@@ -97,9 +110,7 @@ SCHEMA = {
 
 # Sections whose keys may be left out until the generator draws them. Every
 # key of every other section is required.
-PLACEHOLDER_SECTIONS = {
-    "inout": ("predriver", "receiver"),
-}
+PLACEHOLDER_SECTIONS = {}
 
 
 def check_schema(schema):

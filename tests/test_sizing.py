@@ -35,8 +35,8 @@ def test_inout(inout):
     assert inout["driver"]["pmos_rows"] == 3
     assert inout["guard"]["ring_space"] == 2.0
     assert isinstance(inout["guard"]["ring_space"], float)
-    assert inout["predriver"] == {"ls_nmos_w": 2.0, "buf_stages": 3}
-    assert "receiver" not in inout
+    assert inout["predriver"]["ls_nmos_fingers"] == 3
+    assert inout["receiver"]["rppd_l"] == 2.5
 
 
 def test_filler():
@@ -90,9 +90,16 @@ def test_driver_limits(inout, key, value, good):
             validate_sizing(data)
 
 
-def test_placeholder_count(inout):
-    with pytest.raises(SizingError, match=r"\[predriver\] buf_stages must be an integer above 0"):
-        validate_sizing(changed(inout, "predriver", "buf_stages", 0))
+def test_predriver_count(inout):
+    with pytest.raises(SizingError, match=r"\[predriver\] ls_nmos_fingers must be an integer above 0"):
+        validate_sizing(changed(inout, "predriver", "ls_nmos_fingers", 0))
+
+
+def test_receiver_is_required(inout):
+    data = copy.deepcopy(inout)
+    del data["receiver"]["st_l"]
+    with pytest.raises(SizingError, match=r"\[receiver\] lacks st_l"):
+        validate_sizing(data)
 
 
 @pytest.mark.parametrize("widths, message", [
