@@ -74,8 +74,12 @@ The table below gives each finding with its fix and its cover.
        and holds PU high and PD low until ``vdd`` is present. The two
        controls share no node (architecture, section 3.1).
      - The schematic bench ``benches/predriver_schematic.sp`` for the
-       circuit. The power-down bench of build-order step 2, not built yet,
-       for the figure (pad current at most 1 uA).
+       circuit (``python -m padring.schematic_bench``: PU at ``iovdd`` and PD
+       at 0 V with ``vdd`` at 0 V, at tt and ss). The control of each copy
+       is drawn in ``rhio_inout_16ma`` and matches its CDL in lvs, and
+       ``tests/test_sizing_benches.py`` holds the drawn sizes equal to the
+       bench's. The power-down bench of build-order step 2, not built yet,
+       for the figure on the extracted netlist (pad current at most 1 uA).
    * - R5
      - The upset study overruns its budget and stalls. Striking every
        cross-copy pair in both polarities needs 1,568 to 2,048 runs per
@@ -111,9 +115,12 @@ The table below gives each finding with its fix and its cover.
      - A thick-oxide Schmitt trigger on ``iovdd`` with trip points between
        0.8 V and 2.0 V, and a receiver bench with OE low (architecture,
        sections 3.1 and 6.4).
-     - Not built yet. The receiver bench of build-order step 2, with its
-       trip-point rows and one pad to ``p2c`` delay against the Liberty
-       table.
+     - The schematic bench ``benches/receiver_schematic.sp``: trip points
+       1.71 V rising and 1.17 V falling at tt, 1.64 V and 1.11 V at ss, by
+       DC sweeps (``python -m padring.schematic_bench``). The receiver is
+       drawn in ``rhio_inout_16ma``. The receiver bench of build-order
+       step 2, not built yet, measures the extracted cell and compares one
+       pad to ``p2c`` delay with the Liberty table.
    * - R8
      - The clamp's time constant is bounded from below only. At tt a clamp
        of 26 us draws 19.6 nA on a 1 ms ramp and passes, but draws 0.22 mA
@@ -430,19 +437,23 @@ hand.
        powered up in the wrong state then drives the pad and draws 17.5 to
        27.7 mA of crowbar current on a 1 ms ``vdd`` ramp. Simulated on the
        kit's models by the same review.
-     - The override must also reset each shifter to its safe state while
-       it is asserted, or release only once the shifters can be written.
-       The schematic changes with the drawing of the pre-driver.
-     - Not covered yet. The power-down bench of build-order step 2, run on
-       a ``vdd`` ramp.
+     - The control now releases only once the shifters can be written. The
+       level-shifter NMOS grew to 20 um and its PMOS shrank to 0.5 um, so
+       the shifters flip down to ``vdd`` 0.75 V (tt) and 0.73 V (ss), and
+       the control's threshold rose to 0.90 V and 0.81 V. These are the
+       drawn sizes.
+     - ``python -m padring.schematic_bench``: the truth table holds at all
+       four rows 50 mV above the threshold at tt and ss (truth_rows_trip).
+       Later the power-down bench of build-order step 2 on a ``vdd`` ramp.
    * - C3
      - The power-down sense draws 1.68 uA (tt) and 0.93 uA (ss) from
        ``iovdd`` in each copy with ``vdd`` up, against the aim of 1 uA.
        Simulated by the same review.
-     - A 0.3 um by 54 um pull-up draws 0.56 uA at tt, together with the
-       fix of C2, which it moves.
-     - Not covered yet. The pre-driver schematic bench and the supply
-       current of the power-down bench.
+     - The pull-up is 0.3 um by 18 um with its gate on ``vdd`` instead of
+       ``iovss``, and the sense NMOS is 0.4 um by 3 um. Each control draws
+       0.55 uA at tt and 0.30 uA at ss with ``vdd`` up. These are the drawn
+       sizes.
+     - ``python -m padring.schematic_bench`` (static_on, limit 1 uA).
    * - C4
      - Each NMOS drain strap of ``rhio_inout_16ma`` is Metal2 0.5 um wide
        and carries 2 mA at IOL 16 mA, twice the kit's Metal2

@@ -47,7 +47,29 @@ The table below gives the cells built so far.
 | cell | size (um) | contents |
 |---|---|---|
 | `rhio_filler_1`, `_2`, `_5`, `_10` | N x 180 | rails on Metal3 to TopMetal2, an NWell band on iovdd (y 5.38 to 61.62 um) with ntap strips and a pSD band on iovss (y 64.82 to 140.35 um) with ptap strips, both running through the edges as the kit's cells draw them; the 5 and 10 um fillers tie the strips to their Metal3 rails |
-| `rhio_inout_16ma` | 80 x 180 | rails, pad strip, the split output driver (8 NMOS and 8 PMOS fingers, each in its double guard ring, pad-side drains drawn as the kit draws them), the kit's edge bands, and the core-side decode gates of both copies on the vss island; the level shifters, power-down control, ring-side buffers and receiver are not drawn yet, so the cell does not yet drive its pad from `c2p` |
+| `rhio_inout_16ma` | 80 x 180 | the whole circuit of the bidirectional cell: split output driver (8 NMOS and 8 PMOS fingers, each in its double guard ring, pad-side drains drawn as the kit draws them), pre-driver of copies A and B (level shifters, power-down control, override gates, buffers), receiver (rppd, clamp diodes, Schmitt trigger, down-shift inverter), core-side decode and `p2c` buffer on the vss island, the kit's edge bands |
+
+The layout of `rhio_inout_16ma` is placed in bands from the pad upward,
+as the table below gives them (y in um).
+
+| y | contents |
+|---|---|
+| 0 to 3 | pad strip, Metal2 to TopMetal2 |
+| 4 to 20 | NMOS driver at the right; Schmitt trigger, clamp diodes and rppd above it (24 to 52) |
+| 61 to 65 | Metal3 bus joining the PMOS drains to the pad |
+| 66 to 84 | PMOS driver at the left, its four gate lines on Metal2 at its right |
+| 95 to 130 | pre-driver gate matrix of both copies: PMOS band, routing channel, NMOS band |
+| 117 to 129 | down-shift inverter on vdd, right of the matrix |
+| 131 to 140 | power-down pull-ups and MOS capacitors |
+| 150 to 164 | core-side decode and `p2c` buffer (c4m-flexcell) on the DigiBnd/DigiSub island |
+
+The ring-side gates are plain thick-oxide devices with the sizes of the
+c4m-flexcell thick-oxide gates, drawn in one gate matrix so that every
+ring-side net routes in one channel (`padring/matrix.py`). The device
+sizes come from `sizing/rhio_inout_16ma.toml`, and
+`tests/test_sizing_benches.py` holds them equal to the schematic benches
+`benches/predriver_schematic.sp` and `benches/receiver_schematic.sp`
+(`python -m padring.schematic_bench` runs both at tt and ss).
 
 Apart from the edge bands, every well, diffusion, poly, Metal1 and Metal2
 shape keeps 2.42 um from the left and right edges (the kit's NWell overhang
