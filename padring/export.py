@@ -55,12 +55,20 @@ def _labels_on_pins(layout, top, pins):
         top.shapes(index).insert(db.DText(net, db.DTrans(box.cx, box.cy)))
 
 
-def write_cdl(canvas, path, subcircuits=()):
-    """CDL from the canvas circuit, never from the layout."""
+def write_cdl(canvas, path, subcircuits=(), substrate="iovss"):
+    """CDL from the canvas circuit, never from the layout.
+
+    PDKMaster writes rppd with its two ends only; the kit's model also takes
+    the body, which is the common substrate, so it is added here.
+    """
     lines = [f"* {canvas.name}: written by padring from its device list"]
     for circuit in subcircuits:
         lines.append(kit.netlistfab.export_circuit(circuit).rstrip())
-    lines.append(kit.netlistfab.export_circuit(canvas.circuit).rstrip())
+    for line in kit.netlistfab.export_circuit(canvas.circuit).rstrip().splitlines():
+        words = line.split()
+        if len(words) > 3 and words[0].startswith("X") and words[3] == "rppd":
+            line = " ".join(words[:3] + [substrate] + words[3:])
+        lines.append(line)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

@@ -49,3 +49,16 @@ def test_built_cells_are_original_against_the_kit_io_library():
         assert original.judge(shapes, kit) == [], path.name
         judged += 1
     assert judged >= 2
+
+
+def test_cdl_gives_rppd_its_body(tmp_path):
+    from padring.draw import Canvas
+    from padring.export import write_cdl
+    canvas = Canvas("rhio_cdl_probe", ["a", "b", "g", "iovss"])
+    canvas.device("r0", "Rppd", {"port1": "a", "port2": "b"}, width=2.0, length=2.5)
+    canvas.device("m0", "sg13g2_hv_nmos", {"sourcedrain1": "a", "sourcedrain2": "b",
+                                           "gate": "g", "bulk": "iovss"}, w=1.0, l=0.45)
+    canvas.finish_circuit()
+    lines = write_cdl(canvas, tmp_path / "probe.cdl").read_text().splitlines()
+    assert "Xr0 a b iovss rppd l=2.5e-06 w=2e-06" in lines
+    assert "Xm0 a g b iovss sg13_hv_nmos l=4.5e-07 w=1e-06" in lines
