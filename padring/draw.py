@@ -139,6 +139,16 @@ class Canvas:
         self.layouter.layout.boundary = box.rect()
 
 
+def contacts(canvas, net, box, ptap=False):
+    """A contact array filling a diffusion box, with the pSD implant for a ptap."""
+    params = {"bottom_implant": (prims["pSD"],)} if ptap else {}
+    canvas.layouter.add_wire(
+        net=canvas.nets[net], wire=prims["Cont"], bottom=prims["Activ"],
+        x=snap(box.cx), y=snap(box.cy),
+        bottom_width=snap_down(box.width), bottom_height=snap_down(box.height),
+        top_width=snap_down(box.width), top_height=snap_down(box.height), **params)
+
+
 # ---------------------------------------------------------------------------
 # guard rings
 # ---------------------------------------------------------------------------

@@ -2,16 +2,14 @@
 # filler.py: filler cells of the pad ring
 # ---------------------------------------------------------------------------
 
-from .draw import Box, Canvas, prims, snap, snap_down
-from .frame_parts import SUPPLIES, draw_rails
+from .draw import Box, Canvas, contacts, prims
+from .frame_parts import NWELL_BAND, PSD_BAND, SUPPLIES, draw_rails
 
 # The kit's pad cells carry an NWell band on iovdd and a pSD band on iovss
 # that run through their left and right edges; a filler continues both to its
 # boundary, where the kit's overhang merges with them, and ties them to their
 # rails where it is wide enough to hold the straps clear of its edges. Tap
 # metal runs to the boundary, because the kit's wide tap metal does.
-NWELL_BAND = (5.38, 61.62)
-PSD_BAND = (64.82, 140.35)
 NTAPS = ((19.0, 20.0), (47.0, 48.0))
 PTAPS = ((77.0, 78.0), (105.0, 106.0), (129.5, 130.5))
 TAP_INSET = 0.30
@@ -36,28 +34,18 @@ def build_filler(width, frame, rules):
         box = Box(TAP_INSET, y0, width - TAP_INSET, y1)
         canvas.wire("iovdd", "Activ", box)
         canvas.wire("iovdd", "Metal1", Box(0, y0, width, y1))
-        _contacts(canvas, "iovdd", box, ptap=False)
+        contacts(canvas, "iovdd", box)
     for y0, y1 in PTAPS:
         box = Box(TAP_INSET, y0, width - TAP_INSET, y1)
         canvas.wire("iovss", "Activ", box)
         canvas.wire("iovss", "Metal1", Box(0, y0, width, y1))
-        _contacts(canvas, "iovss", box, ptap=True)
+        contacts(canvas, "iovss", box, ptap=True)
 
     if width >= TIED_WIDTH:
         _tie(canvas, width, frame)
 
     canvas.boundary(Box(0, 0, width, frame.height))
     return canvas
-
-
-def _contacts(canvas, net, box, ptap):
-    inner = box
-    params = {"bottom_implant": (prims["pSD"],)} if ptap else {}
-    canvas.layouter.add_wire(
-        net=canvas.nets[net], wire=prims["Cont"], bottom=prims["Activ"],
-        x=snap(inner.cx), y=snap(inner.cy),
-        bottom_width=snap_down(inner.width), bottom_height=snap_down(inner.height),
-        top_width=snap_down(inner.width), top_height=snap_down(inner.height), **params)
 
 
 def _tie(canvas, width, frame):

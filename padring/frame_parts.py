@@ -5,6 +5,11 @@
 from .draw import Box, METALS
 
 SUPPLIES = ("iovdd", "iovss", "vdd", "vss")
+
+# The kit's pad cells carry an NWell band on iovdd and a pSD band on iovss
+# through their left and right edges (y in um).
+NWELL_BAND = (5.38, 61.62)
+PSD_BAND = (64.82, 140.35)
 TOP_METAL_WIDTH = {"TopMetal1": "TM1.a", "TopMetal2": "TM2.a"}
 
 

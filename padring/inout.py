@@ -3,10 +3,10 @@
 # ---------------------------------------------------------------------------
 
 from .core import Core
-from .draw import Box, Canvas, snap
+from .draw import Box, Canvas, contacts, prims, snap
 from .driver import Driver
-from .frame_parts import draw_pad_strip, draw_rails, keepout
-from .matrix import Block, Matrix
+from .frame_parts import NWELL_BAND, PSD_BAND, draw_pad_strip, draw_rails, keepout
+from .matrix import Matrix
 from .predriver import blocks, control_blocks, down_shift_blocks, schmitt_blocks
 
 PORTS = ("c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss")
@@ -40,10 +40,6 @@ PMOS_DRAIN_STRAP = 1.00
 # PMOS drains meet on a Metal3 bus in the gap between the rails; those clear
 # of the NMOS driver carry on down to the pad strip
 PAD_BUS = (60.70, 65.30)
-
-# the kit's edge bands: an NWell band on iovdd and a pSD band on iovss
-NWELL_BAND = (5.38, 61.62)
-PSD_BAND = (64.82, 140.35)
 
 # left edges of the core-side gate groups; each gate line path keeps 10 um
 # from the others, clear of the c2p and c2p_en pins and of the p2c buffer
@@ -266,7 +262,7 @@ def _receiver(canvas, rx, down, core, pmos, nmos, rec):
     y_dn = y_n + rec["dn_l"] / 2
     canvas.place("rx_dp_diode", x_diode + rec["dp_w"] / 2, y_dp)
     canvas.place("rx_dn_diode", x_diode + rec["dn_w"] / 2, y_dn)
-    canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=_prim("NWell"),
+    canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=prims["NWell"],
                              shape=Box(RX_X - 1.3, RX_Y - 0.7, x_diode + rec["dp_w"] + 0.6,
                                        p_top + 0.7).rect())
     for width, length, y, ptap in ((rec["dp_w"], rec["dp_l"], y_dp, True),
@@ -315,12 +311,7 @@ def _receiver(canvas, rx, down, core, pmos, nmos, rec):
 
 def _diode_contacts(canvas, net, box, ptap):
     """Contacts and Metal1 on a clamp diode; the Metal1 overlaps it by 0.05 um (M1.c1)."""
-    from .draw import prims
-    params = {"bottom_implant": (prims["pSD"],)} if ptap else {}
-    canvas.layouter.add_wire(
-        net=canvas.nets[net], wire=prims["Cont"], bottom=prims["Activ"],
-        x=snap(box.cx), y=snap(box.cy), bottom_width=box.width, bottom_height=box.height,
-        top_width=box.width, top_height=box.height, **params)
+    contacts(canvas, net, box, ptap)
     canvas.wire(net, "Metal1", box.grown(0.05))
 
 
@@ -388,40 +379,24 @@ def _edge_bands(canvas, nmos, pmos, width):
     for x0, x1, edge0, edge1 in ((0.30, 0.86, 0.0, 1.62), (width - 0.86, width - 0.30,
                                                           width - 1.62, width)):
         ntap = Box(x0, NWELL_BAND[0] + 0.62, x1, NWELL_BAND[1] - 0.62)
-        canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=_prim("NWell"),
+        canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=prims["NWell"],
                                  shape=Box(edge0, NWELL_BAND[0], edge1, NWELL_BAND[1]).rect())
         canvas.wire("iovdd", "Activ", ntap)
         canvas.wire("iovdd", "Metal1", Box(edge0 if edge0 == 0.0 else ntap.x0, ntap.y0,
                                            ntap.x1 if edge0 == 0.0 else width, ntap.y1))
-        _contact_column(canvas, "iovdd", ntap, ptap=False)
+        contacts(canvas, "iovdd", ntap)
         ptap = Box(x0, PSD_BAND[0] + 0.18, x1, PSD_BAND[1] - 0.18)
         canvas.shape("pSD", Box(edge0, PSD_BAND[0], edge1, PSD_BAND[1]))
         canvas.wire("iovss", "Activ", ptap)
         canvas.wire("iovss", "Metal1", Box(edge0 if edge0 == 0.0 else ptap.x0, ptap.y0,
                                            ptap.x1 if edge0 == 0.0 else width, ptap.y1))
-        _contact_column(canvas, "iovss", ptap, ptap=True)
+        contacts(canvas, "iovss", ptap, ptap=True)
 
     # NWell columns tied to the NMOS outer ring on Metal1
     ring = nmos.outer_ring
     y0 = NWELL_BAND[0] + 0.62
     canvas.wire("iovdd", "Metal1", Box(0.0, y0, ring.x0 + 0.5, y0 + 1.0))
     canvas.wire("iovdd", "Metal1", Box(ring.x1 - 0.5, y0, width, y0 + 1.0))
-
-
-def _prim(name):
-    from .draw import prims
-    return prims[name]
-
-
-def _contact_column(canvas, net, box, ptap):
-    from .draw import prims, snap_down
-    inner = box
-    params = {"bottom_implant": (prims["pSD"],)} if ptap else {}
-    canvas.layouter.add_wire(
-        net=canvas.nets[net], wire=prims["Cont"], bottom=prims["Activ"],
-        x=snap(inner.cx), y=snap(inner.cy),
-        bottom_width=snap_down(inner.width), bottom_height=snap_down(inner.height),
-        top_width=snap_down(inner.width), top_height=snap_down(inner.height), **params)
 
 
 def _subcircuits(canvas):

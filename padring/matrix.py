@@ -6,12 +6,11 @@ from dataclasses import dataclass, field
 
 from .channel import Channel
 from .draw import Box, prims, snap, snap_down
-from .mosrow import CONTACT, MosRow
+from .mosrow import MosRow
 
 TAP = 1.0                # tap strip height
 TAP_GAP = 0.80           # tap strip to device diffusion, room for the pSD edge
 GATE_REACH = 0.90        # diffusion edge to the channel, room for the gate contacts
-BLOCK_GAP = 0.30
 PAD = (0.26, 0.36)       # Metal1 landing of a gate contact and its Via1, over M1.d
 
 
@@ -56,10 +55,6 @@ class Matrix:
             block.row = MosRow(f"{self.name}_{block.name}_", prim, block.w, block.l,
                                list(block.gates), list(block.sd), bulk)
             block.row.create(canvas)
-
-    def band_width(self, kind, gap=BLOCK_GAP):
-        rows = [b.row for b in self.blocks if b.kind == kind]
-        return sum(row.width() for row in rows) + gap * (len(rows) - 1)
 
     def stubs(self, canvas):
         """(net, x, block or None, kind) of every stub the blocks need, before drawing."""
@@ -213,21 +208,3 @@ def _tap(canvas, net, box, ptap):
         x=snap(inner.cx), y=snap(inner.cy),
         bottom_width=snap_down(inner.width), bottom_height=TAP,
         top_width=snap_down(inner.width), top_height=TAP, **params)
-
-
-def pack(blocks, x0, gap=BLOCK_GAP, clear=()):
-    """Left edges for blocks placed in order from x0, skipping the clear x ranges."""
-    places = {}
-    x = x0
-    for block in blocks:
-        width = block.row.width()
-        moved = True
-        while moved:
-            moved = False
-            for left, right in clear:
-                if x < right and x + width > left:
-                    x = right
-                    moved = True
-        places[block.name] = snap(x)
-        x += width + gap
-    return places, x
