@@ -36,19 +36,7 @@ def test_the_import_scan_sees_a_flexio_import(tmp_path):
 def test_built_cells_are_original_against_the_kit_io_library():
     cells = sorted((ROOT / "build" / "gds").glob("rhio_*.gds"))
     assert len(cells) >= 5, "run make build first"
-    kit = original.kit_cells()
-    judged = 0
-    for path in cells:
-        layout = original.read_layout(path)
-        shapes = original.Shapes.from_cell(layout, layout.top_cells()[0])
-        if shapes.is_empty():
-            # A rails-only filler holds none of the three layers, so it can only
-            # equal a kit cell that holds none either, and the kit has no such cell.
-            assert all(not cell.is_empty() for cell in kit)
-            continue
-        assert original.judge(shapes, kit) == [], path.name
-        judged += 1
-    assert judged >= 2
+    assert original.main([str(path) for path in cells]) == 0
 
 
 def test_cdl_gives_rppd_its_body(tmp_path):
