@@ -102,11 +102,11 @@ xpd2p  pd     pd_1   iovdd iovdd sg13_hv_pmos w=10u   l=0.45u ng=1
 .ends predrv
 
 * ---------------------------------------------------------------------------
-* driver half of one copy, 8 gate stripes of each driver
+* driver half of one copy: one gate stripe of every finger (PMOS stripes in 3 devices)
 * ---------------------------------------------------------------------------
 .subckt drvhalf iovdd iovss pad pu pd
-xmp    pad    pu     iovdd iovdd sg13_hv_pmos w=188.8u l=0.45u ng=8
-xmn    pad    pd     iovss iovss sg13_hv_nmos w=49.6u  l=0.45u ng=8
+xmp    pad    pu     iovdd iovdd sg13_hv_pmos w=192.48u l=0.45u ng=24
+xmn    pad    pd     iovss iovss sg13_hv_nmos w=51.44u l=0.45u ng=8
 .ends drvhalf
 
 * ---------------------------------------------------------------------------

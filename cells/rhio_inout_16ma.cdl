@@ -155,42 +155,42 @@ Xpre_a_p_nor_0 iovdd pd_lsb_a px_a iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
 Xpre_a_p_nor_1 px_a pdn_a pd_m_a iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
 Xpre_a_p_pd1_0 pd_1_a pd_m_a iovdd iovdd sg13_hv_pmos l=4.5e-07 w=4e-06
 Xpre_a_p_pd_0 pd_a pd_1_a iovdd iovdd sg13_hv_pmos l=4.5e-07 w=1e-05
-Xpre_b_n_pd_0 pd_b pd_1_b iovss iovss sg13_hv_nmos l=4.5e-07 w=1e-05
-Xpre_b_n_pd1_0 pd_1_b pd_m_b iovss iovss sg13_hv_nmos l=4.5e-07 w=2e-06
-Xpre_b_n_nor_0 iovss pd_lsb_b pd_m_b iovss sg13_hv_nmos l=4.5e-07 w=1.12e-06
-Xpre_b_n_nor_1 pd_m_b pdn_b iovss iovss sg13_hv_nmos l=4.5e-07 w=1.12e-06
-Xpre_b_n_lspd2_0 pd_ls_b pd_cb_b iovss iovss sg13_hv_nmos l=4.5e-07 w=1e-05
-Xpre_b_n_lspd2_1 iovss pd_cb_b pd_ls_b iovss sg13_hv_nmos l=4.5e-07 w=1e-05
-Xpre_b_n_lspd1_0 pd_lsb_b pd_c_b iovss iovss sg13_hv_nmos l=4.5e-07 w=1e-05
-Xpre_b_n_lspd1_1 iovss pd_c_b pd_lsb_b iovss sg13_hv_nmos l=4.5e-07 w=1e-05
-Xpre_b_n_pdninv_0 pdn_b_b pdn_s_b iovss iovss sg13_hv_nmos l=4.5e-07 w=1.12e-06
-Xpre_b_n_pdninv_1 iovss pdn_b_b pdn_b iovss sg13_hv_nmos l=4.5e-07 w=1.12e-06
-Xpre_b_n_sense_0 pdn_s_b vdd iovss iovss sg13_hv_nmos l=3e-06 w=4e-07
-Xpre_b_n_pu_0 pu_b pu_1_b iovss iovss sg13_hv_nmos l=4.5e-07 w=7.5e-06
-Xpre_b_n_pu_1 iovss pu_1_b pu_b iovss sg13_hv_nmos l=4.5e-07 w=7.5e-06
-Xpre_b_n_pu1_0 pu_1_b pu_m_b iovss iovss sg13_hv_nmos l=4.5e-07 w=3e-06
-Xpre_b_n_nand_0 iovss pu_lsb_b nx_b iovss sg13_hv_nmos l=4.5e-07 w=1.12e-06
-Xpre_b_n_nand_1 nx_b pdn_b_b pu_m_b iovss sg13_hv_nmos l=4.5e-07 w=1.12e-06
-Xpre_b_n_lspu2_0 pu_ls_b pu_cb_b iovss iovss sg13_hv_nmos l=4.5e-07 w=1e-05
-Xpre_b_n_lspu2_1 iovss pu_cb_b pu_ls_b iovss sg13_hv_nmos l=4.5e-07 w=1e-05
 Xpre_b_n_lspu1_0 pu_lsb_b pu_c_b iovss iovss sg13_hv_nmos l=4.5e-07 w=1e-05
 Xpre_b_n_lspu1_1 iovss pu_c_b pu_lsb_b iovss sg13_hv_nmos l=4.5e-07 w=1e-05
-Xpre_b_p_pd_0 pd_b pd_1_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=1e-05
-Xpre_b_p_pd1_0 pd_1_b pd_m_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=4e-06
-Xpre_b_p_nor_0 iovdd pd_lsb_b px_b iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
-Xpre_b_p_nor_1 px_b pdn_b pd_m_b iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
-Xpre_b_p_lspd_0 pd_lsb_b pd_ls_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=5e-07
-Xpre_b_p_lspd_1 iovdd pd_lsb_b pd_ls_b iovdd sg13_hv_pmos l=4.5e-07 w=5e-07
-Xpre_b_p_pdninv_0 pdn_b_b pdn_s_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
-Xpre_b_p_pdninv_1 iovdd pdn_b_b pdn_b iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
+Xpre_b_n_lspu2_0 pu_ls_b pu_cb_b iovss iovss sg13_hv_nmos l=4.5e-07 w=1e-05
+Xpre_b_n_lspu2_1 iovss pu_cb_b pu_ls_b iovss sg13_hv_nmos l=4.5e-07 w=1e-05
+Xpre_b_n_nand_0 iovss pu_lsb_b nx_b iovss sg13_hv_nmos l=4.5e-07 w=1.12e-06
+Xpre_b_n_nand_1 nx_b pdn_b_b pu_m_b iovss sg13_hv_nmos l=4.5e-07 w=1.12e-06
+Xpre_b_n_pu1_0 pu_1_b pu_m_b iovss iovss sg13_hv_nmos l=4.5e-07 w=3e-06
+Xpre_b_n_pu_0 pu_b pu_1_b iovss iovss sg13_hv_nmos l=4.5e-07 w=7.5e-06
+Xpre_b_n_pu_1 iovss pu_1_b pu_b iovss sg13_hv_nmos l=4.5e-07 w=7.5e-06
+Xpre_b_n_sense_0 pdn_s_b vdd iovss iovss sg13_hv_nmos l=3e-06 w=4e-07
+Xpre_b_n_pdninv_0 pdn_b_b pdn_s_b iovss iovss sg13_hv_nmos l=4.5e-07 w=1.12e-06
+Xpre_b_n_pdninv_1 iovss pdn_b_b pdn_b iovss sg13_hv_nmos l=4.5e-07 w=1.12e-06
+Xpre_b_n_lspd1_0 pd_lsb_b pd_c_b iovss iovss sg13_hv_nmos l=4.5e-07 w=1e-05
+Xpre_b_n_lspd1_1 iovss pd_c_b pd_lsb_b iovss sg13_hv_nmos l=4.5e-07 w=1e-05
+Xpre_b_n_lspd2_0 pd_ls_b pd_cb_b iovss iovss sg13_hv_nmos l=4.5e-07 w=1e-05
+Xpre_b_n_lspd2_1 iovss pd_cb_b pd_ls_b iovss sg13_hv_nmos l=4.5e-07 w=1e-05
+Xpre_b_n_nor_0 iovss pd_lsb_b pd_m_b iovss sg13_hv_nmos l=4.5e-07 w=1.12e-06
+Xpre_b_n_nor_1 pd_m_b pdn_b iovss iovss sg13_hv_nmos l=4.5e-07 w=1.12e-06
+Xpre_b_n_pd1_0 pd_1_b pd_m_b iovss iovss sg13_hv_nmos l=4.5e-07 w=2e-06
+Xpre_b_n_pd_0 pd_b pd_1_b iovss iovss sg13_hv_nmos l=4.5e-07 w=1e-05
+Xpre_b_p_lspu_0 pu_lsb_b pu_ls_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=5e-07
+Xpre_b_p_lspu_1 iovdd pu_lsb_b pu_ls_b iovdd sg13_hv_pmos l=4.5e-07 w=5e-07
+Xpre_b_p_nand_0 iovdd pu_lsb_b pu_m_b iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
+Xpre_b_p_nand_1 pu_m_b pdn_b_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
+Xpre_b_p_pu1_0 pu_1_b pu_m_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=6e-06
 Xpre_b_p_pu_0 pu_b pu_1_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=1e-05
 Xpre_b_p_pu_1 iovdd pu_1_b pu_b iovdd sg13_hv_pmos l=4.5e-07 w=1e-05
 Xpre_b_p_pu_2 pu_b pu_1_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=1e-05
-Xpre_b_p_pu1_0 pu_1_b pu_m_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=6e-06
-Xpre_b_p_nand_0 iovdd pu_lsb_b pu_m_b iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
-Xpre_b_p_nand_1 pu_m_b pdn_b_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
-Xpre_b_p_lspu_0 pu_lsb_b pu_ls_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=5e-07
-Xpre_b_p_lspu_1 iovdd pu_lsb_b pu_ls_b iovdd sg13_hv_pmos l=4.5e-07 w=5e-07
+Xpre_b_p_pdninv_0 pdn_b_b pdn_s_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
+Xpre_b_p_pdninv_1 iovdd pdn_b_b pdn_b iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
+Xpre_b_p_lspd_0 pd_lsb_b pd_ls_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=5e-07
+Xpre_b_p_lspd_1 iovdd pd_lsb_b pd_ls_b iovdd sg13_hv_pmos l=4.5e-07 w=5e-07
+Xpre_b_p_nor_0 iovdd pd_lsb_b px_b iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
+Xpre_b_p_nor_1 px_b pdn_b pd_m_b iovdd sg13_hv_pmos l=4.5e-07 w=1.19e-06
+Xpre_b_p_pd1_0 pd_1_b pd_m_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=4e-06
+Xpre_b_p_pd_0 pd_b pd_1_b iovdd iovdd sg13_hv_pmos l=4.5e-07 w=1e-05
 Xctl_a_pull_0 pdn_s_a vdd iovdd iovdd sg13_hv_pmos l=1.8e-05 w=3e-07
 Xctl_a_cap_0 iovdd pdn_s_a iovdd iovdd sg13_hv_pmos l=2e-06 w=4e-06
 Xctl_b_pull_0 pdn_s_b vdd iovdd iovdd sg13_hv_pmos l=1.8e-05 w=3e-07

@@ -390,7 +390,9 @@ built. B1 was found while the receiver was designed. C1 to C7 come from a
 review of the changes of this issue (the edge keep-out, the rail pieces, the
 PMOS row, the receiver's down-shift stage and the pre-driver sizes), made on
 the kit's models, GDS and documents with only the issue and the changes to
-hand.
+hand. D1 to D4 come from a second such review, of the drawn cell (the
+pre-driver gate matrix, the receiver's place, the drain geometry and the
+edge bands), made on its GDS, its CDL and Magic's extraction.
 
 .. list-table:: Findings while building
    :header-rows: 1
@@ -461,7 +463,7 @@ hand.
        specification by the same review.
      - The pad-side drains are now 1.18 um wide (see C5), and each NMOS
        drain carries a Metal2 strap 1.2 um wide (2.4 mA at 2 mA/um) and
-       each PMOS drain one 1.0 um wide.
+       each PMOS drain one 1.2 um wide (see D4).
      - The widths are set in ``padring/inout.py``. No check measures the
        current density.
    * - C5
@@ -496,3 +498,36 @@ hand.
        the Metal4 notch and the TopMetal2 rails included, so the case does
        not arise.
      - The lef and drc checks of ``signoff run`` and ``tests/test_frame.py``.
+   * - D1
+     - The pre-driver matrix mirrored copy B, so the PD paths of the two
+       copies faced each other. The final PD NMOS of A and B were 4.81 um
+       apart and the pd1 NMOS 7.83 um, against the 10 um pair spacing. One
+       strike on both pd_1 nodes turns on all 16 NMOS stripes: the pad
+       dipped to 2.22 V with 1 pC on each (extracted netlist, tt, 2 pF).
+     - Both copies are placed PU path first, so each PD path faces the
+       other copy's PU path. The same-function paths of A and B are now at
+       least 20.9 um apart in the NMOS band and 37.8 um in the PMOS band,
+       and the generator fails when any pair comes closer than 10 um.
+     - The placement check in ``padring/inout.py``; the pair-spacing row of
+       the upset study, build-order step 5, not built yet.
+   * - D2
+     - The CDL wrote ``rppd`` with two terminals, where the kit's model
+       takes three, so any simulation of the CDL stopped.
+     - The CDL gives ``rppd`` its body, the common substrate. lvs passes
+       with it.
+     - ``tests/test_product.py`` (test_cdl_gives_rppd_its_body).
+   * - D3
+     - The pre-driver schematic bench loaded each copy with 188.8 um of
+       PMOS and 49.6 um of NMOS gate, where the drawn driver gives 192.48 um
+       and 51.44 um, 2.0 % and 3.6 % less load.
+     - The bench's driver half now has the drawn widths. Its delays moved
+       from 1.277 to 1.269 ns rising and stayed 1.098 ns falling at tt
+       (``python -m padring.schematic_bench``).
+     - ``tests/test_sizing_benches.py`` (test_driver_half_is_the_drawn_one).
+   * - D4
+     - At ss and 16 mA the extracted devices give VOL 0.385 V and
+       vddio - VOH 0.387 V, and about 0.6 Ohm of PMOS strap and via adds
+       9 to 10 mV (reckoned), which leaves about 4 mV of the 0.4 V budget.
+     - The PMOS drain straps widen from 1.0 to 1.2 um. The drive bench on
+       the extracted netlist with its wiring decides.
+     - The IOH rows of the drive bench, build-order step 2, not built yet.

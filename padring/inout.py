@@ -7,7 +7,7 @@ from .draw import Box, Canvas, contacts, prims, snap
 from .driver import Driver
 from .frame_parts import NWELL_BAND, PSD_BAND, draw_pad_strip, draw_rails, keepout
 from .matrix import Matrix
-from .predriver import blocks, control_blocks, down_shift_blocks, schmitt_blocks
+from .predriver import blocks, control_blocks, down_shift_blocks, path, schmitt_blocks
 
 PORTS = ("c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss")
 LINE = 0.40              # Metal2 gate line width
@@ -31,11 +31,12 @@ DN_OUT = 76.6
 DN_VSS = 77.2
 VSS_TAP = 140.6          # vss taken off its Metal3 rail
 RISER_CLEAR = 0.55
+PAIR_SPACING = 10.0      # same-function paths of copies A and B
 
-# Metal2 drain straps: 2 mA an NMOS drain and 0.67 mA a PMOS drain against
-# the kit's 2 mA/um for Metal2
+# Metal2 drain straps: 2 mA an NMOS drain against the kit's 2 mA/um for
+# Metal2; the PMOS straps are as wide for their length to the pad
 NMOS_DRAIN_STRAP = 1.20
-PMOS_DRAIN_STRAP = 1.00
+PMOS_DRAIN_STRAP = 1.20
 
 # PMOS drains meet on a Metal3 bus in the gap between the rails; those clear
 # of the NMOS driver carry on down to the pad strip
@@ -67,7 +68,7 @@ def build_inout(name, frame, rules, sizing):
     core = Core(CORE_GROUPS)
     core.create(canvas)
     pre, rec = sizing["predriver"], sizing["receiver"]
-    matrix = Matrix("pre", blocks("a", pre) + blocks("b", pre, order=-1), p_limit=MATRIX_Y + 5.0)
+    matrix = Matrix("pre", blocks("a", pre) + blocks("b", pre), p_limit=MATRIX_Y + 5.0)
     matrix.create(canvas)
     control = Matrix("ctl", control_blocks(pre), p_limit=CONTROL_Y + 1.0)
     control.create(canvas)
@@ -136,7 +137,8 @@ def build_inout(name, frame, rules, sizing):
 
 
 def _predriver(canvas, matrix, core, lines, margin):
-    """Both pre-driver copies in one matrix, copy A on the left, B on the right.
+    """Both pre-driver copies in one matrix, copy A on the left, B on the right, each
+    with its PU path left of its PD path, so that same-function paths are far apart.
 
     The core's outputs come down on risers, each in a widened gap just left
     of the first NMOS block that takes it.
@@ -161,6 +163,13 @@ def _predriver(canvas, matrix, core, lines, margin):
         assert max(e for _, e in ends["a"]) + 1.0 <= min(s for s, _ in ends["b"]), \
             f"copies A and B overlap in the {kind} band"
         assert max(e for _, e in ends["b"]) <= MATRIX_RIGHT + 0.01, f"{kind} band past the gate lines"
+        for function in ("pu", "pd"):
+            spans = {copy: [(places[b.name], places[b.name] + b.row.width())
+                            for b in matrix.blocks if b.kind == kind
+                            and b.name.startswith(copy) and path(b) == function]
+                     for copy in ("a", "b")}
+            gap = min(b0 - a1 for _, a1 in spans["a"] for b0, _ in spans["b"])
+            assert gap >= PAIR_SPACING, f"{function} paths of A and B {gap:.2f} um apart in {kind}"
     ups = [(net, x) for net, x in risers if net.startswith("pdn_s")]
     for net, x in risers:
         if not net.startswith("pdn_s"):

@@ -11,6 +11,19 @@ from .matrix import Block
 GLOBAL = ("iovss", "iovdd", "vdd", "vss")
 
 
+# gate-line path of each block, for the spacing of same-function paths
+PATH = {
+    "lspu1": "pu", "lspu2": "pu", "nand": "pu", "pu1": "pu", "pu": "pu", "lspu": "pu",
+    "lspd1": "pd", "lspd2": "pd", "nor": "pd", "pd1": "pd", "pd": "pd", "lspd": "pd",
+    "sense": "control", "pdninv": "control",
+}
+
+
+def path(block):
+    """The gate-line path (pu, pd or control) a pre-driver block belongs to."""
+    return PATH[block.name.split("_", 2)[2]]
+
+
 def net(name, copy):
     """Net of a copy: supplies keep their names, the rest take the copy's suffix."""
     return name if name in GLOBAL else f"{name}_{copy}"
@@ -54,12 +67,11 @@ def _alternate(drain, source, fingers):
     return [drain if index % 2 == 0 else source for index in range(fingers + 1)]
 
 
-def blocks(copy, sizes, order=1):
-    """The pre-driver blocks of one copy, N first; order -1 reverses them left to right."""
+def blocks(copy, sizes):
+    """The pre-driver blocks of one copy, N first, PU path at the left."""
     result = []
     for kind, table in zip(("n", "p"), _tables(sizes)):
-        rows = table if order > 0 else tuple(reversed(table))
-        for name, gates, sd, width, length in rows:
+        for name, gates, sd, width, length in table:
             result.append(Block(f"{copy}_{kind}_{name}", kind,
                                 [net(g, copy) for g in gates], [net(s, copy) for s in sd],
                                 width, length))

@@ -120,6 +120,15 @@ def test_receiver_sizes_are_the_benched_ones(sizing, benches):
     assert mismatches(RECEIVER, sizing["receiver"], benches["receiver"][0]) == []
 
 
+def test_driver_half_is_the_drawn_one(sizing, benches):
+    """Each copy drives one gate stripe of every finger: half of each driver."""
+    d = sizing["driver"]
+    found = benches["predriver"][0]
+    assert abs(found["xmp"][0] - d["pmos_fingers"] * d["pmos_finger_w"] / 2) < 1e-6
+    assert abs(found["xmn"][0] - d["nmos_fingers"] * d["nmos_finger_w"] / 2) < 1e-6
+    assert found["xmp"][1] == d["pmos_l"] and found["xmn"][1] == d["nmos_l"]
+
+
 def test_thick_oxide_gates_are_the_benched_ones(sizing, benches):
     gates = benches["predriver"][1]
     assert gates, "no hv_ gate subcircuit in the pre-driver bench"
