@@ -272,7 +272,11 @@ that follows from it.
        ``rhio_inout_16ma`` the core-side gates now stand in four groups
        (PU_A, PD_A, PD_B, PU_B from left to right) whose diffusions are at
        least 10 um apart, taken from the group origins in
-       ``padring/inout.py``. The ring-side paths are not drawn yet.
+       ``padring/inout.py``. In the drawn gate matrix the PU and PD paths
+       of one copy are 7.55 um apart in the NMOS band and 2.64 um in the
+       PMOS band, and PD_A lies 3.36 um from PU_B in the NMOS band, so the
+       case stays open for the ring side (same-function paths are at least
+       20.9 um apart, see D1).
      - ``case1_copy_pair_ss.sp``, ``case1_copy_pair_tt.sp``. Later the
        upset study, build-order step 5, not built yet.
    * - 2
