@@ -76,7 +76,7 @@ class Channel:
             end = None
             for net in ready:
                 start, stop = self.span(net)
-                if end is None or end + TRACK_SPACE <= start:
+                if end is None or end + TRACK_SPACE <= start + 1e-6:
                     self.tracks[net] = index
                     left_nets.remove(net)
                     end = stop

@@ -160,6 +160,8 @@ class Matrix:
             self.channel.add(net, x, y)
         for net, x, y, via in extra_stubs:
             self.channel.add(net, x, y, via=via)
+        if self.channel.assign() > tracks:
+            raise ValueError(f"{self.name}: channel needs more tracks than its bands leave")
 
         # tap strips, wells and oxide
         p_span = Box(min(places[b.name] for b in p_blocks) - 0.6, y_ntap,
