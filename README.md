@@ -105,7 +105,7 @@ runs it.
 ## 5 Run time
 
 One whole `.ci/run` on a clean clone, with an empty HOME and the locked
-specification beside it, took 2 min 31 s on the 8-core development machine
-(venv set-up, build, 563 tests, of which the ring probe's two runs of the
+specification beside it, took 3 min 25 s on the 8-core development machine
+(venv set-up, build, 571 tests, of which the ring probe's two runs of the
 kit's deck take about 90 s, and the whole sign-off), well inside the
 60-minute budget.
