@@ -38,7 +38,7 @@ def draw_rails(canvas, frame, width, rules):
         canvas.wire(rail.net, rail.layer, box, pin=True)
 
 
-def draw_pad_strip(canvas, frame, via_space=None):
+def draw_pad_strip(canvas, frame):
     """The pad pin along the bottom edge on Metal2 to TopMetal2, stacked together."""
     strips = {layer: Box(*rect) for layer, rect in frame.pad_rects()}
     for layer, box in strips.items():

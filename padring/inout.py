@@ -214,7 +214,7 @@ def _control(canvas, control, matrix, core, ups):
         while True:
             block.row.x0 = x
             stubs = [x_ for _, (kind, b, index) in control.stubs(canvas) if b is block
-                     for x_ in [control._stub_x(kind, block, index)]]
+                     for x_ in [control.stub_x(kind, block, index)]]
             if all(abs(a - b) >= 0.5 for a in stubs for b in crossing):
                 break
             x = snap(x + 0.1)
@@ -244,7 +244,6 @@ def _receiver(canvas, rx, down, core, pmos, nmos, rec):
     for block in rx.blocks:
         block.row.x0 = places[block.name]
     x_diode = snap(RX_X + 6.0)
-    x_tap = snap(RX_X - 0.2)
     pad_strap = min(pmos.drain_boxes, key=lambda box: abs(box.cx - 66.0))
     x_res = snap(pad_strap.cx)
     y_res = 49.0

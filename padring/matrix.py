@@ -84,7 +84,7 @@ class Matrix:
             block.row.x0 = places[block.name]
         dry = Channel(0.0, +1)
         for net, (kind, block, index) in self.stubs(canvas):
-            dry.add(net, self._stub_x(kind, block, index), -1.0 if block.pmos else 1.0)
+            dry.add(net, self.stub_x(kind, block, index), -1.0 if block.pmos else 1.0)
         for net, x, y, _ in extra_stubs:
             dry.add(net, x, -1.0 if y < self._p_limit else 1.0)
         return dry.assign()
@@ -151,7 +151,7 @@ class Matrix:
 
         for net, (kind, block, index) in found:
             row = block.row
-            x = self._stub_x(kind, block, index)
+            x = self.stub_x(kind, block, index)
             if kind == "gate":
                 y = row.active.y1 + 0.40 if block.pmos else row.active.y0 - 0.40
             else:
@@ -188,7 +188,7 @@ class Matrix:
         return self.channel
 
     @staticmethod
-    def _stub_x(kind, block, index):
+    def stub_x(kind, block, index):
         row = block.row
         if kind == "gate":
             return snap(row.gate_x(index))
