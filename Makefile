@@ -24,9 +24,12 @@ build: venv
 views: venv
 	$(PY) -m padring.build --views
 
+# the tests under tests/figures compare the sign-off's bench figures with
+# second simulations, so they run after it
 test: build
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q tests --ignore=tests/figures
 	$(MAKE) signoff
+	$(PY) -m pytest -q tests/figures
 
 signoff:
 	signoff run signoff/padring.toml

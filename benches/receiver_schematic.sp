@@ -30,7 +30,7 @@ Xpmos[1] q _i_n vdd vdd sg13_lv_pmos l=1.3e-07 w=1.06e-06
 
 * secondary protection
 xr     pad    rx_in  iovss        rppd         w=2u    l=2.5u
-xdn    iovss  rx_in               dantenna     w=4u    l=0.8u
+xcn    rx_in  iovss  iovss iovss  sg13_hv_nmos w=4u    l=0.45u ng=2
 xdp    rx_in  iovdd               dpantenna    w=4u    l=0.8u
 
 * Schmitt trigger on iovdd

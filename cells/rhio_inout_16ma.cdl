@@ -201,9 +201,10 @@ Xrx_rx_pf_0 rx_px rx_st iovss iovdd sg13_hv_pmos l=4.5e-07 w=3e-06
 Xrx_rx_n_0 rx_st rx_in rx_nx iovss sg13_hv_nmos l=4.5e-07 w=2e-06
 Xrx_rx_n_1 rx_nx rx_in iovss iovss sg13_hv_nmos l=4.5e-07 w=2e-06
 Xrx_rx_nf_0 rx_nx rx_st iovdd iovss sg13_hv_nmos l=4.5e-07 w=8e-07
+Xrx_rx_cn_0 iovss iovss rx_in iovss sg13_hv_nmos l=4.5e-07 w=2e-06
+Xrx_rx_cn_1 rx_in iovss iovss iovss sg13_hv_nmos l=4.5e-07 w=2e-06
 Xdn_dn_p_0 rx_dn rx_st vdd vdd sg13_hv_pmos l=4.5e-07 w=3e-06
 Xdn_dn_n_0 rx_dn rx_st vss iovss sg13_hv_nmos l=4.5e-07 w=1e-06
 Xrx_r pad rx_in iovss rppd l=2.5e-06 w=2e-06
-Xrx_dn_diode iovss rx_in dantenna w=4e-06 l=8e-07
 Xrx_dp_diode rx_in iovdd dpantenna w=4e-06 l=8e-07
 .ends rhio_inout_16ma

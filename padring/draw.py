@@ -79,6 +79,7 @@ class Canvas:
         self.layouter = None
         self.nets = {}
         self.pins = []
+        self.labels = []
 
     # circuit ---------------------------------------------------------------
 
@@ -119,6 +120,12 @@ class Canvas:
             self.pins.append((net, layer, box))
         return self.layouter.add_wire(net=self.nets[net], wire=prims[layer],
                                       shape=box.rect(), **params)
+
+    def label(self, net, layer, x, y):
+        """A net name on a drawn metal shape of the top cell, for probes; not a pin."""
+        if net not in self.nets:
+            raise ValueError(f"label on unknown net {net}")
+        self.labels.append((net, layer, snap(x), snap(y)))
 
     def via(self, net, lower, box, space=None):
         """One via array from metal lower to the metal above it over box."""

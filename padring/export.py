@@ -38,6 +38,7 @@ def write_gds(canvas, path, width, height, islands=()):
             top.shapes(layout.layer(*spec)).insert(db.DBox(box.x0, box.y0, box.x1, box.y1))
 
     _labels_on_pins(layout, top, canvas.pins)
+    _net_labels(layout, top, canvas.labels)
 
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -53,6 +54,13 @@ def _labels_on_pins(layout, top, pins):
         number = kit.gds_layers[layer][0]
         index = layout.layer(number, TEXT_DATATYPE)
         top.shapes(index).insert(db.DText(net, db.DTrans(box.cx, box.cy)))
+
+
+def _net_labels(layout, top, labels):
+    """Inner net names on the metal's drawing purpose, where Magic names the net by them."""
+    for net, layer, x, y in labels:
+        number, datatype = kit.gds_layers[layer]
+        top.shapes(layout.layer(number, datatype)).insert(db.DText(net, db.DTrans(x, y)))
 
 
 def write_cdl(canvas, path, subcircuits=(), substrate="iovss"):

@@ -78,8 +78,6 @@ def build_inout(name, frame, rules, sizing):
     down.create(canvas)
     canvas.device("rx_r", "Rppd", {"port1": "pad", "port2": "rx_in"},
                   width=rec["rppd_w"], length=rec["rppd_l"])
-    canvas.device("rx_dn_diode", "ndiode", {"anode": "iovss", "cathode": "rx_in"},
-                  width=rec["dn_w"], height=rec["dn_l"])
     canvas.device("rx_dp_diode", "pdiode", {"anode": "rx_in", "cathode": "iovdd"},
                   width=rec["dp_w"], height=rec["dp_l"])
     canvas.finish_circuit(extra_nets=("pd_a", "pd_b", "pu_a", "pu_b"))
@@ -99,6 +97,8 @@ def build_inout(name, frame, rules, sizing):
     assert lines["pd_b"] + LINE / 2 + 0.9 <= width - margin, "no room for the gate lines"
     pmos.exit_gates(canvas, lines, LINES_TOP, LINE)
     nmos.exit_gates(canvas, lines, LINES_TOP, LINE)
+    for net, x in lines.items():
+        canvas.label(net, "Metal2", x, LINES_TOP - LINE)
 
     # sources to their rails
     for drv in (nmos, pmos):
@@ -240,10 +240,11 @@ def _control(canvas, control, matrix, core, ups):
 def _receiver(canvas, rx, down, core, pmos, nmos, rec):
     """Secondary resistor, clamp diodes and Schmitt trigger low; the down-shift high."""
     # Schmitt trigger with the diodes at its right, in its own matrix
-    places = {"rx_p": RX_X, "rx_pf": snap(RX_X + 2.4), "rx_n": RX_X, "rx_nf": snap(RX_X + 2.4)}
+    x_diode = snap(RX_X + 6.0)
+    places = {"rx_p": RX_X, "rx_pf": snap(RX_X + 2.4), "rx_n": RX_X, "rx_nf": snap(RX_X + 2.4),
+              "rx_cn": x_diode}
     for block in rx.blocks:
         block.row.x0 = places[block.name]
-    x_diode = snap(RX_X + 6.0)
     pad_strap = min(pmos.drain_boxes, key=lambda box: abs(box.cx - 66.0))
     x_res = snap(pad_strap.cx)
     y_res = 49.0
@@ -254,7 +255,6 @@ def _receiver(canvas, rx, down, core, pmos, nmos, rec):
             ("iovdd", snap(RX_X + 4.0), RX_Y + 0.5, True),
             ("iovss", snap(RX_X - 0.5), y_ptap + 0.5, True),
             ("rx_in", x_diode + 0.6, y_p + 0.31 + rec["dp_l"] / 2, True),
-            ("rx_in", x_diode + 1.4, y_n + rec["dn_l"] / 2, True),
             ("rx_in", x_res, y_res - 1.53, True),
             ("rx_st", RX_LINE, DN_Y - 0.4, False),
         ]
@@ -265,18 +265,14 @@ def _receiver(canvas, rx, down, core, pmos, nmos, rec):
     channel = rx.draw(canvas, RX_Y, places, stubs(geometry))
     channel.draw(canvas)
 
-    # diodes: the p+ one in the Schmitt trigger's well, the n+ one beside its NMOS
+    # p+ diode in the Schmitt trigger's well; the NMOS clamp sits below it
     y_dp = y_p + 0.31 + rec["dp_l"] / 2
-    y_dn = y_n + rec["dn_l"] / 2
     canvas.place("rx_dp_diode", x_diode + rec["dp_w"] / 2, y_dp)
-    canvas.place("rx_dn_diode", x_diode + rec["dn_w"] / 2, y_dn)
     canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=prims["NWell"],
                              shape=Box(RX_X - 1.3, RX_Y - 0.7, x_diode + rec["dp_w"] + 0.6,
                                        p_top + 0.7).rect())
-    for width, length, y, ptap in ((rec["dp_w"], rec["dp_l"], y_dp, True),
-                                   (rec["dn_w"], rec["dn_l"], y_dn, False)):
-        box = Box(x_diode, y - length / 2, x_diode + width, y + length / 2)
-        _diode_contacts(canvas, "rx_in", box, ptap)
+    box = Box(x_diode, y_dp - rec["dp_l"] / 2, x_diode + rec["dp_w"], y_dp + rec["dp_l"] / 2)
+    _diode_contacts(canvas, "rx_in", box, True)
 
     # secondary resistor: pad strap down to its upper head, rx_in from the lower one
     canvas.place("rx_r", x_res, y_res)

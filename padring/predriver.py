@@ -91,12 +91,16 @@ def control_blocks(sizes):
 
 
 def schmitt_blocks(r):
-    """Schmitt trigger on iovdd."""
+    """Schmitt trigger on iovdd, and the gate-grounded NMOS that clamps rx_in to iovss."""
+    fingers = r["clamp_nmos_fingers"]
     return [
         Block("rx_p",  "p", ["rx_in", "rx_in"], ["iovdd", "rx_px", "rx_st"], r["st_pmos_w"], r["st_l"]),
         Block("rx_pf", "p", ["rx_st"],          ["rx_px", "iovss"],          r["st_fb_pmos_w"], r["st_l"]),
         Block("rx_n",  "n", ["rx_in", "rx_in"], ["rx_st", "rx_nx", "iovss"], r["st_nmos_w"], r["st_l"]),
         Block("rx_nf", "n", ["rx_st"],          ["rx_nx", "iovdd"],          r["st_fb_nmos_w"], r["st_l"]),
+        Block("rx_cn", "n", ["iovss"] * fingers,
+              [("iovss" if index % 2 == 0 else "rx_in") for index in range(fingers + 1)],
+              r["clamp_nmos_w"], r["st_l"]),
     ]
 
 

@@ -93,8 +93,8 @@ SCHEMA = {
         "receiver": {
             "rppd_w":        (float, POSITIVE),
             "rppd_l":        (float, POSITIVE),
-            "dn_w":          (float, POSITIVE),
-            "dn_l":          (float, POSITIVE),
+            "clamp_nmos_w":  (float, POSITIVE),
+            "clamp_nmos_fingers": (int, POSITIVE),
             "dp_w":          (float, POSITIVE),
             "dp_l":          (float, POSITIVE),
             "st_nmos_w":     (float, POSITIVE),

@@ -37,7 +37,7 @@ PREDRIVER = {
 }
 RECEIVER = {
     "xr":    ("rppd_w", None, "rppd_l", None),
-    "xdn":   ("dn_w", None, "dn_l", None),
+    "xcn":   ("clamp_nmos_w", "clamp_nmos_fingers", "st_l", "clamp_nmos_fingers"),
     "xdp":   ("dp_w", None, "dp_l", None),
     "xstp1": ("st_pmos_w", None, "st_l", None),
     "xstp2": ("st_pmos_w", None, "st_l", None),

@@ -41,8 +41,8 @@ cap_l           = 2.0
 [receiver]
 rppd_w       = 2.0
 rppd_l       = 2.5
-dn_w         = 4.0
-dn_l         = 0.8
+clamp_nmos_w       = 2.0
+clamp_nmos_fingers = 2
 dp_w         = 4.0
 dp_l         = 0.8
 st_nmos_w    = 2.0

@@ -1,0 +1,4 @@
+[[spec]]
+name   = "inout_16ma_drive_iol"
+min    = 16
+unit   = "mA"

@@ -1,0 +1,143 @@
+# ---------------------------------------------------------------------------
+# test_second_runs.py: bench figures against second simulations
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from padring.bench.inout import VOUT_DROP, slew_ramp
+from padring.bench.measure import crossings, first_crossing, read_table
+
+from .conftest import devices
+
+
+# ---------------------------------------------------------------------------
+# drive: the driver devices alone
+# ---------------------------------------------------------------------------
+
+def driver_deck(netlist, kind, gate, rail, vpad):
+    """The extracted driver devices of one kind between pad and rail, gates held."""
+    lines = [f"Vgate gate 0 {gate}", f"Vrail rail 0 {rail}", f"Vpad pad 0 {vpad}"]
+    count = 0
+    for name, (drain, _, source, _), params in devices(netlist, kind):
+        if {drain, source} != {"pad", rail_net(kind)}:
+            continue
+        count += 1
+        ends = ["pad" if net == "pad" else "rail" for net in (drain, source)]
+        words = " ".join(f"{key}={value}" for key, value in params.items())
+        lines.append(f"{name} {ends[0]} gate {ends[1]} rail {kind} {words}")
+    return count, "\n".join(lines)
+
+
+def rail_net(kind):
+    return "iovss" if kind == "sg13_hv_nmos" else "iovdd"
+
+
+@pytest.mark.parametrize(("figure", "kind"), [("iol_ma", "sg13_hv_nmos"), ("ioh_ma", "sg13_hv_pmos")])
+def test_drive_against_driver_alone(bench_run, corner, tmp_path, figure, kind):
+    bench = bench_run("inout_16ma_drive", corner)
+    if kind == "sg13_hv_nmos":
+        gate, rail, vpad = bench.vddio, 0.0, VOUT_DROP
+    else:
+        gate, rail, vpad = 0.0, bench.vddio, bench.vddio - VOUT_DROP
+    count, body = driver_deck(bench.netlist, kind, gate, rail, vpad)
+    assert count == 16 if kind == "sg13_hv_nmos" else count == 48
+    output = bench.simulate(body + "\n.control\nop\nlet current = abs(i(vpad))\nprint current\n"
+                            ".endc\n.end\n", tmp_path, "driver")
+    alone = [float(line.split("=")[1]) for line in output.splitlines()
+             if line.strip().startswith("current =")]
+    assert len(alone) == 1
+    print(f"{corner} {figure}: bench {bench.figure(figure):.3f} mA, "
+          f"driver alone {alone[0] * 1e3:.3f} mA")
+    assert bench.figure(figure) == pytest.approx(alone[0] * 1e3, rel=0.03)
+
+
+# ---------------------------------------------------------------------------
+# receiver: DC transfer curve in each direction
+# ---------------------------------------------------------------------------
+
+TRANSFER = """Vvdd   vdd   0 {vdd}
+Vvss   vss   0 0
+Viovdd iovdd 0 {vddio}
+Viovss iovss 0 0
+Ven    c2p_en 0 0
+Vdout  c2p    0 0
+Vpad   pad    0 0
+Xdut c2p c2p_en iovdd iovss p2c pad vdd vss rhio_inout_16ma
+.control
+set wr_singlescale
+set wr_vecnames
+dc vpad 0 {vddio} 0.002
+wrdata up.txt v(p2c)
+dc vpad {vddio} 0 -0.002
+wrdata down.txt v(p2c)
+.endc
+.end
+"""
+
+
+def test_trip_points_against_dc_transfer(bench_run, corner, tmp_path):
+    bench = bench_run("inout_16ma_receiver", corner)
+    bench.simulate(TRANSFER.format(vdd=bench.vdd, vddio=bench.vddio), tmp_path, "transfer")
+    found = {}
+    for name, direction in (("up", 1), ("down", -1)):
+        table = read_table(tmp_path / f"{name}.txt", ("v(p2c)",))
+        sweep = table["v-sweep"]
+        points = crossings(sweep, table["v(p2c)"], bench.vdd / 2, direction)
+        assert len(points) == 1, f"p2c crosses {len(points)} times sweeping {name}"
+        found[name] = points[0]
+    print(f"{corner}: transient {bench.figure('trip_rise_v'):.3f} / {bench.figure('trip_fall_v'):.3f} V,"
+          f" DC {found['up']:.3f} / {found['down']:.3f} V")
+    assert bench.figure("trip_rise_v") == pytest.approx(found["up"], abs=0.03)
+    assert bench.figure("trip_fall_v") == pytest.approx(found["down"], abs=0.03)
+
+
+# ---------------------------------------------------------------------------
+# toggle: single edges into the same load
+# ---------------------------------------------------------------------------
+
+EDGES = """Vvdd   vdd   0 {vdd}
+Vvss   vss   0 0
+Viovdd iovdd 0 {vddio}
+Viovss iovss 0 0
+Ven    c2p_en 0 {vdd}
+Vdout  c2p    0 pwl(0 0 2n 0 {edge_end} {vdd} 22n {vdd} {fall_end} 0)
+Cpad   pad    0 10p
+Xdut c2p c2p_en iovdd iovss p2c pad vdd vss rhio_inout_16ma
+.control
+set wr_singlescale
+set wr_vecnames
+stop after 20000
+tran 20p 42n 0 20p
+wrdata edges.txt v(c2p) v(pad)
+.endc
+.end
+"""
+
+
+# With c2p toggling at the highest rate the pad rises from 10 % to 90 %
+# between the rise's own 10 % and 90 % times and is pulled down once the
+# fall's 90 % time comes, so half a period must cover the larger of
+# rise_90 - fall_90 and fall_10 - rise_10, each counted from its c2p edge.
+# Single edges leave out how the pre-driver shortens a short pulse, so the
+# rate reckoned from them is an upper bound; a bench reading above it, or
+# under half of it, is wrong.
+def test_toggle_against_single_edges(bench_run, corner, tmp_path):
+    toggle = bench_run("inout_16ma_toggle", corner)
+    vdd, vddio = toggle.vdd, toggle.vddio
+    ramp = slew_ramp()
+    toggle.simulate(EDGES.format(vdd=vdd, vddio=vddio, edge_end=2e-9 + ramp,
+                                 fall_end=22e-9 + ramp), tmp_path, "edges")
+    table = read_table(tmp_path / "edges.txt", ("v(c2p)", "v(pad)"))
+    time, c2p, pad = table["time"], table["v(c2p)"], table["v(pad)"]
+    rise_at = first_crossing(time, c2p, vdd / 2, 1)
+    fall_at = first_crossing(time, c2p, vdd / 2, -1)
+    rise_10 = first_crossing(time, pad, 0.1 * vddio, 1, after=rise_at) - rise_at
+    rise_90 = first_crossing(time, pad, 0.9 * vddio, 1, after=rise_at) - rise_at
+    fall_90 = first_crossing(time, pad, 0.9 * vddio, -1, after=fall_at) - fall_at
+    fall_10 = first_crossing(time, pad, 0.1 * vddio, -1, after=fall_at) - fall_at
+    half = max(rise_90 - fall_90, fall_10 - rise_10)
+    reckoned = 1 / (2 * half) / 1e6
+    print(f"{corner}: toggle {toggle.figure('rate_mhz'):.1f} MHz, from single edges "
+          f"{reckoned:.1f} MHz (rise 10/90 % {rise_10 * 1e9:.2f}/{rise_90 * 1e9:.2f} ns, "
+          f"fall 90/10 % {fall_90 * 1e9:.2f}/{fall_10 * 1e9:.2f} ns)")
+    assert 0.5 * reckoned < toggle.figure("rate_mhz") <= reckoned

@@ -1,0 +1,303 @@
+# ---------------------------------------------------------------------------
+# test_spice_runner.py: ngspice setting, decks, failure policy and runs
+# ---------------------------------------------------------------------------
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from padring.spice.runner import Setting, SpiceError, check_output, render, run, start_up
+
+CASES = Path(__file__).parent / "cases"
+CONTROL_DONE = "Note: Simulation executed from .control section"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def with_line(line):
+    """The clean log with one line added ahead of the control-section note."""
+    return case("bench_log_ok.txt").replace(CONTROL_DONE, line + "\n" + CONTROL_DONE)
+
+
+# ---------------------------------------------------------------------------
+# setting from the environment
+# ---------------------------------------------------------------------------
+@pytest.fixture
+def environ(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cell.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    return {
+        "SIGNOFF_CORNER":  "ss",
+        "SIGNOFF_VDD":     "1.08",
+        "SIGNOFF_VDDIO":   "3.0",
+        "SIGNOFF_TEMP":    "125",
+        "SIGNOFF_HEADER":  str(header),
+        "SIGNOFF_NETLIST": str(netlist),
+        "SIGNOFF_DIR":     str(tmp_path),
+    }
+
+
+def test_setting_reads_every_variable(environ, tmp_path):
+    setting = Setting.from_environment(environ)
+    assert setting.corner == "ss"
+    assert (setting.vdd, setting.vddio, setting.temp) == (1.08, 3.0, 125.0)
+    assert setting.netlist == tmp_path / "cell.spice"
+    assert setting.folder == tmp_path
+
+
+@pytest.mark.parametrize("name", [
+    "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDIO", "SIGNOFF_TEMP",
+    "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+])
+def test_setting_fails_on_missing_variable(environ, name):
+    del environ[name]
+    with pytest.raises(SpiceError, match=name):
+        Setting.from_environment(environ)
+
+
+def test_setting_counts_empty_variable_as_missing(environ):
+    environ["SIGNOFF_VDDIO"] = ""
+    with pytest.raises(SpiceError, match="not set: SIGNOFF_VDDIO"):
+        Setting.from_environment(environ)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_VDD", "SIGNOFF_VDDIO", "SIGNOFF_TEMP"])
+@pytest.mark.parametrize("text", ["3V3", "1.2.0", "nan", "inf", "-inf", "1e400"])
+def test_setting_fails_on_bad_number(environ, name, text):
+    environ[name] = text
+    with pytest.raises(SpiceError, match=name):
+        Setting.from_environment(environ)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+def test_setting_fails_on_missing_path(environ, tmp_path, name):
+    environ[name] = str(tmp_path / "absent")
+    with pytest.raises(SpiceError, match=name):
+        Setting.from_environment(environ)
+
+
+def test_setting_fails_on_folder_given_as_netlist(environ, tmp_path):
+    environ["SIGNOFF_NETLIST"] = str(tmp_path)
+    with pytest.raises(SpiceError, match="SIGNOFF_NETLIST"):
+        Setting.from_environment(environ)
+
+
+# ---------------------------------------------------------------------------
+# deck templates
+# ---------------------------------------------------------------------------
+TEMPLATE = "Vvdd vdd 0 @vdd@\nViovdd iovdd 0 @vddio@\nstop after @step_limit@\n"
+VALUES   = {"vdd": 1.2, "vddio": 3.3, "step_limit": 48000}
+
+
+def test_render_fills_every_placeholder():
+    deck = render(TEMPLATE, VALUES)
+    assert deck == "Vvdd vdd 0 1.2\nViovdd iovdd 0 3.3\nstop after 48000\n"
+
+
+def test_render_fills_a_repeated_placeholder():
+    assert render("@edge@ @edge@ @wave@", {"edge": 1.25e-10, "wave": "0 0 1n 1.2"}) == \
+        "1.25e-10 1.25e-10 0 0 1n 1.2"
+
+
+def test_render_keeps_nine_digits():
+    assert render("@period@", {"period": 1 / 3e8}) == "3.33333333e-09"
+
+
+def test_render_reads_a_template_file(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text(TEMPLATE)
+    assert "stop after 48000" in render(template, VALUES)
+
+
+def test_render_fails_on_missing_value():
+    values = dict(VALUES)
+    del values["vddio"]
+    with pytest.raises(SpiceError, match="needs vddio"):
+        render(TEMPLATE, values)
+
+
+def test_render_fails_on_unused_value():
+    with pytest.raises(SpiceError, match="no place for mid"):
+        render(TEMPLATE, {**VALUES, "mid": 1.65})
+
+
+@pytest.mark.parametrize("value", [True, float("nan"), float("inf"), -float("inf")])
+def test_render_fails_on_bad_value(value):
+    with pytest.raises(SpiceError):
+        render(TEMPLATE, {**VALUES, "vdd": value})
+
+
+# ---------------------------------------------------------------------------
+# failure policy
+# ---------------------------------------------------------------------------
+def test_check_accepts_a_clean_log():
+    check_output(case("bench_log_ok.txt"))
+
+
+def test_check_accepts_gmin_recovered_by_true_gmin():
+    check_output(case("bench_log_gmin_recovered.txt"))
+
+
+def test_check_accepts_gmin_fallback_as_ngspice_prints_it():
+    check_output(case("bench_log_gmin_fallback.txt"))
+
+
+@pytest.mark.parametrize("name", [
+    "bench_log_timestep.txt",
+    "bench_log_gmin_failed.txt",
+])
+def test_check_rejects_bad_log(name):
+    with pytest.raises(SpiceError, match="ngspice reported"):
+        check_output(case(name))
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-08, timestep = 1.25e-22",
+    "tran simulation interrupted",
+    "1 : condition met: stop after 500",
+    "Error: unknown subckt: xdut pad rhio_inout_16ma",
+    "Warning: singular matrix:  check node pad",
+    "Warning: Dynamic gmin stepping failed",
+])
+def test_check_rejects_trouble_line(line):
+    with pytest.raises(SpiceError, match="ngspice reported"):
+        check_output(with_line(line))
+
+
+def test_check_accepts_stepping_warnings_of_a_recovery():
+    text = with_line("Warning: Dynamic gmin stepping failed\n"
+                     "Warning: Last gmin step failed\n"
+                     "Note: True gmin stepping completed")
+    assert check_output(text) is None
+
+
+def test_check_rejects_gmin_failure_before_other_trouble():
+    text = with_line("Warning: Dynamic gmin stepping failed\n"
+                     "Warning: singular matrix:  check node pad\n"
+                     "Note: True gmin stepping completed")
+    with pytest.raises(SpiceError, match="Dynamic gmin stepping failed"):
+        check_output(text)
+
+
+def test_check_rejects_gmin_failure_before_restart():
+    text = with_line("Warning: Dynamic gmin stepping failed\n"
+                     "Note: Starting dynamic gmin stepping\n"
+                     "Note: True gmin stepping completed")
+    with pytest.raises(SpiceError, match="Dynamic gmin stepping failed"):
+        check_output(text)
+
+
+@pytest.mark.parametrize("text", ["", case("bench_log_truncated.txt")])
+def test_check_rejects_log_without_control_section(text):
+    with pytest.raises(SpiceError, match="control section"):
+        check_output(text)
+
+
+# ---------------------------------------------------------------------------
+# start-up file
+# ---------------------------------------------------------------------------
+def kit(root, names):
+    folder = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    folder.mkdir(parents=True)
+    for name in names:
+        (folder / name).write_bytes(b"")
+    return folder
+
+
+def test_start_up_loads_every_model_in_order(tmp_path):
+    folder = kit(tmp_path, ["psp103.osdi", "mosvar.osdi", "readme.txt"])
+    lines = start_up(tmp_path).splitlines()
+    assert "set num_threads=1" in lines
+    assert [line for line in lines if line.startswith("osdi")] == [
+        f"osdi {folder / 'mosvar.osdi'}", f"osdi {folder / 'psp103.osdi'}"]
+
+
+def test_start_up_takes_pdk_root_from_environment(tmp_path, monkeypatch):
+    folder = kit(tmp_path, ["r3_cmc.osdi"])
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert f"osdi {folder / 'r3_cmc.osdi'}" in start_up()
+
+
+def test_start_up_fails_without_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SpiceError, match="PDK_ROOT"):
+        start_up()
+
+
+def test_start_up_fails_without_models(tmp_path):
+    kit(tmp_path, ["readme.txt"])
+    with pytest.raises(SpiceError, match="no compiled models"):
+        start_up(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# runs
+# ---------------------------------------------------------------------------
+RC_DECK = """* rc step
+v1 in 0 pulse(0 1 1n 0.1n 0.1n 10n 20n)
+r1 in out 1k
+c1 out 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 20n
+wrdata rc.txt v(out)
+.endc
+.end
+"""
+
+STALL_DECK = """* stalled rc step
+v1 in 0 pulse(0 1 1n 0.1n 0.1n 10n 20n)
+r1 in out 1k
+c1 out 0 1p
+.control
+stop after 50
+tran 1p 1u 0 1p
+.endc
+.end
+"""
+
+NGSPICE = shutil.which("ngspice") is not None and bool(os.environ.get("PDK_ROOT"))
+
+
+def test_run_fails_on_unknown_program(tmp_path):
+    with pytest.raises(SpiceError, match="not found"):
+        run(RC_DECK, tmp_path, "rc", ngspice="ngspice-absent-9")
+
+
+def test_run_fails_on_exit_status(tmp_path):
+    kit(tmp_path, ["psp103.osdi"])
+    with pytest.raises(SpiceError, match="exited with 1"):
+        run(RC_DECK, tmp_path / "run", "rc", ngspice="false", pdk_root=tmp_path)
+
+
+def test_run_fails_on_silent_program(tmp_path):
+    kit(tmp_path, ["psp103.osdi"])
+    with pytest.raises(SpiceError, match="control section"):
+        run(RC_DECK, tmp_path / "run", "rc", ngspice="true", pdk_root=tmp_path)
+    assert (tmp_path / "run" / "rc.log").is_file()
+
+
+def test_run_fails_without_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SpiceError, match="PDK_ROOT"):
+        run(RC_DECK, tmp_path, "rc", ngspice="true")
+
+
+@pytest.mark.skipif(not NGSPICE, reason="needs ngspice and PDK_ROOT")
+def test_run_returns_output_of_rc_deck(tmp_path):
+    output = run(RC_DECK, tmp_path, "rc")
+    assert CONTROL_DONE in output
+    assert (tmp_path / "rc.log").read_text() == output
+    assert (tmp_path / "rc.txt").read_text().split()[:2] == ["time", "v(out)"]
+
+
+@pytest.mark.skipif(not NGSPICE, reason="needs ngspice and PDK_ROOT")
+def test_run_fails_on_step_bound(tmp_path):
+    with pytest.raises(SpiceError, match="condition met"):
+        run(STALL_DECK, tmp_path, "stall")
