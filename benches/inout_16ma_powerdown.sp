@@ -15,6 +15,10 @@ Vhigh  pad_high 0 pwl(0 0 @ramp_start@ 0 @ramp_end@ @vddio@ @stop@ @vddio@)
 Xlow  vss vss iovdd iovss p2c_low  pad_low  vdd vss rhio_inout_16ma
 Xhigh vss vss iovdd iovss p2c_high pad_high vdd vss rhio_inout_16ma
 
+* Trapezoidal integration rings on the capacitor currents of a slow ramp
+* and would add to the peak; Gear's method does not.
+.options method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -22,7 +22,7 @@ C2P_SLEW      = 0.1e-9     # s, 10 % to 90 %, as the kit's Liberty measures it
 ROW_TIME      = 150e-9     # s a truth row is held; the 10 kOhm pull settles in 100 ns
 RAMP_START    = 1e-6       # s, iovdd ramp of the power-down bench
 RAMP_TIME     = 10e-6
-RAMP_HOLD     = 20e-6
+RAMP_HOLD     = 2e-6
 DELAY_HOLD    = 10e-9      # s each c2p level is held in the delay bench
 CAP_RAMP      = 10e-9      # s, pad ramp of the capacitance bench
 CAP_SETTLE    = 15e-9      # s after each ramp, for the receiver's rppd tail
@@ -199,7 +199,7 @@ def powerdown_currents(table):
 
 
 def powerdown(setting):
-    values = {**_transient(setting, RAMP_START + RAMP_TIME + RAMP_HOLD, 10e-9),
+    values = {**_transient(setting, RAMP_START + RAMP_TIME + RAMP_HOLD, 1e-9),
               "ramp_start": RAMP_START, "ramp_end": RAMP_START + RAMP_TIME}
     del values["vdd"]
     folder = _folder(setting, "powerdown")

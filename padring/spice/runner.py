@@ -17,11 +17,6 @@ PLACEHOLDER = re.compile(r"@([A-Za-z][A-Za-z0-9_]*)@")
 # accepted time points of one transient before the run counts as stalled
 STEP_LIMIT = 200_000
 
-# The kit's dantenna model (tt 0.7 us with a soft breakdown) collapses the
-# time step at the receiver's clamp when a driven pad edge pulls rx_in to
-# iovss. A charge tolerance of 1 pC carries the runs through; every bench
-# also bounds its step, so the looser truncation check costs no accuracy.
-SOLVER_OPTIONS = ".options chgtol=1e-12"
 
 
 class SpiceError(Exception):
@@ -106,8 +101,7 @@ def bench_deck(name, setting, values):
     title, _, body = source.read_text().partition("\n")
     head = (f"{title}\n"
             f".include {setting.header}\n"
-            f".include {setting.netlist}\n"
-            f"{SOLVER_OPTIONS}\n")
+            f".include {setting.netlist}\n")
     return head + render(body, values)
 
 

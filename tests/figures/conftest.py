@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from padring.spice.runner import SOLVER_OPTIONS, run
+from padring.spice.runner import run
 
 ROOT = Path(__file__).resolve().parents[2]
 SPEC = ROOT / "build" / "signoff" / "padring" / "spec"
@@ -46,8 +46,7 @@ class Bench:
 
     def simulate(self, body, folder, name):
         """A second simulation with this run's models and netlist."""
-        deck = (f"* {name}\n.include {self.header}\n.include {self.netlist}\n"
-                f"{SOLVER_OPTIONS}\n{body}")
+        deck = f"* {name}\n.include {self.header}\n.include {self.netlist}\n{body}"
         return run(deck, folder, name)
 
 
