@@ -69,11 +69,10 @@ set num_threads=1
 * ---------------------------------------------------------------------------
 * trip points, pad swept up then down
 * ---------------------------------------------------------------------------
-* The sweeps are DC because the kit's dantenna model stalls the transient
-* time step once rx_in sits within about 0.1 V of iovss. Each sweep starts
-* from the solution of the last point, so the two directions keep the
-* Schmitt trigger's hysteresis. The first point of each sweep gives the
-* static state with the pad at a rail.
+* Each DC sweep starts from the solution of the last point, so the two
+* directions keep the Schmitt trigger's hysteresis. The first point of each
+* sweep gives the static state with the pad at a rail. The transient sweep
+* of the extracted cell is the receiver bench, inout_16ma_receiver.
 let vl = vdd_nom
 
 dc vpad 0 $&vddio 0.001

@@ -62,9 +62,10 @@ The table below gives each finding with its fix and its cover.
      - Each PMOS finger is sized to source 2 mA at VOH = vddio - 0.4 V at
        ss, and the duty cycle becomes a measured figure (architecture,
        section 3.1).
-     - The driver sizing bench ``benches/sizing_finger.sp`` with
-       ``tests/test_sizebench.py``. Later the IOH rows of the drive bench,
-       build-order step 2, not built yet.
+     - The drive bench on the extracted cell (``inout_16ma_drive``): IOH
+       26.51 mA at tt and 16.48 mA at ss, IOL 25.91 mA and 16.51 mA, in the
+       sign-off run named in the datasheet. ``tests/figures/test_second_runs.py``
+       holds both against a DC run of the driver devices alone (within 3 %).
    * - R4
      - With ``vdd`` at 0 V and ``iovdd`` ramping in 1 us or 100 us, the
        level shifters of both copies settle with PU at 0 V at tt and at ss.
@@ -78,8 +79,11 @@ The table below gives each finding with its fix and its cover.
        at 0 V with ``vdd`` at 0 V, at tt and ss). The control of each copy
        is drawn in ``rhio_inout_16ma`` and matches its CDL in lvs, and
        ``tests/test_sizing_benches.py`` holds the drawn sizes equal to the
-       bench's. The power-down bench of build-order step 2, not built yet,
-       for the figure on the extracted netlist (pad current at most 1 uA).
+       bench's. The power-down bench on the extracted cell
+       (``inout_16ma_powerdown``): the pad currents settle under 0.01 uA at
+       tt and ss, so no driver conducts with ``vdd`` absent, but a spike of
+       2.82 uA (tt) and 1.24 uA (ss) while ``iovdd`` passes 0.84 V misses
+       the 1 uA row, which stays pending (finding G3).
    * - R5
      - The upset study overruns its budget and stalls. Striking every
        cross-copy pair in both polarities needs 1,568 to 2,048 runs per
@@ -104,8 +108,11 @@ The table below gives each finding with its fix and its cover.
      - One delay row per edge and corner at a c2p slew of 0.1 ns and 2 pF,
        each 1.25 times the kit's value at that point (architecture,
        section 8).
-     - Not built yet. The delay bench of build-order step 2, with one point
-       compared with the Liberty table.
+     - The delay bench on the extracted cell (``inout_16ma_delay``): fall
+       1.660 ns (tt) and 2.683 ns (ss) meet their rows, rise 2.251 ns and
+       3.662 ns miss them and stay pending (finding G4). The comparison of
+       one point with the cell's own Liberty table comes with the Liberty
+       views, not built yet.
    * - R7
      - The receiver is never checked, since the sign-off command never
        drives the pad. The kit's receiver arrangement trips at 0.56 V at ss
@@ -115,12 +122,12 @@ The table below gives each finding with its fix and its cover.
      - A thick-oxide Schmitt trigger on ``iovdd`` with trip points between
        0.8 V and 2.0 V, and a receiver bench with OE low (architecture,
        sections 3.1 and 6.4).
-     - The schematic bench ``benches/receiver_schematic.sp``: trip points
-       1.71 V rising and 1.17 V falling at tt, 1.64 V and 1.11 V at ss, by
-       DC sweeps (``python -m padring.schematic_bench``). The receiver is
-       drawn in ``rhio_inout_16ma``. The receiver bench of build-order
-       step 2, not built yet, measures the extracted cell and compares one
-       pad to ``p2c`` delay with the Liberty table.
+     - The receiver bench on the extracted cell (``inout_16ma_receiver``,
+       a 2 us pad sweep each way): ``p2c`` rises at 1.724 V (tt) and 1.647 V
+       (ss) and falls at 1.163 V and 1.094 V, once each way.
+       ``tests/figures/test_second_runs.py`` holds them within 30 mV of DC
+       transfer curves of the same netlist. The pad to ``p2c`` delay against
+       the Liberty table comes with the Liberty views, not built yet.
    * - R8
      - The clamp's time constant is bounded from below only. At tt a clamp
        of 26 us draws 19.6 nA on a 1 ms ramp and passes, but draws 0.22 mA
@@ -160,8 +167,11 @@ The table below gives each finding with its fix and its cover.
      - low
      - The bound is 0.6 pF for the bidirectional cell and 0.5 pF for the
        digital input (architecture, section 8).
-     - Not built yet. The pad capacitance bench of build-order step 2, with
-       one point compared with a hand calculation from the junction areas.
+     - The pad capacitance bench on the extracted cell
+       (``inout_16ma_padcap``): 0.610 pF (tt) and 0.633 pF (ss), over the
+       0.6 pF row, which stays pending (finding G5).
+       ``tests/figures/test_padcap_hand.py`` holds the figure against a sum
+       of the junction and wire capacitances of the extracted netlist.
    * - L1
      - With OE low the cell does not hold the pad, and a strike that turns
        on one driver half pulls a weakly held bus for about the length of
@@ -535,3 +545,144 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
      - The PMOS drain straps widen from 1.0 to 1.2 um. The drive bench on
        the extracted netlist with its wiring decides.
      - The IOH rows of the drive bench, build-order step 2, not built yet.
+
+
+4 Findings of the bench step
+============================
+
+The table below gives the findings made while the benches of build-order
+step 2 were built and run on the extracted ``rhio_inout_16ma``. G1 led to a
+change of the receiver, which a review of the change (one reviewer with only
+the bench issue and the changed design, working on the kit's models) then
+examined. Its findings are F1 to F5. Figures of G3 to G6 come from the
+sign-off run named in the datasheet.
+
+.. list-table:: Findings of the bench step
+   :header-rows: 1
+   :widths: 5 35 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - G1
+     - The kit's ``dantenna`` on ``rx_in`` stops every transient in which a
+       driven pad edge moves ``rx_in`` quickly: "Timestep too small" at the
+       diode in the truth bench at ss and in the toggle, delay, pad
+       capacitance and receiver benches, or femtosecond steps until the
+       step bound fails the run. A lone ``dantenna`` behind 400 Ohm with a
+       3.3 V to 0 V step in 0.2 ns stalls at 25, 70, 100 and 125 C, and
+       none of chgtol, reltol, abstol, vntol, gmin, rshunt, method=gear,
+       maxord, trtol, itl4 or klu carried it through (runs made while the
+       benches were built, not kept in the project). The review found the
+       cause in the ``darea`` and ``dperim`` cards: a transit time of
+       0.7 us with a soft reverse breakdown (nbv 48.9 and 112.1). A copy
+       with tt = 0 runs. The card's own remark says it is made for the
+       reverse direction.
+     - high
+     - The clamp of ``rx_in`` to iovss is now a gate-grounded
+       ``sg13_hv_nmos`` (two fingers of 2 um at L 0.45 um, gate, source
+       and body on iovss). The kit's models stay as they are. The
+       ``dpantenna`` to iovdd stays, since its card (tt 1 ps) never stalled
+       in the review's runs.
+     - Every bench of the sign-off runs at tt and ss without solver
+       options. lvs and drc of the changed cell.
+   * - F1
+     - The change text first blamed the transit time alone. The stall needs
+       the soft breakdown as well (nbv = 1 also runs), and the kit's own
+       ``sg13g2_SecondaryProtection`` stalls in the same way.
+     - low
+     - G1 gives the cause as found. Any bench that must simulate a
+       ``dantenna`` (the kit's cell in the upset study) meets the stall.
+     - The review's decks, not kept in the project.
+   * - F2
+     - Positive pad excursions are not clamped in the model, before or
+       after the change. The ``dpantenna`` card has a series resistance of
+       about 54 kOhm at 3.2 um2, so with the pad 1 V above vddio ``rx_in``
+       follows to within 3 mV. The NMOS has no snapback model.
+     - low
+     - None here. No clamp voltage is quoted for positive excursions, and
+       the primary pad diodes of the hardening issue take that stress.
+     - The ESD bench of build-order step 4, not built yet.
+   * - F3
+     - The ``rppd`` secondary resistor (w 2 um, l 2.5 um) measures 358 Ohm
+       at tt and 394 Ohm at ss, not the 496 Ohm that PDKMaster writes on
+       its layout label. The kit's own secondary resistor measures 584 Ohm
+       and 640 Ohm.
+     - low
+     - None yet. The datasheet quotes no resistor value. A longer resistor
+       would slow the receiver and is left to the hardening of the
+       receiver.
+     - Not covered by a check.
+   * - F4
+     - The CDL writes the clamp as two devices without drain areas, which
+       gives 1.36 um2 of drain on ``rx_in`` in a CDL simulation against
+       0.76 um2 in the layout. The receiver schematic bench still said that
+       the dantenna forced DC sweeps.
+     - low
+     - The benches simulate the extracted netlist, which carries the drawn
+       areas, so no figure uses the CDL's. The bench's comment now says why
+       its sweeps are DC.
+     - lvs compares W and L only.
+   * - F5
+     - A netlist extracted before the change still held the ``dantenna``.
+     - low
+     - The sign-off extracts the cell afresh in every run.
+     - ``signoff run``.
+   * - G2
+     - Magic's resistance extraction of ``rhio_inout_16ma`` exits on a
+       signal 11 (``parasitics = "rc"``), so the benches see wire
+       capacitance but no wire resistance. IOH at ss is 16.48 mA against
+       16 mA, and the drain straps add about 9 to 10 mV at 16 mA (D4,
+       reckoned).
+     - medium
+     - None yet. The cell is signed off with ``parasitics = "c"``, and the
+       datasheet says that the figures leave out wire resistance.
+     - Not covered. ``signoff extract`` with ``parasitics = "rc"`` fails.
+   * - G3
+     - With ``vdd`` at 0 V and ``iovdd`` ramping in 10 us, the pad current
+       spikes for one to two nanoseconds while ``iovdd`` passes about
+       0.84 V: 2.82 uA at tt and 1.24 uA at ss, against 1 uA. The settled
+       currents are under 0.01 uA, so no driver conducts. The height of the
+       spike grew from 1.1 uA to 2.8 uA at tt as the step shrank from 10 ns
+       to 1 ns, so it is not yet resolved.
+     - medium
+     - None yet. The row stays pending with its figures. The node that
+       switches at 0.84 V was not probed.
+     - ``inout_16ma_powerdown`` (1 ns steps, Gear's method).
+   * - G4
+     - The rising delay misses its rows: 2.251 ns at tt against 2.14 ns and
+       3.662 ns at ss against 3.64 ns. The falling delay holds (1.660 ns and
+       2.683 ns). The PU path is about 0.6 ns slower than the PD path.
+     - medium
+     - The hardening makes the level shifters and buffers faster until
+       every delay row holds with the C-elements (review of the hardening
+       change, E1). The rows stay pending.
+     - ``inout_16ma_delay``.
+   * - G5
+     - The pad capacitance is 0.610 pF at tt and 0.633 pF at ss against
+       0.6 pF. Of the 0.610 pF at tt, 344 fF is wiring (199 fF in one
+       capacitor to iovss and 108 fF in one to iovdd, the pad wiring over
+       the supply buses), 140 fF the PMOS drain junctions, 41 fF the NMOS
+       drain junctions, 40 fF gate overlap and 45 fF behind the rppd. The
+       first review's estimate of 0.15 pF for the driver (R11) left out the
+       wiring.
+     - medium
+     - None yet. The primary diodes of the hardening issue will add to it,
+       so the pad wiring over the supply buses is the part to shrink. The
+       row stays pending.
+     - ``inout_16ma_padcap``, and ``tests/figures/test_padcap_hand.py``,
+       which sums these parts from the extracted netlist and the kit's
+       model cards and holds the figure to within 10 %.
+   * - G6
+     - The toggle rate (275.1 MHz at tt, 169.2 MHz at ss) is set by the
+       pre-driver, not by the drive. Single edges of the whole cell into
+       10 pF allow 438 MHz at tt and 270 MHz at ss. Above
+       the measured rate the pad's high level drops from 3.03 V to 1.56 V
+       within 20 MHz, as the pre-driver shortens each pulse.
+     - low
+     - None needed, since the row asks for 50 MHz.
+     - ``inout_16ma_toggle``, and ``tests/figures/test_second_runs.py``,
+       which requires the figure to lie between half of and the rate
+       reckoned from single edges.

@@ -1,0 +1,257 @@
+=========
+Datasheet
+=========
+
+1 rhio_inout_16ma
+=================
+
+``rhio_inout_16ma`` is a bidirectional three-state pad cell of 80 um by
+180 um for the IHP SG13G2 ring, pin for pin in place of the kit's
+``sg13g2_IOPadInOut16mA``. Its output driver is split into two halves, each
+driven by its own copy of the pre-driver, and its receiver is a Schmitt
+trigger on the ring supply behind an rppd secondary resistor.
+
+1.1 Pins
+--------
+
+The cell has the pins below, named as the kit names them.
+
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 12 14 60
+
+   * - pin
+     - direction
+     - function
+   * - ``c2p``
+     - input
+     - data from the core (Dout), on the ``vdd`` domain
+   * - ``c2p_en``
+     - input
+     - output enable (OE), asserted high, on the ``vdd`` domain
+   * - ``p2c``
+     - output
+     - pad level to the core (Din), on the ``vdd`` domain
+   * - ``pad``
+     - inout
+     - bond pad, on the ``iovdd`` domain
+   * - ``vdd``, ``vss``
+     - supply
+     - core supply and ground
+   * - ``iovdd``, ``iovss``
+     - supply
+     - ring supply and ground
+
+1.2 Function
+------------
+
+The pre-driver decodes OE and Dout into PU, the gate of the PMOS driver
+(active low), and PD, the gate of the NMOS driver (active high), as the
+table below gives. Both copies drive their own half of each driver with the
+same levels.
+
+.. list-table:: Truth table
+   :header-rows: 1
+   :widths: 10 10 10 10 10
+
+   * - OE
+     - Dout
+     - PU
+     - PD
+     - pad
+   * - 0
+     - 0
+     - 1
+     - 0
+     - Z
+   * - 0
+     - 1
+     - 1
+     - 0
+     - Z
+   * - 1
+     - 0
+     - 1
+     - 1
+     - 0
+   * - 1
+     - 1
+     - 0
+     - 0
+     - 1
+
+With OE low, ``p2c`` follows the pad through the Schmitt trigger. While
+``vdd`` is absent and ``iovdd`` is up, the power-down control of each copy
+holds PU high and PD low, so the pad stays at high impedance.
+
+1.3 Figures
+-----------
+
+The figures below were measured by the benches of ``padring/bench`` on the
+netlist that ``signoff extract`` writes (capacitance only, no wire
+resistance) in the sign-off run of ``.ci/run`` on a clean clone of commit
+``eb5be92``. The corners are tt (1.20 V, 3.30 V, 25 C) and ss (1.08 V,
+3.00 V, 125 C, worst-case resistors and capacitors). The kit's column gives
+``sg13g2_IOPadInOut16mA`` from the kit's Liberty files for the same corners
+(``sg13g2_io_typ_1p2V_3p3V_25C`` and ``sg13g2_io_slow_1p08V_3p0V_125C``) at
+the same point, where the Liberty gives that figure. A figure in bold misses
+its limit and stands in ``signoff/pending``.
+
+.. list-table:: Measured figures
+   :header-rows: 1
+   :widths: 34 12 11 11 11 11
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - kit tt
+     - kit ss
+   * - truth table, wrong rows
+     - 0
+     - 0
+     - 0
+     -
+     -
+   * - IOL at VOL = 0.4 V (mA)
+     - at least 16
+     - 25.91
+     - 16.51
+     -
+     -
+   * - IOH at VOH = vddio - 0.4 V (mA)
+     - at least 16
+     - 26.51
+     - 16.48
+     -
+     -
+   * - pad low level at 50 MHz into 10 pF, of vddio
+     - at most 0.1
+     - 0.000
+     - 0.000
+     -
+     -
+   * - pad high level at 50 MHz into 10 pF, of vddio
+     - at least 0.9
+     - 1.000
+     - 1.000
+     -
+     -
+   * - highest toggle rate into 10 pF (MHz)
+     - at least 50
+     - 275.1
+     - 169.2
+     -
+     -
+   * - c2p to pad, pad rising, 0.1 ns slew, 2 pF (ns)
+     - 2.14 (tt), 3.64 (ss)
+     - **2.251**
+     - **3.662**
+     - 1.714
+     - 2.915
+   * - c2p to pad, pad falling, 0.1 ns slew, 2 pF (ns)
+     - 1.89 (tt), 3.61 (ss)
+     - 1.660
+     - 2.683
+     - 1.515
+     - 2.885
+   * - pad capacitance, driver off (pF)
+     - at most 0.6
+     - **0.610**
+     - **0.633**
+     - 0.265
+     - 0.272
+   * - largest pad current, ``vdd`` at 0 V (uA)
+     - at most 1
+     - **2.82**
+     - **1.24**
+     -
+     -
+   * - settled pad current, ``vdd`` at 0 V (uA)
+     -
+     - 0.00006
+     - 0.006
+     -
+     -
+   * - pad level at which ``p2c`` rises, OE low (V)
+     - at most 2.0
+     - 1.724
+     - 1.647
+     -
+     -
+   * - pad level at which ``p2c`` falls, OE low (V)
+     - at least 0.8
+     - 1.163
+     - 1.094
+     -
+     -
+
+1.4 Conditions of the benches
+-----------------------------
+
+Each figure is defined by its bench, as listed below.
+
+.. list-table:: Benches
+   :header-rows: 1
+   :widths: 16 70
+
+   * - bench
+     - conditions
+   * - truth
+     - OE and Dout step through all four rows twice, each time after
+       another row, held 150 ns each. The pad carries 2 pF and 10 kOhm to
+       vddio / 2. PU and PD of both copies and the pad are read at the end
+       of each visit, a level within 10 % of a rail counting as 0 or 1 and a
+       pad within 10 % of vddio / 2 as Z. A row is wrong if any visit or any
+       copy differs from the table.
+   * - drive
+     - Operating point with the pad held at 0.4 V (Dout low) and at
+       vddio - 0.4 V (Dout high), OE high.
+   * - swing
+     - ``c2p`` toggles at 50 MHz (the toggle limit) into 10 pF. Over the
+       last three of five cycles, the low level is the highest pad voltage
+       at the end of a low half and the high level the lowest at the end of
+       a high half.
+   * - toggle
+     - The highest ``c2p`` rate, by ten steps of log bisection between
+       10 MHz and 1 GHz, at which the pad still passes 10 % and 90 % of
+       vddio in each of the last three of five cycles into 10 pF.
+   * - delay
+     - One rising and one falling ``c2p`` ramp of 0.125 ns (0.1 ns from
+       10 % to 90 %), OE high, 2 pF, from ``c2p`` at vdd / 2 to the pad at
+       vddio / 2.
+   * - padcap
+     - OE low. The pad is ramped from 0 V to vddio in 10 ns and back, and
+       the charge into it over each ramp and 15 ns after it, divided by
+       vddio, gives the capacitance. The larger of the two is reported.
+   * - powerdown
+     - ``vdd`` at 0 V, ``c2p`` and ``c2p_en`` at 0 V, ``iovdd`` ramped from
+       0 V to vddio in 10 us. One pad is held at 0 V and another follows
+       ``iovdd``. The largest current into either pad from the start of the
+       ramp is reported, together with the settled currents 2 us after it.
+   * - receiver
+     - OE low. The pad is swept from 0 V to vddio in 2 us and back, and the
+       pad level is read where ``p2c`` passes vdd / 2. ``p2c`` must switch
+       exactly once each way.
+
+1.5 Notes
+---------
+
+The PU path of the pre-driver is about 0.6 ns slower than its PD path at
+both corners, which leaves the rising delay 5 % over its limit at tt and
+0.6 % over at ss.
+
+The toggle rate is set by the pre-driver, not by the drive. Single edges
+into 10 pF would allow 438 MHz at tt and 270 MHz at ss, but at higher rates
+the pre-driver shortens each pulse, so the pad stops reaching 90 % of vddio
+sharply above the measured rate (``tests/figures/test_second_runs.py``).
+
+The power-down peak is a spike of one to two nanoseconds while ``iovdd``
+passes about 0.84 V. The currents settle under 0.01 uA, so no driver
+conducts, but the spike exceeds the 1 uA limit, and its height depends on
+the time step (the sign-off run uses 1 ns steps).
+
+The wire resistance is not in the figures, because Magic's resistance
+extraction of this cell fails (``parasitics = "rc"`` makes Magic exit on a
+signal 11). The drain straps of the driver add a few millivolts at 16 mA
+(review D4), which the IOL and IOH figures do not include.

@@ -18,7 +18,7 @@ The library is built and tested with two commands.
 | command | does |
 |---|---|
 | `make` | sets up `.venv` on `/usr/bin/python3.11` with the pinned packages of `requirements.txt`, then builds every cell into `build/` (GDS, CDL, LEF) |
-| `make test` | sets up and builds as above, runs the pytest tests, then runs the whole sign-off, `signoff run signoff/padring.toml` |
+| `make test` | sets up and builds as above, runs the pytest tests, then the whole sign-off, `signoff run signoff/padring.toml`, then the tests of `tests/figures`, which compare the sign-off's bench figures with second simulations |
 
 `make views` copies the rebuilt CDL and LEF over the committed ones in
 `cells/` and `lef/` after a change of the generator. `.ci/run` installs what
@@ -47,7 +47,7 @@ The table below gives the cells built so far.
 | cell | size (um) | contents |
 |---|---|---|
 | `rhio_filler_1`, `_2`, `_5`, `_10` | N x 180 | rails on Metal3 to TopMetal2, an NWell band on iovdd (y 5.38 to 61.62 um) with ntap strips and a pSD band on iovss (y 64.82 to 140.35 um) with ptap strips, both running through the edges as the kit's cells draw them; the 5 and 10 um fillers tie the strips to their Metal3 rails |
-| `rhio_inout_16ma` | 80 x 180 | the whole circuit of the bidirectional cell: split output driver (8 NMOS and 8 PMOS fingers, each in its double guard ring, pad-side drains drawn as the kit draws them), pre-driver of copies A and B (level shifters, power-down control, override gates, buffers), receiver (rppd, clamp diodes, Schmitt trigger, down-shift inverter), core-side decode and `p2c` buffer on the vss island, the kit's edge bands |
+| `rhio_inout_16ma` | 80 x 180 | the whole circuit of the bidirectional cell: split output driver (8 NMOS and 8 PMOS fingers, each in its double guard ring, pad-side drains drawn as the kit draws them), pre-driver of copies A and B (level shifters, power-down control, override gates, buffers), receiver (rppd, a gate-grounded NMOS clamp to iovss and a p+ diode to iovdd, Schmitt trigger, down-shift inverter), core-side decode and `p2c` buffer on the vss island, the kit's edge bands |
 
 The layout of `rhio_inout_16ma` is placed in bands from the pad upward,
 as the table below gives them (y in um).
@@ -88,6 +88,21 @@ against the kit's standard cells. `padring/original.py` compares every built
 cell with every cell of the kit's I/O library, and `tests/test_product.py`
 runs it.
 
+The benches of `rhio_inout_16ma` (truth, power-down, drive, swing, toggle,
+delay, pad capacitance and receiver) run inside the sign-off on the netlist
+that `signoff extract` writes, at tt and ss, each as a `[[bench]]` command
+(`python -m padring.bench NAME`). The decks are in `benches/`, the code
+that drives ngspice and reads its output in `padring/spice/` and
+`padring/bench/`. `doc/datasheet.rst` gives the figures beside the kit's
+cell. The sign-off's faults check plants `tests/faults/oe_dout_swap.patch`
+(OE and Dout swapped) and requires the truth row to fail.
+
+The receiver clamps `rx_in` to iovss with a gate-grounded thick-oxide
+NMOS, not with the kit's `dantenna`, because that model's transit time and
+soft reverse breakdown together collapse ngspice's time step on the fast
+edges that a driven pad puts on `rx_in` (`doc/design_review.rst`, finding
+G1).
+
 ## 4 Layout
 
 - `padring/` holds the generator: frame reader, rule table, sizing reader,
@@ -97,10 +112,16 @@ runs it.
 - `sizing/` holds one sizing file per cell.
 - `cells/` and `lef/` hold the committed CDL and LEF views, which the
   sign-off's `rebuilt` check holds equal to the rebuilt ones.
+- `padring/spice/` holds the ngspice runner with its failure policy, and
+  `padring/bench/` the benches of the cells and their measurements.
 - `benches/` holds the ngspice decks.
 - `signoff/` holds the sign-off configuration, the locked specification and
   the pending list.
-- `doc/design_review.rst` holds the review table.
+- `tests/figures/` compares the sign-off's bench figures with second
+  simulations and hand calculations, and `tests/faults/` holds the planted
+  faults.
+- `doc/design_review.rst` holds the review table and `doc/datasheet.rst`
+  the measured figures.
 
 ## 5 Run time
 
