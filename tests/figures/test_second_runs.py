@@ -101,7 +101,7 @@ Viovdd iovdd 0 {vddio}
 Viovss iovss 0 0
 Ven    c2p_en 0 {vdd}
 Vdout  c2p    0 pwl(0 0 2n 0 {edge_end} {vdd} 22n {vdd} {fall_end} 0)
-Cpad   pad    0 10p
+Cpad   pad    0 {load}
 Xdut c2p c2p_en iovdd iovss p2c pad vdd vss rhio_inout_16ma
 .control
 set wr_singlescale
@@ -126,7 +126,7 @@ def test_toggle_against_single_edges(bench_run, corner, tmp_path):
     vdd, vddio = toggle.vdd, toggle.vddio
     ramp = slew_ramp()
     toggle.simulate(EDGES.format(vdd=vdd, vddio=vddio, edge_end=2e-9 + ramp,
-                                 fall_end=22e-9 + ramp), tmp_path, "edges")
+                                 fall_end=22e-9 + ramp, load="10p"), tmp_path, "edges")
     table = read_table(tmp_path / "edges.txt", ("v(c2p)", "v(pad)"))
     time, c2p, pad = table["time"], table["v(c2p)"], table["v(pad)"]
     rise_at = first_crossing(time, c2p, vdd / 2, 1)
@@ -141,3 +141,27 @@ def test_toggle_against_single_edges(bench_run, corner, tmp_path):
           f"{reckoned:.1f} MHz (rise 10/90 % {rise_10 * 1e9:.2f}/{rise_90 * 1e9:.2f} ns, "
           f"fall 90/10 % {fall_90 * 1e9:.2f}/{fall_10 * 1e9:.2f} ns)")
     assert 0.5 * reckoned < toggle.figure("rate_mhz") <= reckoned
+
+
+# ---------------------------------------------------------------------------
+# delay: the same edges into 2 pF, read by hand
+# ---------------------------------------------------------------------------
+
+def test_delay_against_single_edges(bench_run, corner, tmp_path):
+    bench = bench_run("inout_16ma_delay", corner)
+    vdd, vddio = bench.vdd, bench.vddio
+    ramp = slew_ramp()
+    bench.simulate(EDGES.format(vdd=vdd, vddio=vddio, edge_end=2e-9 + ramp,
+                                fall_end=22e-9 + ramp, load="2p"), tmp_path, "edges")
+    table = read_table(tmp_path / "edges.txt", ("v(c2p)", "v(pad)"))
+    time, c2p, pad = table["time"], table["v(c2p)"], table["v(pad)"]
+    c2p_up = crossings(time, c2p, vdd / 2, 1)
+    c2p_down = crossings(time, c2p, vdd / 2, -1)
+    pad_up = crossings(time, pad, vddio / 2, 1)
+    pad_down = crossings(time, pad, vddio / 2, -1)
+    assert [len(c2p_up), len(c2p_down), len(pad_up), len(pad_down)] == [1, 1, 1, 1]
+    rise, fall = (pad_up[0] - c2p_up[0]) * 1e9, (pad_down[0] - c2p_down[0]) * 1e9
+    print(f"{corner}: bench rise {bench.figure('rise_ns'):.3f} fall {bench.figure('fall_ns'):.3f} ns, "
+          f"single edges {rise:.3f} / {fall:.3f} ns")
+    assert bench.figure("rise_ns") == pytest.approx(rise, rel=0.02)
+    assert bench.figure("fall_ns") == pytest.approx(fall, rel=0.02)
