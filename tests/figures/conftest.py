@@ -2,7 +2,6 @@
 # conftest.py: figures of the last sign-off run and its bench folders
 # ---------------------------------------------------------------------------
 
-import os
 import re
 from pathlib import Path
 

@@ -121,14 +121,19 @@ wrdata edges.txt v(c2p) v(pad)
 # Single edges leave out how the pre-driver shortens a short pulse, so the
 # rate reckoned from them is an upper bound; a bench reading above it, or
 # under half of it, is wrong.
+def single_edges(bench, folder, load):
+    """Time, c2p and pad of one rising and one falling c2p edge into load."""
+    ramp = slew_ramp()
+    bench.simulate(EDGES.format(vdd=bench.vdd, vddio=bench.vddio, edge_end=2e-9 + ramp,
+                                fall_end=22e-9 + ramp, load=load), folder, "edges")
+    table = read_table(folder / "edges.txt", ("v(c2p)", "v(pad)"))
+    return table["time"], table["v(c2p)"], table["v(pad)"]
+
+
 def test_toggle_against_single_edges(bench_run, corner, tmp_path):
     toggle = bench_run("inout_16ma_toggle", corner)
     vdd, vddio = toggle.vdd, toggle.vddio
-    ramp = slew_ramp()
-    toggle.simulate(EDGES.format(vdd=vdd, vddio=vddio, edge_end=2e-9 + ramp,
-                                 fall_end=22e-9 + ramp, load="10p"), tmp_path, "edges")
-    table = read_table(tmp_path / "edges.txt", ("v(c2p)", "v(pad)"))
-    time, c2p, pad = table["time"], table["v(c2p)"], table["v(pad)"]
+    time, c2p, pad = single_edges(toggle, tmp_path, "10p")
     rise_at = first_crossing(time, c2p, vdd / 2, 1)
     fall_at = first_crossing(time, c2p, vdd / 2, -1)
     rise_10 = first_crossing(time, pad, 0.1 * vddio, 1, after=rise_at) - rise_at
@@ -144,17 +149,13 @@ def test_toggle_against_single_edges(bench_run, corner, tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# delay: the same edges into 2 pF, read by hand
+# delay: the same edges into 2 pF, read in the test
 # ---------------------------------------------------------------------------
 
 def test_delay_against_single_edges(bench_run, corner, tmp_path):
     bench = bench_run("inout_16ma_delay", corner)
     vdd, vddio = bench.vdd, bench.vddio
-    ramp = slew_ramp()
-    bench.simulate(EDGES.format(vdd=vdd, vddio=vddio, edge_end=2e-9 + ramp,
-                                fall_end=22e-9 + ramp, load="2p"), tmp_path, "edges")
-    table = read_table(tmp_path / "edges.txt", ("v(c2p)", "v(pad)"))
-    time, c2p, pad = table["time"], table["v(c2p)"], table["v(pad)"]
+    time, c2p, pad = single_edges(bench, tmp_path, "2p")
     c2p_up = crossings(time, c2p, vdd / 2, 1)
     c2p_down = crossings(time, c2p, vdd / 2, -1)
     pad_up = crossings(time, pad, vddio / 2, 1)
