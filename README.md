@@ -126,7 +126,8 @@ G1).
 ## 5 Run time
 
 One whole `.ci/run` on a clean clone, with an empty HOME and the locked
-specification beside it, took 3 min 25 s on the 8-core development machine
-(venv set-up, build, 571 tests, of which the ring probe's two runs of the
-kit's deck take about 90 s, and the whole sign-off), well inside the
-60-minute budget.
+specification beside it, took 4 min 40 s on the 8-core development machine
+(venv set-up, build, 780 tests in 2 min, of which the ring probe's two runs
+of the kit's deck take about 90 s, the whole sign-off in about 2 min with
+the benches of `rhio_inout_16ma` at both corners and the planted fault, and
+the 12 tests of `tests/figures` in 25 s), well inside the 60-minute budget.
