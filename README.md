@@ -130,4 +130,4 @@ specification beside it, took 4 min 40 s on the 8-core development machine
 (venv set-up, build, 780 tests in 2 min, of which the ring probe's two runs
 of the kit's deck take about 90 s, the whole sign-off in about 2 min with
 the benches of `rhio_inout_16ma` at both corners and the planted fault, and
-the 12 tests of `tests/figures` in 25 s), well inside the 60-minute budget.
+the 12 tests of `tests/figures` in 35 s), well inside the 60-minute budget.
