@@ -644,9 +644,10 @@ sign-off run named in the datasheet.
      - With ``vdd`` at 0 V and ``iovdd`` ramping in 10 us, the pad current
        spikes for one to two nanoseconds while ``iovdd`` passes about
        0.84 V: 2.82 uA at tt and 1.24 uA at ss, against 1 uA. The settled
-       currents are under 0.01 uA, so no driver conducts. The height of the
-       spike grew from 1.1 uA to 2.8 uA at tt as the step shrank from 10 ns
-       to 1 ns, so it is not yet resolved.
+       currents are under 0.01 uA, so no driver conducts. With Gear's method
+       the spike at tt was 1.56 uA with 10 ns steps and 2.82 uA with 1 ns
+       steps (runs made while the bench was built, the second one the
+       bench as signed off), so its height is not yet resolved.
      - medium
      - None yet. The row stays pending with its figures. The node that
        switches at 0.84 V was not probed.

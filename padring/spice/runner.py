@@ -14,10 +14,6 @@ BENCHES = Path(__file__).resolve().parents[2] / "benches"
 KIT = "ihp-sg13g2"
 PLACEHOLDER = re.compile(r"@([A-Za-z][A-Za-z0-9_]*)@")
 
-# accepted time points of one transient before the run counts as stalled
-STEP_LIMIT = 200_000
-
-
 
 class SpiceError(Exception):
     pass
