@@ -687,3 +687,100 @@ sign-off run named in the datasheet.
      - ``inout_16ma_toggle``, and ``tests/figures/test_second_runs.py``,
        which requires the figure to lie between half of and the rate
        reckoned from single edges.
+
+
+5 Findings of the ring trial
+============================
+
+The cells were tried as a ring builder would use them, beside the kit's cells
+in an OpenROAD pad ring and in the kit's KLayout deck. That trial found K1
+to K4 on the build before this step. K5 to K7 are left by the repair, and
+the review of the repair (one reviewer with only the repair issue and the
+changed design) found the rows from K8 on.
+
+.. list-table:: Findings of the ring trial
+   :header-rows: 1
+   :widths: 5 35 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - K1
+     - ``rhio_filler_1`` or ``rhio_filler_2`` between ``sg13g2_IOPadIOVss``
+       and ``sg13g2_Filler200`` gives three NW.b1 errors in the kit's deck,
+       at y 147.73 to 149.27 um and 166.23 to 167.77 um. The kit's cells
+       and fillers carry two NWell bands there through both edges, and the
+       fillers carried only the iovdd band, so the kit's bands stopped 0.14
+       to 1.14 um apart. The four fillers of the old build give six NW.b1
+       errors in the probe's filler seams.
+     - high
+     - Every filler draws every NWell and pSD band that crosses the edges
+       of the kit's fillers, measured from the kit's GDS at build time. The
+       core-side NWell bands are on vdd with an ntap strip each, tied to the
+       Metal3 vdd rail in the 5 and 10 um fillers.
+     - ``tests/test_edges.py``, and the filler seams of
+       ``tests/test_ringprobe.py``, which pass on the built fillers and
+       find NW.b1 on fillers built with
+       ``tests/faults/filler_core_bands.patch``.
+   * - K2
+     - The LEF obstructions covered only what was drawn, so a router could
+       run core wires over the cell between its rails (for instance Metal4
+       between y 155.8 and 162.2 um), where the kit's
+       ``sg13g2_IOPadInOut16mA`` obstructs Metal1 to TopMetal1 over the
+       whole cell.
+     - high
+     - Metal1, Metal2, Via1 and Via2 are obstructed over the whole cell and
+       Metal3 to TopMetal2 up to the highest rail of each, minus the pins.
+     - ``tests/test_lefcompare.py`` on every committed LEF, and
+       ``tests/test_lef.py``.
+   * - K3
+     - ``rhio_filler_1``'s obstructions reached 0.32 to 0.5 um past its
+       1 um boundary, because its top-metal rails are drawn past both edges
+       to reach TM1.a and TM2.a.
+     - low
+     - Obstructions are cut at the boundary.
+     - ``tests/test_lefcompare.py`` and ``tests/test_lef.py`` (a shape
+       0.005 um past the boundary).
+   * - K4
+     - ``c2p``, ``c2p_en`` and ``p2c`` had Metal2 pins only, where the
+       kit's cells add a 0.5 x 0.29 um Metal3 shape at the top edge and
+       Metal3 is the platform's horizontal pin layer.
+     - medium
+     - The Metal3 shapes of the kit's LEF are drawn as pins, joined to the
+       Metal2 pins by one Via2 each.
+     - lvs and lef of the sign-off, ``tests/test_lefcompare.py`` (pin
+       layers and shapes), and ``tests/test_ring_example.py``.
+   * - K5
+     - ``rhio_inout_16ma`` does not continue the kit's two core-side NWell
+       bands nor the core-side pSD band, so the kit's core-side guard bands
+       stop at its edges. Its substrate island spans y 149.07 to 163.84 um
+       over the height of the first NWell band and the pSD band.
+     - low
+     - None yet. The cell keeps the bands clear by its 2.42 um keep-out, so
+       no rule fires at the seam, and its own devices sit in their own
+       guard rings. Continuing the NWell bands needs the island's lower
+       edge moved above y 149.27 um and both bands tied to vdd across the
+       cell. The pSD band crosses the core row's NMOS diffusion, so it can
+       only be continued up to the island.
+     - Listed miss ``test_inout_continues_core_side_bands`` in
+       ``tests/test_edges.py``; ``test_inout_continues_or_clears_every_band``
+       holds the keep-out.
+   * - K6
+     - The fillers' pSD band under the core rails carries no ptap, where the
+       kit's fillers tie it to vss, so the kit's vss substrate ties pause
+       over the width of a library filler.
+     - low
+     - None. Magic joins every ptap on the common substrate into one net,
+       so a vss ptap in a filler would join vss to iovss in extraction
+       (architecture, section 4.2).
+     - ``tests/test_edges.py`` (the band is drawn).
+   * - K7
+     - The fillers' TopMetal2 is obstructed from the bottom edge, where the
+       kit's fillers leave the first 8.5 um open.
+     - low
+     - None needed. That strip lies at the die edge, away from the core
+       side where wires come in, and the kit's own pad cells obstruct it.
+     - ``tests/test_lefcompare.py``, which allows extra obstruction only
+       where the kit's cell is not open from its top edge.

@@ -86,7 +86,51 @@ MACRO rhio_filler_2
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0.000 19.000 2.000 130.500 ;
+      RECT 0.000 0.000 2.000 180.000 ;
+    LAYER Metal2 ;
+      RECT 0.000 0.000 2.000 180.000 ;
+    LAYER Metal3 ;
+      RECT 0.000 0.000 2.000 7.000 ;
+      RECT 0.000 32.500 2.000 34.500 ;
+      RECT 0.000 60.000 2.000 66.000 ;
+      RECT 0.000 91.500 2.000 93.500 ;
+      RECT 0.000 119.000 2.000 126.000 ;
+      RECT 0.000 134.000 2.000 140.000 ;
+      RECT 0.000 158.000 2.000 160.000 ;
+    LAYER Metal4 ;
+      RECT 0.000 0.000 2.000 7.000 ;
+      RECT 0.000 32.500 2.000 34.500 ;
+      RECT 0.000 60.000 2.000 66.000 ;
+      RECT 0.000 91.500 2.000 93.500 ;
+      RECT 0.000 119.000 2.000 126.000 ;
+      RECT 0.000 134.000 2.000 140.000 ;
+      RECT 0.000 155.800 2.000 162.200 ;
+    LAYER Metal5 ;
+      RECT 0.000 0.000 2.000 7.000 ;
+      RECT 0.000 32.500 2.000 34.500 ;
+      RECT 0.000 60.000 2.000 66.000 ;
+      RECT 0.000 91.500 2.000 93.500 ;
+      RECT 0.000 119.000 2.000 126.000 ;
+      RECT 0.000 134.000 2.000 140.000 ;
+      RECT 0.000 158.000 2.000 160.000 ;
+    LAYER TopMetal1 ;
+      RECT 0.000 0.000 2.000 7.000 ;
+      RECT 0.000 32.500 2.000 34.500 ;
+      RECT 0.000 60.000 2.000 66.000 ;
+      RECT 0.000 91.500 2.000 93.500 ;
+      RECT 0.000 119.000 2.000 126.000 ;
+      RECT 0.000 134.000 2.000 140.000 ;
+      RECT 0.000 158.000 2.000 160.000 ;
+    LAYER TopMetal2 ;
+      RECT 0.000 0.000 2.000 8.500 ;
+      RECT 0.000 31.000 2.000 36.000 ;
+      RECT 0.000 58.500 2.000 67.500 ;
+      RECT 0.000 90.000 2.000 95.000 ;
+      RECT 0.000 117.500 2.000 127.500 ;
+    LAYER Via1 ;
+      RECT 0.000 0.000 2.000 180.000 ;
+    LAYER Via2 ;
+      RECT 0.000 0.000 2.000 180.000 ;
   END
 END rhio_filler_2
 

@@ -86,13 +86,51 @@ MACRO rhio_filler_5
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0.000 19.000 5.000 130.500 ;
+      RECT 0.000 0.000 5.000 180.000 ;
     LAYER Metal2 ;
-      RECT 2.200 19.000 2.800 130.500 ;
+      RECT 0.000 0.000 5.000 180.000 ;
+    LAYER Metal3 ;
+      RECT 0.000 0.000 5.000 7.000 ;
+      RECT 0.000 32.500 5.000 34.500 ;
+      RECT 0.000 60.000 5.000 66.000 ;
+      RECT 0.000 91.500 5.000 93.500 ;
+      RECT 0.000 119.000 5.000 126.000 ;
+      RECT 0.000 134.000 5.000 140.000 ;
+      RECT 0.000 158.000 5.000 160.000 ;
+    LAYER Metal4 ;
+      RECT 0.000 0.000 5.000 7.000 ;
+      RECT 0.000 32.500 5.000 34.500 ;
+      RECT 0.000 60.000 5.000 66.000 ;
+      RECT 0.000 91.500 5.000 93.500 ;
+      RECT 0.000 119.000 5.000 126.000 ;
+      RECT 0.000 134.000 5.000 140.000 ;
+      RECT 0.000 155.800 5.000 162.200 ;
+    LAYER Metal5 ;
+      RECT 0.000 0.000 5.000 7.000 ;
+      RECT 0.000 32.500 5.000 34.500 ;
+      RECT 0.000 60.000 5.000 66.000 ;
+      RECT 0.000 91.500 5.000 93.500 ;
+      RECT 0.000 119.000 5.000 126.000 ;
+      RECT 0.000 134.000 5.000 140.000 ;
+      RECT 0.000 158.000 5.000 160.000 ;
+    LAYER TopMetal1 ;
+      RECT 0.000 0.000 5.000 7.000 ;
+      RECT 0.000 32.500 5.000 34.500 ;
+      RECT 0.000 60.000 5.000 66.000 ;
+      RECT 0.000 91.500 5.000 93.500 ;
+      RECT 0.000 119.000 5.000 126.000 ;
+      RECT 0.000 134.000 5.000 140.000 ;
+      RECT 0.000 158.000 5.000 160.000 ;
+    LAYER TopMetal2 ;
+      RECT 0.000 0.000 5.000 8.500 ;
+      RECT 0.000 31.000 5.000 36.000 ;
+      RECT 0.000 58.500 5.000 67.500 ;
+      RECT 0.000 90.000 5.000 95.000 ;
+      RECT 0.000 117.500 5.000 127.500 ;
     LAYER Via1 ;
-      RECT 2.405 19.165 2.595 130.335 ;
+      RECT 0.000 0.000 5.000 180.000 ;
     LAYER Via2 ;
-      RECT 2.405 66.215 2.595 130.335 ;
+      RECT 0.000 0.000 5.000 180.000 ;
   END
 END rhio_filler_5
 

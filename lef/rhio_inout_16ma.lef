@@ -15,6 +15,8 @@ MACRO rhio_inout_16ma
     PORT
       LAYER Metal2 ;
         RECT 18.330 178.090 18.620 180.000 ;
+      LAYER Metal3 ;
+        RECT 18.225 179.710 18.725 180.000 ;
     END
   END c2p
   PIN c2p_en
@@ -23,6 +25,8 @@ MACRO rhio_inout_16ma
     PORT
       LAYER Metal2 ;
         RECT 21.380 174.045 21.670 180.000 ;
+      LAYER Metal3 ;
+        RECT 21.275 179.710 21.775 180.000 ;
     END
   END c2p_en
   PIN iovdd
@@ -78,6 +82,8 @@ MACRO rhio_inout_16ma
     PORT
       LAYER Metal2 ;
         RECT 59.830 157.810 60.120 180.000 ;
+      LAYER Metal3 ;
+        RECT 59.725 179.710 60.225 180.000 ;
     END
   END p2c
   PIN pad
@@ -128,23 +134,69 @@ MACRO rhio_inout_16ma
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 0.000 4.000 80.000 161.485 ;
+      RECT 0.000 0.000 80.000 180.000 ;
     LAYER Metal2 ;
-      RECT 2.570 3.000 77.305 178.090 ;
+      RECT 0.000 0.000 5.000 3.000 ;
+      RECT 75.000 0.000 80.000 3.000 ;
+      RECT 0.000 3.000 80.000 157.810 ;
+      RECT 0.000 157.810 59.830 174.045 ;
+      RECT 60.120 157.810 80.000 180.000 ;
+      RECT 0.000 174.045 21.380 178.090 ;
+      RECT 21.670 174.045 59.830 180.000 ;
+      RECT 0.000 178.090 18.330 180.000 ;
+      RECT 18.620 178.090 21.380 180.000 ;
     LAYER Metal3 ;
-      RECT 4.020 60.700 70.340 65.300 ;
+      RECT 0.000 0.000 5.000 3.000 ;
+      RECT 75.000 0.000 80.000 3.000 ;
+      RECT 0.000 3.000 80.000 7.000 ;
+      RECT 0.000 32.500 80.000 34.500 ;
+      RECT 0.000 60.000 80.000 66.000 ;
+      RECT 0.000 91.500 80.000 93.500 ;
+      RECT 0.000 119.000 80.000 126.000 ;
+      RECT 0.000 134.000 80.000 140.000 ;
+      RECT 0.000 158.000 80.000 160.000 ;
+    LAYER Metal4 ;
+      RECT 0.000 0.000 5.000 3.000 ;
+      RECT 75.000 0.000 80.000 3.000 ;
+      RECT 0.000 3.000 80.000 7.000 ;
+      RECT 0.000 32.500 80.000 34.500 ;
+      RECT 0.000 60.000 80.000 66.000 ;
+      RECT 0.000 91.500 80.000 93.500 ;
+      RECT 0.000 119.000 80.000 126.000 ;
+      RECT 0.000 134.000 80.000 140.000 ;
+      RECT 0.000 155.800 80.000 162.200 ;
+    LAYER Metal5 ;
+      RECT 0.000 0.000 5.000 3.000 ;
+      RECT 75.000 0.000 80.000 3.000 ;
+      RECT 0.000 3.000 80.000 7.000 ;
+      RECT 0.000 32.500 80.000 34.500 ;
+      RECT 0.000 60.000 80.000 66.000 ;
+      RECT 0.000 91.500 80.000 93.500 ;
+      RECT 0.000 119.000 80.000 126.000 ;
+      RECT 0.000 134.000 80.000 140.000 ;
+      RECT 0.000 158.000 80.000 160.000 ;
+    LAYER TopMetal1 ;
+      RECT 0.000 0.000 5.000 3.000 ;
+      RECT 75.000 0.000 80.000 3.000 ;
+      RECT 0.000 3.000 80.000 7.000 ;
+      RECT 0.000 32.500 80.000 34.500 ;
+      RECT 0.000 60.000 80.000 66.000 ;
+      RECT 0.000 91.500 80.000 93.500 ;
+      RECT 0.000 119.000 80.000 126.000 ;
+      RECT 0.000 134.000 80.000 140.000 ;
+      RECT 0.000 158.000 80.000 160.000 ;
+    LAYER TopMetal2 ;
+      RECT 0.000 0.000 5.000 3.000 ;
+      RECT 75.000 0.000 80.000 3.000 ;
+      RECT 0.000 3.000 80.000 8.500 ;
+      RECT 0.000 31.000 80.000 36.000 ;
+      RECT 0.000 58.500 80.000 67.500 ;
+      RECT 0.000 90.000 80.000 95.000 ;
+      RECT 0.000 117.500 80.000 127.500 ;
     LAYER Via1 ;
-      RECT 2.675 4.165 77.295 161.435 ;
+      RECT 0.000 0.000 80.000 180.000 ;
     LAYER Via2 ;
-      RECT 2.925 0.685 77.295 160.800 ;
-    LAYER Via3 ;
-      RECT 5.585 0.685 74.415 2.315 ;
-    LAYER Via4 ;
-      RECT 5.585 0.685 74.415 2.315 ;
-    LAYER TopVia1 ;
-      RECT 6.190 1.290 73.810 1.710 ;
-    LAYER TopVia2 ;
-      RECT 6.230 1.050 73.770 1.950 ;
+      RECT 0.000 0.000 80.000 180.000 ;
   END
 END rhio_inout_16ma
 

@@ -7,6 +7,7 @@ import shutil
 import sys
 from pathlib import Path
 
+from .edges import kit_bands
 from .export import write_cdl, write_gds
 from .filler import build_filler
 from .frame import read_frame
@@ -21,19 +22,20 @@ ROOT = Path(__file__).resolve().parent.parent
 CLASSES = {"filler": "PAD SPACER", "inout": "PAD INOUT"}
 
 
-def cells(frame, rules):
+def cells(frame, rules, bands):
     filler = read_sizing(ROOT / "sizing" / "rhio_filler.toml")
     for width in filler["filler"]["widths"]:
-        yield "filler", width, build_filler(width, frame, rules)
+        yield "filler", width, build_filler(width, frame, rules, bands)
     inout = read_sizing(ROOT / "sizing" / "rhio_inout_16ma.toml")
-    yield "inout", frame.pitch, build_inout("rhio_inout_16ma", frame, rules, inout)
+    yield "inout", frame.pitch, build_inout("rhio_inout_16ma", frame, rules, inout, bands)
 
 
 def build(out):
     frame = read_frame()
     rules = read_rules(ROOT / "rules" / "sg13g2_rules.csv")
+    bands = kit_bands()
     built = []
-    for kind, width, canvas in cells(frame, rules):
+    for kind, width, canvas in cells(frame, rules, bands):
         gds = write_gds(canvas, out / "gds" / f"{canvas.name}.gds", width, frame.height,
                         islands=getattr(canvas, "islands", ()))
         write_cdl(canvas, out / "cells" / f"{canvas.name}.cdl",

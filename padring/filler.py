@@ -2,14 +2,13 @@
 # filler.py: filler cells of the pad ring
 # ---------------------------------------------------------------------------
 
-from .draw import Box, Canvas, contacts, prims
-from .frame_parts import NWELL_BAND, PSD_BAND, SUPPLIES, draw_rails
+from .draw import Box, Canvas, contacts, prims, snap_down
+from .frame_parts import SUPPLIES, band_net, draw_rails
 
-# The kit's pad cells carry an NWell band on iovdd and a pSD band on iovss
-# that run through their left and right edges; a filler continues both to its
-# boundary, where the kit's overhang merges with them, and ties them to their
-# rails where it is wide enough to hold the straps clear of its edges. Tap
-# metal runs to the boundary, because the kit's wide tap metal does.
+# A filler continues every well and implant band of the kit's fillers to its
+# boundary, where the kit's overhang merges with them, and ties the NWell
+# bands to their rails where it is wide enough to hold the straps clear of its
+# edges. Tap metal runs to the boundary, because the kit's tap metal does.
 NTAPS = ((19.0, 20.0), (47.0, 48.0))
 PTAPS = ((77.0, 78.0), (105.0, 106.0), (129.5, 130.5))
 TAP_INSET = 0.30
@@ -17,7 +16,7 @@ STRAP = 0.60
 TIED_WIDTH = 5
 
 
-def build_filler(width, frame, rules):
+def build_filler(width, frame, rules, bands):
     name = f"rhio_filler_{width}"
     canvas = Canvas(name, SUPPLIES)
     canvas.finish_circuit()
@@ -25,9 +24,13 @@ def build_filler(width, frame, rules):
     draw_rails(canvas, frame, width, rules)
 
     # bands through both edges
-    canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=prims["NWell"],
-                             shape=Box(0, NWELL_BAND[0], width, NWELL_BAND[1]).rect())
-    canvas.shape("pSD", Box(0, PSD_BAND[0], width, PSD_BAND[1]))
+    for band in bands:
+        box = Box(0, band.y0, width, band.y1)
+        if band.layer == "NWell":
+            canvas.layouter.add_wire(net=canvas.nets[band_net(band, frame)],
+                                     wire=prims["NWell"], shape=box.rect())
+        else:
+            canvas.shape(band.layer, box)
 
     # tap strips
     for y0, y1 in NTAPS:
@@ -41,11 +44,37 @@ def build_filler(width, frame, rules):
         canvas.wire("iovss", "Metal1", Box(0, y0, width, y1))
         contacts(canvas, "iovss", box, ptap=True)
 
+
+    # core-side NWell bands, each with a vdd tie along its middle
+    core_taps = [_core_tap(band, rules) for band in bands
+                 if band.layer == "NWell" and band_net(band, frame) == "vdd"]
+    for y0, y1 in core_taps:
+        inset = min(TAP_INSET, snap_down((width - rules["Act.d"] / (y1 - y0)) / 2))
+        box = Box(inset, y0, width - inset, y1)
+        canvas.wire("vdd", "Activ", box)
+        canvas.wire("vdd", "Metal1", Box(0, y0, width, y1))
+        contacts(canvas, "vdd", box)
+
     if width >= TIED_WIDTH:
         _tie(canvas, width, frame)
+        _tie_core(canvas, width, frame, core_taps)
 
     canvas.boundary(Box(0, 0, width, frame.height))
     return canvas
+
+
+def _core_tap(band, rules):
+    """Tie diffusion along the middle of a core-side NWell band.
+
+    The kit encloses these ties by the thick-oxide value NW.e1, so the tie
+    lines up with the kit's own at every seam.
+    """
+    y0, y1 = band.y0 + rules["NW.e1"], band.y1 - rules["NW.e1"]
+    least = rules["Cnt.a"] + 2 * rules["Cnt.c"]
+    if y1 - y0 < least - 1e-9:
+        raise ValueError(f"NWell band {band.y0} to {band.y1} um leaves {y1 - y0:.3f} um "
+                         f"for its tie, under the {least:.2f} um a contact needs")
+    return round(y0, 3), round(y1, 3)
 
 
 def _tie(canvas, width, frame):
@@ -68,3 +97,17 @@ def _tie(canvas, width, frame):
     canvas.wire("iovss", "Metal2", box)
     canvas.via("iovss", "Metal1", box)
     canvas.via("iovss", "Metal2", box)
+
+
+def _tie_core(canvas, width, frame, taps):
+    """A Metal2 strap joining the core-side ties, taken up to each Metal3 vdd rail above one."""
+    if not taps:
+        return
+    x0, x1 = width / 2 - STRAP / 2, width / 2 + STRAP / 2
+    canvas.wire("vdd", "Metal2", Box(x0, taps[0][0], x1, taps[-1][1]))
+    rails = frame.rails("vdd", "Metal3")
+    for y0, y1 in taps:
+        box = Box(x0, y0, x1, y1)
+        canvas.via("vdd", "Metal1", box)
+        if any(rail.y0 <= y0 and y1 <= rail.y1 for rail in rails):
+            canvas.via("vdd", "Metal2", box)

@@ -78,6 +78,7 @@ class Macro:
     site: str | None
     pins: Mapping[str, tuple[Rect, ...]]
     obstructions: tuple[Rect, ...]
+    kinds: Mapping[str, tuple[str, str]] = None      # pin -> (DIRECTION, USE)
 
 
 @dataclass(frozen=True)
@@ -199,16 +200,22 @@ def _geometry(tokens, net, context, opened):
 
 
 def _pin(tokens, name, opened):
+    """Rectangles of one pin, with its direction and use ('' where not given)."""
     rects = []
+    kind = {"DIRECTION": "", "USE": ""}
     while True:
         word, line = tokens.take(f"PIN {name}", opened)
         if word == "END":
             _close(tokens, name, "PIN", opened)
-            return tuple(rects)
+            return tuple(rects), (kind["DIRECTION"], kind["USE"])
         if word == "PORT":
             rects.extend(_geometry(tokens, name, f"PORT of pin {name}", line))
         elif word in _PIN_STATEMENTS or word.startswith("ANTENNA"):
-            tokens.statement(word, line)
+            words = tokens.statement(word, line)
+            if word in kind:
+                if len(words) != 2:
+                    raise tokens.error(line, f"{word} of pin {name} needs one word")
+                kind[word] = words[1]
         else:
             raise tokens.error(line, f"unexpected '{word}' in PIN {name}")
 
@@ -254,6 +261,7 @@ def _macro(tokens, opened):
     size = None
     site = None
     pins = {}
+    kinds = {}
     obstructions = []
     while True:
         word, line = tokens.take(f"MACRO {name}", opened)
@@ -264,7 +272,7 @@ def _macro(tokens, opened):
             pin, _ = tokens.take("PIN", line)
             if pin in pins:
                 raise tokens.error(line, f"pin {pin} appears twice in MACRO {name}")
-            pins[pin] = _pin(tokens, pin, line)
+            pins[pin], kinds[pin] = _pin(tokens, pin, line)
         elif word == "OBS":
             obstructions.extend(_geometry(tokens, "", f"OBS of {name}", line))
         elif word == "DENSITY":
@@ -283,7 +291,7 @@ def _macro(tokens, opened):
             raise tokens.error(line, f"unexpected '{word}' in MACRO {name}")
     if size is None:
         raise tokens.error(opened, f"MACRO {name} has no SIZE")
-    return Macro(name, kind, size[0], size[1], site, pins, tuple(obstructions))
+    return Macro(name, kind, size[0], size[1], site, pins, tuple(obstructions), kinds)
 
 
 def _skip_block(tokens, word, line):

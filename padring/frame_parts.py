@@ -3,13 +3,9 @@
 # ---------------------------------------------------------------------------
 
 from .draw import Box, METALS
+from .edges import Band
 
 SUPPLIES = ("iovdd", "iovss", "vdd", "vss")
-
-# The kit's pad cells carry an NWell band on iovdd and a pSD band on iovss
-# through their left and right edges (y in um).
-NWELL_BAND = (5.38, 61.62)
-PSD_BAND = (64.82, 140.35)
 TOP_METAL_WIDTH = {"TopMetal1": "TM1.a", "TopMetal2": "TM2.a"}
 
 
@@ -21,6 +17,35 @@ def keepout(rules):
     different nets beyond that overhang.
     """
     return rules["kit.overhang"] + rules["NW.b1"]
+
+
+def core_span(frame):
+    """Lowest and highest edge of the vdd and vss rails."""
+    rails = frame.rails("vdd") + frame.rails("vss")
+    return min(rail.y0 for rail in rails), max(rail.y1 for rail in rails)
+
+
+def core_side(band, frame):
+    """Whether a band lies under the core rails."""
+    low, high = core_span(frame)
+    return low <= band.y0 and band.y1 <= high
+
+
+def band_net(band, frame):
+    """Net of an NWell band at the edge: vdd under the core rails, iovdd elsewhere."""
+    return "vdd" if core_side(band, frame) else "iovdd"
+
+
+def ring_bands(bands, frame):
+    """The ring-side iovdd NWell band and the span of the ring-side pSD bands."""
+    ring = [band for band in bands if not core_side(band, frame)]
+    nwells = [band for band in ring if band.layer == "NWell"]
+    implants = [band for band in ring if band.layer == "pSD"]
+    if len(nwells) != 1 or not implants:
+        raise ValueError(f"the edge bands hold {len(nwells)} ring-side NWell bands and "
+                         f"{len(implants)} ring-side pSD bands, one and at least one expected")
+    return nwells[0], Band("pSD", min(band.y0 for band in implants),
+                           max(band.y1 for band in implants))
 
 
 def draw_rails(canvas, frame, width, rules):

@@ -5,7 +5,7 @@
 from .core import Core
 from .draw import Box, Canvas, contacts, prims, snap
 from .driver import Driver
-from .frame_parts import NWELL_BAND, PSD_BAND, draw_pad_strip, draw_rails, keepout
+from .frame_parts import draw_pad_strip, draw_rails, keepout, ring_bands
 from .matrix import Matrix
 from .predriver import blocks, control_blocks, down_shift_blocks, path, schmitt_blocks
 
@@ -52,7 +52,7 @@ CORE_GROUPS = {
 }
 
 
-def build_inout(name, frame, rules, sizing):
+def build_inout(name, frame, rules, sizing, bands):
     driver = sizing["driver"]
     canvas = Canvas(name, PORTS)
     width, height = frame.pitch, frame.height
@@ -119,9 +119,13 @@ def build_inout(name, frame, rules, sizing):
 
     # core-side pins where the kit has them, and the decode gates on their island
     for pin in ("c2p", "c2p_en", "p2c"):
-        for layer, rect in frame.pin_rects(pin):
-            if layer == "Metal2":
-                canvas.wire(pin, "Metal2", Box(*rect), pin=True)
+        rects = {layer: Box(*rect) for layer, rect in frame.pin_rects(pin)}
+        for layer, box in rects.items():
+            canvas.wire(pin, layer, box, pin=True)
+        if "Metal3" in rects:
+            lower, upper = rects["Metal2"], rects["Metal3"]
+            canvas.via(pin, "Metal2", Box(max(lower.x0, upper.x0), max(lower.y0, upper.y0),
+                                          min(lower.x1, upper.x1), min(lower.y1, upper.y1)))
     core.place(canvas, frame)
     ups = _predriver(canvas, matrix, core, lines, margin)
     _control(canvas, control, matrix, core, ups)
@@ -130,7 +134,7 @@ def build_inout(name, frame, rules, sizing):
     canvas.subcircuits = _subcircuits(canvas)
 
     _ring_taps(canvas, nmos, pmos, width)
-    _edge_bands(canvas, nmos, pmos, width)
+    _edge_bands(canvas, nmos, *ring_bands(bands, frame), width)
 
     canvas.boundary(Box(0, 0, width, height))
     return canvas
@@ -376,21 +380,21 @@ def _ring_taps(canvas, nmos, pmos, width):
     canvas.via("iovss", "Metal2", Box(strap.x0, 58.1, strap.x1, 59.8))
 
 
-def _edge_bands(canvas, nmos, pmos, width):
+def _edge_bands(canvas, nmos, nwell, implant, width):
     """Continue the kit's iovdd NWell band and iovss pSD band through both edges."""
     # The bands stop at the boundary, where the kit's overhang merges with
     # them; Metal1 runs to the boundary to join the kit's wide tap metal.
     for x0, x1, edge0, edge1 in ((0.30, 0.86, 0.0, 1.62), (width - 0.86, width - 0.30,
                                                           width - 1.62, width)):
-        ntap = Box(x0, NWELL_BAND[0] + 0.62, x1, NWELL_BAND[1] - 0.62)
+        ntap = Box(x0, nwell.y0 + 0.62, x1, nwell.y1 - 0.62)
         canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=prims["NWell"],
-                                 shape=Box(edge0, NWELL_BAND[0], edge1, NWELL_BAND[1]).rect())
+                                 shape=Box(edge0, nwell.y0, edge1, nwell.y1).rect())
         canvas.wire("iovdd", "Activ", ntap)
         canvas.wire("iovdd", "Metal1", Box(edge0 if edge0 == 0.0 else ntap.x0, ntap.y0,
                                            ntap.x1 if edge0 == 0.0 else width, ntap.y1))
         contacts(canvas, "iovdd", ntap)
-        ptap = Box(x0, PSD_BAND[0] + 0.18, x1, PSD_BAND[1] - 0.18)
-        canvas.shape("pSD", Box(edge0, PSD_BAND[0], edge1, PSD_BAND[1]))
+        ptap = Box(x0, implant.y0 + 0.18, x1, implant.y1 - 0.18)
+        canvas.shape("pSD", Box(edge0, implant.y0, edge1, implant.y1))
         canvas.wire("iovss", "Activ", ptap)
         canvas.wire("iovss", "Metal1", Box(edge0 if edge0 == 0.0 else ptap.x0, ptap.y0,
                                            ptap.x1 if edge0 == 0.0 else width, ptap.y1))
@@ -398,7 +402,7 @@ def _edge_bands(canvas, nmos, pmos, width):
 
     # NWell columns tied to the NMOS outer ring on Metal1
     ring = nmos.outer_ring
-    y0 = NWELL_BAND[0] + 0.62
+    y0 = nwell.y0 + 0.62
     canvas.wire("iovdd", "Metal1", Box(0.0, y0, ring.x0 + 0.5, y0 + 1.0))
     canvas.wire("iovdd", "Metal1", Box(ring.x1 - 0.5, y0, width, y0 + 1.0))
 

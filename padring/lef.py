@@ -39,6 +39,9 @@ VIAS = (
     ("TopVia2", 133),
 )
 
+WHOLE_CELL = ("Metal1", "Metal2", "Via1", "Via2")
+UP_TO_SHAPES = ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
 DRAWN = 0
 PIN = 2
 LABEL = 25
@@ -74,7 +77,7 @@ class CellAbstract:
     dbu: float
     boundary: db.Box
     pins: dict = field(default_factory=dict)          # name -> metal -> Region
-    obstructions: dict = field(default_factory=dict)  # layer -> Box
+    obstructions: dict = field(default_factory=dict)  # layer -> Region
 
 
 def _pin_shapes(layout, top, metal, number):
@@ -174,13 +177,28 @@ def read_cell(gds_path, cell):
         for region in nets.values():
             pin_regions[metal] += region
 
-    # obstructions
+    # obstructions over the whole cell on Metal1, Metal2 and their vias, and on
+    # the upper metals up to their highest shape, as the kit's pad cells have
+    # them; pins stay open, and so does the strip above the upper metals where
+    # core wires reach the top-edge pins
+    cell_region = db.Region(boundary)
     for layer, number in METALS + VIAS:
-        drawn = db.Region(top.begin_shapes_rec(layout.layer(number, DRAWN)))
-        if layer in pin_regions:
-            drawn -= pin_regions[layer]
-        if not drawn.is_empty():
-            abstract.obstructions[layer] = drawn.bbox()
+        if layer in WHOLE_CELL:
+            span = cell_region
+        elif layer in UP_TO_SHAPES:
+            drawn = db.Region(top.begin_shapes_rec(layout.layer(number, DRAWN))) & cell_region
+            for region in (pins[layer] for pins in abstract.pins.values() if layer in pins):
+                drawn -= db.Region([polygon for polygon in region.each()
+                                    if polygon.bbox().top >= boundary.top])
+            if drawn.is_empty():
+                continue
+            span = db.Region(db.Box(boundary.left, boundary.bottom,
+                                    boundary.right, drawn.bbox().top))
+        else:
+            continue
+        region = span - pin_regions.get(layer, db.Region())
+        if not region.is_empty():
+            abstract.obstructions[layer] = region.merged()
 
     return abstract
 
@@ -208,7 +226,7 @@ def _rectangles(region, metal):
     for polygon in region.each():
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_simple):
             if not piece.is_box():
-                raise LefError(f"{metal} pin polygon {polygon} is not Manhattan")
+                raise LefError(f"{metal} polygon {polygon} is not Manhattan")
             boxes.append(piece.bbox())
     return sorted(boxes, key=lambda box: (
         box.bottom, box.left, box.top, box.right))
@@ -274,13 +292,12 @@ def format_lef(abstract, pin_kinds, cls, site=DEFAULT_SITE):
     if abstract.obstructions:
         lines.append("  OBS")
         for layer, _ in METALS + VIAS:
-            box = abstract.obstructions.get(layer)
-            if box is None:
+            region = abstract.obstructions.get(layer)
+            if region is None:
                 continue
-            lines += [
-                f"    LAYER {layer} ;",
-                f"      RECT {_rect(box, dbu)} ;",
-            ]
+            lines.append(f"    LAYER {layer} ;")
+            for box in _rectangles(region, layer):
+                lines.append(f"      RECT {_rect(box, dbu)} ;")
         lines.append("  END")
 
     lines += [f"END {name}", "", "END LIBRARY", ""]

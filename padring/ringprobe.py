@@ -14,6 +14,15 @@ ROOT = Path(__file__).resolve().parent.parent
 BOUNDARY = (189, 4)
 TOP = "ring_probe"
 
+# each filler between a kit supply cell and the kit's narrowest filler, and
+# between two of those fillers, where the kit's core-side bands meet
+FILLER_SEAMS = tuple(
+    name
+    for width in (1, 2, 5, 10)
+    for name in ("sg13g2_IOPadIOVss", f"rhio_filler_{width}", "sg13g2_Filler200",
+                 f"rhio_filler_{width}", "sg13g2_Filler200")
+)
+
 # every library cell sits between two kit cells of different kinds, and the
 # last run abuts library cells to each other
 SEQUENCE = (
@@ -22,7 +31,7 @@ SEQUENCE = (
     "sg13g2_IOPadInOut16mA", "rhio_inout_16ma", "sg13g2_IOPadVss", "rhio_filler_10",
     "rhio_inout_16ma", "rhio_filler_1", "rhio_inout_16ma", "rhio_filler_2",
     "rhio_filler_5", "sg13g2_Filler200",
-)
+) + FILLER_SEAMS
 
 
 class ProbeError(RuntimeError):
@@ -36,18 +45,18 @@ def kit_dir():
     return Path(root) / "ihp-sg13g2"
 
 
-def assemble(gds_dir, out):
-    """Abut the sequence at y 0 by each cell's boundary and write one GDS."""
+def assemble(gds_dir, out, sequence=SEQUENCE):
+    """Abut a sequence of cells at y 0 by each cell's boundary and write one GDS."""
     layout = db.Layout()
     layout.read(str(kit_dir() / "libs.ref" / "sg13g2_io" / "gds" / "sg13g2_io.gds"))
-    for name in sorted({name for name in SEQUENCE if name.startswith("rhio_")}):
+    for name in sorted({name for name in sequence if name.startswith("rhio_")}):
         path = Path(gds_dir) / f"{name}.gds"
         if not path.is_file():
             raise ProbeError(f"{path}: no such GDS")
         layout.read(str(path))
     top = layout.create_cell(TOP)
     x = 0
-    for name in SEQUENCE:
+    for name in sequence:
         cell = layout.cell(name)
         if cell is None:
             raise ProbeError(f"no cell {name}")
@@ -108,10 +117,10 @@ def deck(gds, top, run_dir, cores=4):
     return counts
 
 
-def run(gds_dir, run_dir, cores=4):
+def run(gds_dir, run_dir, cores=4, sequence=SEQUENCE):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    gds = assemble(gds_dir, run_dir / f"{TOP}.gds")
+    gds = assemble(gds_dir, run_dir / f"{TOP}.gds", sequence)
     return deck(gds, TOP, run_dir, cores)
 
 

@@ -8,7 +8,7 @@ import pytest
 from padring import lef
 from padring.lef import LefError, lef_text, write_lef
 
-M1, V1, M2, M3 = 8, 19, 10, 30
+M1, V1, M2, M3, M4 = 8, 19, 10, 30, 50
 DRAWN, PIN, LABEL = 0, 2, 25
 
 KINDS = {
@@ -161,43 +161,77 @@ def test_l_shaped_pin_is_decomposed(demo):
     ) in text
 
 
+def _obstructions(text):
+    """Rectangles of the OBS block by layer."""
+    block = text[text.index("  OBS\n"):text.index("\nEND ")].splitlines()
+    layers = {}
+    for line in block[1:-1]:
+        words = line.split()
+        if words[0] == "LAYER":
+            layer = words[1]
+            layers[layer] = []
+        else:
+            layers[layer].append(tuple(float(word) for word in words[1:5]))
+    return layers
+
+
+def _area(rects):
+    region = db.Region()
+    for x0, y0, x1, y1 in rects:
+        region.insert(db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
+    return region.merged()
+
+
 def test_obstructions(demo):
-    text = lef_text(demo, "demo", KINDS, "PAD INOUT")
-    obs = text[text.index("  OBS\n"):text.index("END demo")]
-    assert obs.splitlines() == [
-        "  OBS",
-        "    LAYER Metal1 ;",
-        "      RECT 5.000 5.000 50.000 60.000 ;",
-        "    LAYER Metal2 ;",
-        "      RECT 10.000 160.000 12.000 170.000 ;",
-        "    LAYER Via1 ;",
-        "      RECT 6.000 6.000 6.190 6.190 ;",
-        "  END",
-    ]
+    layers = _obstructions(lef_text(demo, "demo", KINDS, "PAD INOUT"))
+    whole = [(0.0, 0.0, 80.0, 180.0)]
+    assert layers["Metal1"] == layers["Via1"] == layers["Via2"] == whole
+    assert layers["Metal3"] == [(0.0, 0.0, 80.0, 66.0), (0.0, 91.5, 80.0, 93.5)]
+    pins = _area([(10, 170, 12, 180), (40, 170, 50, 172), (40, 172, 42, 180)])
+    metal2 = _area(layers["Metal2"])
+    assert (metal2 & pins).is_empty()
+    assert ((metal2 + pins) ^ _area(whole)).is_empty()
+    assert sorted(layers) == ["Metal1", "Metal2", "Metal3", "Via1", "Via2"]
 
 
-def test_obstruction_box_in_both_orders(tmp_path):
-    low = box(M1, DRAWN, 1, 2, 3, 4)
-    high = box(M1, DRAWN, 60, 150, 70, 170)
+def test_obstruction_span_in_both_orders(tmp_path):
+    low = box(M4, DRAWN, 1, 2, 3, 4)
+    high = box(M4, DRAWN, 60, 150, 70, 170)
     texts = []
     for name, order in (("a", [low, high]), ("b", [high, low])):
         path = build(tmp_path / f"{name}.gds", [boundary()] + order)
         texts.append(lef_text(path, "demo", {}, "PAD SPACER"))
-        assert "      RECT 1.000 2.000 70.000 170.000 ;" in texts[-1]
+        assert _obstructions(texts[-1])["Metal4"] == [(0.0, 0.0, 80.0, 170.0)]
     assert texts[0] == texts[1]
 
 
-def test_layer_without_obstruction_is_left_out(tmp_path):
+def test_upper_metal_without_shapes_is_left_out(tmp_path):
     path = build(tmp_path / "rail.gds", [boundary()] + pin(M3, "iovdd", 0, 66, 80, 91.5))
-    text = lef_text(path, "demo", {"iovdd": ("INOUT", "POWER")}, "PAD SPACER")
-    assert "OBS" not in text
+    layers = _obstructions(lef_text(path, "demo", {"iovdd": ("INOUT", "POWER")}, "PAD SPACER"))
+    assert layers["Metal3"] == [(0.0, 0.0, 80.0, 66.0)]
+    assert "Metal4" not in layers and "Via3" not in layers
+
+
+def test_top_edge_pin_keeps_its_strip_open_just_at_the_edge(tmp_path):
+    for top, span in ((180.0, 93.5), (179.995, 179.995)):
+        items = [boundary()] + pin(M3, "iovdd", 0, 93.5, 80, 119) + pin(M3, "c2p", 10, 179.5, 12, top)
+        path = build(tmp_path / f"top{top}.gds", items)
+        kinds = {"iovdd": ("INOUT", "POWER"), "c2p": ("INPUT", "SIGNAL")}
+        metal3 = _obstructions(lef_text(path, "demo", kinds, "PAD INOUT"))["Metal3"]
+        assert max(rect[3] for rect in metal3) == span, top
+
+
+def test_obstruction_never_past_the_boundary(tmp_path):
+    items = [boundary(), box(M4, DRAWN, -0.5, 10, 80.5, 180.005)]
+    layers = _obstructions(lef_text(build(tmp_path / "past.gds", items), "demo", {}, "PAD SPACER"))
+    assert layers["Metal4"] == [(0.0, 0.0, 80.0, 180.0)]
 
 
 def test_abutting_pin_shapes_merge(tmp_path):
     items = [boundary()] + pin(M3, "vss", 0, 10, 40, 20) + pin(M3, "vss", 40, 10, 80, 20)
     path = build(tmp_path / "merge.gds", items)
     text = lef_text(path, "demo", {"vss": ("INOUT", "GROUND")}, "PAD SPACER")
-    assert text.count(" RECT ") == 1
+    assert text[:text.index("  OBS")].count(" RECT ") == 1
     assert "        RECT 0.000 10.000 80.000 20.000 ;" in text
 
 
@@ -335,7 +369,7 @@ def test_non_manhattan_pin(tmp_path):
 
 
 def test_off_grid_coordinate(tmp_path):
-    path = build(tmp_path / "fine.gds", [boundary(), box(M1, DRAWN, 1, 1, 2.0005, 2)],
+    path = build(tmp_path / "fine.gds", [boundary(), box(M4, DRAWN, 1, 1, 2, 2.0005)],
                  dbu=0.0005)
     raises(path, "off the 1 nm grid", kinds={}, cls="PAD SPACER")
 

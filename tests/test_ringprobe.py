@@ -2,6 +2,9 @@
 # test_ringprobe.py: library cells abutted to kit I/O cells
 # ---------------------------------------------------------------------------
 
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -78,3 +81,18 @@ def test_the_deck_finds_metal1_just_too_close(tmp_path):
 def test_built_cells_abut_kit_cells_cleanly(tmp_path):
     assert (ROOT / "build" / "gds" / "rhio_inout_16ma.gds").is_file(), "run make build first"
     assert ringprobe.run(ROOT / "build" / "gds", tmp_path) == {}
+
+
+def test_filler_seams_catch_the_planted_band_fault(tmp_path):
+    """The fillers of a copy built with tests/faults/filler_core_bands.patch."""
+    copy = tmp_path / "copy"
+    for folder in ("padring", "rules", "sizing"):
+        shutil.copytree(ROOT / folder, copy / folder,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "filler_core_bands.patch"
+    subprocess.run(["git", "apply", str(patch)], cwd=copy, check=True)
+    subprocess.run([sys.executable, "-m", "padring.build", "--out", str(copy / "build")],
+                   cwd=copy, check=True, capture_output=True)
+    counts = ringprobe.run(copy / "build" / "gds", tmp_path / "run",
+                           sequence=ringprobe.FILLER_SEAMS)
+    assert counts.get("NW.b1", 0) > 0, counts

@@ -14,7 +14,7 @@ from padring.rules import RuleError, measure_overhang, read_rule_table, read_rul
 CASES = Path(__file__).parent / "cases"
 
 KIT_RULES = (
-    "Act.a Act.b Act.c Gat.a Gat.a3 Gat.b Gat.c Cnt.a Cnt.b Cnt.c Cnt.d Cnt.f "
+    "Act.a Act.b Act.c Act.d Gat.a Gat.a3 Gat.b Gat.c Cnt.a Cnt.b Cnt.c Cnt.d Cnt.f "
     "M1.a M1.b Mn.a Mn.b V1.a V1.b Vn.a Vn.b TV1.a TV1.b TV1.c TV1.d TM1.a TM1.b "
     "TV2.a TV2.b TV2.c TV2.d TM2.a TM2.b NW.a NW.b NW.c NW.c1 NW.d NW.d1 NW.e NW.f "
     "pSD.c pSD.d TGO.a TGO.b TGO.e TGO.f LU.a LU.b LU.c LU.c1 LU.d LU.d1"
@@ -40,7 +40,7 @@ def test_kit_rules_present(table):
     missing = [name for name in KIT_RULES if name not in table]
     assert not missing
     for name in KIT_RULES:
-        assert table[name].unit == "um"
+        assert table[name].unit == ("um2" if name == "Act.d" else "um"), name
         assert table[name].section[0] in "57", name
 
 
@@ -110,6 +110,7 @@ TECH = {
     "Act.a":  lambda p: p["Activ"].min_width,
     "Act.b":  lambda p: p["Activ"].min_space,
     "Act.c":  lambda p: p["hvmosgate"].min_sd_width,
+    "Act.d":  lambda p: p["Activ"].min_area,
     "TGO.a":  lambda p: p["Activ"].min_oxide_enclosure[0].max(),
     "TGO.b":  lambda p: spacing(p, "Activ", "ThickGateOx"),
     "TGO.c":  lambda p: p["hvmosgate"].min_gateoxide_enclosure.first,

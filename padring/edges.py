@@ -1,0 +1,153 @@
+# ---------------------------------------------------------------------------
+# edges.py: well and implant bands at the cell edges
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .rules import BOUNDARY, kit_gds
+
+# wells and implants run through the left and right edges of the kit's cells
+BAND_LAYERS = {
+    "NWell": (31, 0),
+    "pSD":   (14, 0),
+}
+KIT_FILLER = "sg13g2_Filler"
+SIDES = ("left", "right")
+
+
+class EdgeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Band:
+    layer: str
+    y0: float
+    y1: float
+
+    def holds(self, other):
+        return self.y0 <= other.y0 and other.y1 <= self.y1
+
+
+# ---------------------------------------------------------------------------
+# measurement
+# ---------------------------------------------------------------------------
+
+def _layout(source):
+    if isinstance(source, db.Layout):
+        return source, "layout"
+    path = Path(source)
+    if not path.is_file():
+        raise EdgeError(f"{path}: GDS file not found")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise EdgeError(f"{path}: cannot read GDS ({error})") from None
+    return layout, str(path)
+
+
+def _boundary(layout, cell, name):
+    index = layout.find_layer(*BOUNDARY)
+    box = db.Region(cell.shapes(index)).bbox() if index is not None else db.Box()
+    if box.empty():
+        raise EdgeError(f"{name}: cell {cell.name} has no boundary on "
+                        f"{BOUNDARY[0]}/{BOUNDARY[1]}")
+    return box
+
+
+def cross_sections(layout, cell, name="layout"):
+    """Bands of every band layer along the left and right edge lines of a cell.
+
+    Each edge is cut one database unit inside the boundary, so a shape that
+    ends exactly on the edge is not counted.
+    """
+    frame = _boundary(layout, cell, name)
+    cuts = {
+        "left":  db.Box(frame.left, frame.bottom, frame.left + 1, frame.top),
+        "right": db.Box(frame.right - 1, frame.bottom, frame.right, frame.top),
+    }
+    sides = {}
+    for side, cut in cuts.items():
+        bands = []
+        for layer, number in BAND_LAYERS.items():
+            index = layout.find_layer(*number)
+            if index is None:
+                continue
+            region = (db.Region(cell.begin_shapes_rec(index)) & db.Region(cut)).merged()
+            for polygon in region.each():
+                box = polygon.bbox()
+                bands.append(Band(layer, round(box.bottom * layout.dbu, 3),
+                                  round(box.top * layout.dbu, 3)))
+        sides[side] = tuple(sorted(bands, key=lambda band: (band.layer, band.y0)))
+    return sides
+
+
+def cell_bands(source, cell_name):
+    """Bands at both edges of one cell of a GDS file or layout."""
+    layout, name = _layout(source)
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise EdgeError(f"{name}: no cell {cell_name}")
+    return cross_sections(layout, cell, name)
+
+
+def kit_bands(source=None):
+    """The band profile at the edges of the kit's fillers.
+
+    Every kit filler must show the same bands at both edges; a kit whose
+    fillers disagree is an error, because a filler of this library could then
+    match only some of them.
+    """
+    layout, name = _layout(source if source is not None else kit_gds())
+    fillers = sorted((cell for cell in layout.each_cell() if cell.name.startswith(KIT_FILLER)),
+                     key=lambda cell: cell.name)
+    if not fillers:
+        raise EdgeError(f"{name}: no cell named {KIT_FILLER}*")
+    profile = None
+    for cell in fillers:
+        for side, bands in cross_sections(layout, cell, name).items():
+            if profile is None:
+                profile, first = bands, f"{cell.name} {side}"
+            elif bands != profile:
+                raise EdgeError(f"{name}: the bands at the {side} edge of {cell.name} "
+                                f"differ from those at the {first} edge")
+    if not any(band.layer == "NWell" for band in profile):
+        raise EdgeError(f"{name}: the kit's fillers carry no NWell band at their edges")
+    return profile
+
+
+def missing(profile, bands):
+    """Bands of the profile that a cell edge does not carry over their whole height."""
+    return [band for band in profile
+            if not any(own.layer == band.layer and own.holds(band) for own in bands)]
+
+
+def crowding(source, cell_name, band, distance):
+    """Edges at which a cell draws the band's layer within distance of the edge
+    over the band's height, where a neighbour's band would meet it.
+
+    A band that a cell does not continue must find its layer clear by the
+    keep-out, or the kit's overhang on that side reaches the cell's shapes.
+    """
+    layout, name = _layout(source)
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise EdgeError(f"{name}: no cell {cell_name}")
+    if band.layer not in BAND_LAYERS:
+        raise EdgeError(f"{band.layer} is not a band layer")
+    frame = _boundary(layout, cell, name)
+    index = layout.find_layer(*BAND_LAYERS[band.layer])
+    if index is None:
+        return []
+    reach = round(distance / layout.dbu)
+    y0, y1 = round(band.y0 / layout.dbu), round(band.y1 / layout.dbu)
+    strips = {
+        "left":  db.Box(frame.left, y0 - reach, frame.left + reach, y1 + reach),
+        "right": db.Box(frame.right - reach, y0 - reach, frame.right, y1 + reach),
+    }
+    shapes = db.Region(cell.begin_shapes_rec(index))
+    return [side for side in SIDES if not (shapes & db.Region(strips[side])).is_empty()]

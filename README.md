@@ -33,7 +33,8 @@ installs itself.
 |---|---|
 | `signoff` | the project's sign-off: DRC in the kit's deck, LVS and extraction with Magic and netgen, LEF, committed views, specification rows and planted faults |
 | ngspice 45 | sizing benches and, through `signoff`, every simulation |
-| KLayout, Magic, netgen | called by `signoff` |
+| KLayout, Magic, netgen | called by `signoff`; the kit's KLayout deck also runs in `tests/test_ringprobe.py` |
+| OpenROAD | the ring example of section 4 and its test |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | frame (the kit's I/O LEF), models, rule values, comparisons |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run
@@ -46,8 +47,8 @@ The table below gives the cells built so far.
 
 | cell | size (um) | contents |
 |---|---|---|
-| `rhio_filler_1`, `_2`, `_5`, `_10` | N x 180 | rails on Metal3 to TopMetal2, an NWell band on iovdd (y 5.38 to 61.62 um) with ntap strips and a pSD band on iovss (y 64.82 to 140.35 um) with ptap strips, both running through the edges as the kit's cells draw them; the 5 and 10 um fillers tie the strips to their Metal3 rails |
-| `rhio_inout_16ma` | 80 x 180 | the whole circuit of the bidirectional cell: split output driver (8 NMOS and 8 PMOS fingers, each in its double guard ring, pad-side drains drawn as the kit draws them), pre-driver of copies A and B (level shifters, power-down control, override gates, buffers), receiver (rppd, a gate-grounded NMOS clamp to iovss and a p+ diode to iovdd, Schmitt trigger, down-shift inverter), core-side decode and `p2c` buffer on the vss island, the kit's edge bands |
+| `rhio_filler_1`, `_2`, `_5`, `_10` | N x 180 | rails on Metal3 to TopMetal2 and every NWell and pSD band that crosses the edges of the kit's fillers, read from the kit's GDS at build time (`padring/edges.py`): the iovdd NWell band with ntap strips and the iovss pSD bands with ptap strips on the ring side, and two vdd NWell bands with an ntap strip each and one pSD band under the core rails; the 5 and 10 um fillers tie the strips to their Metal3 rails |
+| `rhio_inout_16ma` | 80 x 180 | the whole circuit of the bidirectional cell: split output driver (8 NMOS and 8 PMOS fingers, each in its double guard ring, pad-side drains drawn as the kit draws them), pre-driver of copies A and B (level shifters, power-down control, override gates, buffers), receiver (rppd, a gate-grounded NMOS clamp to iovss and a p+ diode to iovdd, Schmitt trigger, down-shift inverter), core-side decode and `p2c` buffer on the vss island, the kit's ring-side edge bands; `c2p`, `c2p_en` and `p2c` on Metal2 with a Metal3 shape at the top edge, as the kit's cells have them |
 
 The layout of `rhio_inout_16ma` is placed in bands from the pad upward,
 as the table below gives them (y in um).
@@ -71,17 +72,42 @@ sizes come from `sizing/rhio_inout_16ma.toml`, and
 `benches/predriver_schematic.sp` and `benches/receiver_schematic.sp`
 (`python -m padring.schematic_bench` runs both at tt and ss).
 
-Apart from the edge bands, every well, diffusion, poly, Metal1 and Metal2
-shape keeps 2.42 um from the left and right edges (the kit's NWell overhang
-of 0.62 um plus NW.b1). The rails of each metal are separate pieces, as in
+Apart from the ring-side edge bands, every well, diffusion, poly, Metal1
+and Metal2 shape keeps 2.42 um from the left and right edges (the kit's
+NWell overhang of 0.62 um plus NW.b1). The cell does not continue the kit's
+core-side bands, because its substrate island fills their height, so the
+kit's core-side guard bands stop at its edges (listed miss in
+`tests/test_edges.py`). The rails of each metal are separate pieces, as in
 the kit's fillers, and the ring above joins them (`joined` in
 `signoff/padring.toml`).
 
-`tests/test_ringprobe.py` abuts every cell between kit I/O cells of other
-kinds and to each other (`padring/ringprobe.py`) and runs the kit's KLayout
-deck on the row with density and the extra rules left out, because density
-needs a filled chip. The sign-off's abutment check covers row cells only,
-and the ring block of build-order step 6 will cover a real ring.
+The fillers' pSD band under the core rails carries no ptap. Magic joins
+every ptap on the common substrate into one net, so a vss tap there would
+join vss to iovss in extraction.
+
+`tests/test_edges.py` holds every filler's edges to the bands of the kit's
+fillers and the bidirectional cell's edges to the same bands, each either
+continued or kept clear by the keep-out. `tests/test_ringprobe.py` abuts
+every cell between kit I/O cells of other kinds, each filler between
+`sg13g2_IOPadIOVss` and `sg13g2_Filler200` and between two
+`sg13g2_Filler200`, and the library cells to each other
+(`padring/ringprobe.py`). It runs the kit's KLayout deck on the row with
+density and the extra rules left out, because density needs a filled chip,
+and it requires NW.b1 errors from fillers built with the planted fault
+`tests/faults/filler_core_bands.patch` (core-side bands left out). The
+sign-off's abutment check covers row cells only, and the ring block of
+build-order step 6 will cover a whole ring.
+
+The LEF of every cell obstructs Metal1, Metal2, Via1 and Via2 over the
+whole cell and Metal3 to TopMetal2 from the bottom edge up to the highest
+rail of that metal, all minus the pins and never past the boundary, as the
+kit's pad cells and fillers do. `tests/test_lefcompare.py` compares each
+LEF with the kit's cell of the same kind (`sg13g2_IOPadInOut16mA`, or the
+kit filler of the same width) and fails on a different class, size, site,
+pin, pin direction, use, layer or shape, on a layer left more open than the
+kit's, and on a layer obstructed where the kit's cell is open from its top
+edge. The fillers' TopMetal2 is obstructed from the bottom edge, where the
+kit's fillers leave the first 8.5 um open.
 
 The sign-off's `original` check compares only cells with devices and only
 against the kit's standard cells. `padring/original.py` compares every built
@@ -103,7 +129,36 @@ soft reverse breakdown together collapse ngspice's time step on the fast
 edges that a driven pad puts on `rx_in` (`doc/design_review.rst`, finding
 G1).
 
-## 4 Layout
+## 4 Use in an OpenROAD pad ring
+
+The cells are placed with OpenROAD's pad commands as the platform's
+`pad.tcl` of OpenROAD-flow-scripts places the kit's cells, with three
+differences.
+
+1. The kit's `sg13g2_io.lef` must be read before the library's LEFs,
+   because they name the kit's site `sg13g2_ioSite`. Read the other way
+   round, OpenROAD warns ODB-0186 and carries on.
+2. `place_io_fill` can take the library's fillers (`rhio_filler_10`,
+   `rhio_filler_5`, `rhio_filler_2`, `rhio_filler_1`) beside the kit's
+   cells.
+3. `place_bondpad` matches its pattern against instance names through
+   `get_cells`, so the platform's `sg13g2_IOPad*` finds nothing when the
+   instances are named otherwise, and never finds `rhio_inout_16ma`. The
+   pads are selected by master instead and passed by name:
+   `get_cells -filter "ref_name =~ sg13g2_IOPad* || ref_name =~ rhio_inout_*" *`.
+
+`examples/ring/ring.tcl` is a small example. It places a south side of
+`sg13g2_IOPadIOVdd`, `rhio_inout_16ma`, `sg13g2_IOPadInOut16mA`, a second
+`rhio_inout_16ma` and `sg13g2_IOPadIOVss` with the library's fillers in the
+gaps, the kit's corners and fillers on the other sides, then runs
+`connect_by_abutment` and `place_bondpad`, and prints how many cells each
+supply net joins and the bond pads of every pad. It is run from the
+project's root with `openroad -exit -no_init examples/ring/ring.tcl`, and
+`tests/test_ring_example.py` runs it in `make test` and requires every
+supply net to join all 70 cells of the ring and every `rhio_inout_16ma` to
+get one bond pad.
+
+## 5 Layout
 
 - `padring/` holds the generator: frame reader, rule table, sizing reader,
   drawing canvas, cell generators, views and the project's own checks.
@@ -115,6 +170,7 @@ G1).
 - `padring/spice/` holds the ngspice runner with its failure policy, and
   `padring/bench/` the benches of the cells and their measurements.
 - `benches/` holds the ngspice decks.
+- `examples/ring/` holds the OpenROAD ring example.
 - `signoff/` holds the sign-off configuration, the locked specification and
   the pending list.
 - `tests/figures/` compares the sign-off's bench figures with second
@@ -123,7 +179,7 @@ G1).
 - `doc/design_review.rst` holds the review table and `doc/datasheet.rst`
   the measured figures.
 
-## 5 Run time
+## 6 Run time
 
 One whole `.ci/run` on a clean clone, with an empty HOME and the locked
 specification beside it, took 4 min 40 s on the 8-core development machine
