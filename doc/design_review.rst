@@ -694,9 +694,15 @@ sign-off run named in the datasheet.
 
 The cells were tried as a ring builder would use them, beside the kit's cells
 in an OpenROAD pad ring and in the kit's KLayout deck. That trial found K1
-to K4 on the build before this step. K5 to K7 are left by the repair, and
-the review of the repair (one reviewer with only the repair issue and the
-changed design) found the rows from K8 on.
+to K4 on the build before this step, and K5 to K7 came up during the
+repair. A review of the repair (one reviewer with only the repair issue and
+the changed design, working on the built cells, the kit's deck, Magic and
+OpenROAD) found K8 to K10. It also ran the kit's deck on 42 further seams
+(the fillers beside every other kind of kit pad cell and kit filler, and
+beside ``rhio_inout_16ma``), a ring side with both corners placed by
+OpenROAD, and a routed connection to each of ``c2p``, ``c2p_en`` and ``p2c``
+through OpenROAD's global and detailed router. None of these showed a
+fault.
 
 .. list-table:: Findings of the ring trial
    :header-rows: 1
@@ -757,16 +763,16 @@ changed design) found the rows from K8 on.
        bands nor the core-side pSD band, so the kit's core-side guard bands
        stop at its edges. Its substrate island spans y 149.07 to 163.84 um
        over the height of the first NWell band and the pSD band.
-     - low
-     - None yet. The cell keeps the bands clear by its 2.42 um keep-out, so
-       no rule fires at the seam, and its own devices sit in their own
-       guard rings. Continuing the NWell bands needs the island's lower
-       edge moved above y 149.27 um and both bands tied to vdd across the
-       cell. The pSD band crosses the core row's NMOS diffusion, so it can
-       only be continued up to the island.
-     - Listed miss ``test_inout_continues_core_side_bands`` in
-       ``tests/test_edges.py``; ``test_inout_continues_or_clears_every_band``
-       holds the keep-out.
+     - medium
+     - The cell continues all three bands into its keep-out, as stubs
+       that end one NWell space (0.62 um) short of the island. Each NWell
+       stub carries a tie on the band's supply, taken to a Metal3 rail
+       inside the keep-out. The band does not run across the cell, because
+       the island fills its height and the pSD band would cross the core
+       row's NMOS diffusion.
+     - ``test_inout_continues_every_band`` and
+       ``test_inout_continues_or_clears_every_band`` in
+       ``tests/test_edges.py``, and the ring probe.
    * - K6
      - The fillers' pSD band under the core rails carries no ptap, where the
        kit's fillers tie it to vss, so the kit's vss substrate ties pause
@@ -784,3 +790,49 @@ changed design) found the rows from K8 on.
        side where wires come in, and the kit's own pad cells obstruct it.
      - ``tests/test_lefcompare.py``, which allows extra obstruction only
        where the kit's cell is not open from its top edge.
+   * - K8
+     - The repair first put both core-side NWell bands on vdd, by their
+       height under the core rails. The kit's pad cells tie the lower band
+       (y 147.73 to 149.27 um) to iovdd, through a Metal1 strip, Via1, a
+       Metal2 strap at x 79.18 to 79.79 um and Via2 to the Metal3 iovdd rail
+       at y 93.5 to 119 um, and only the upper band to vdd. Every 5 or 10 um
+       filler then joined iovdd to vdd at a kit pad cell, directly or
+       through a run of fillers: traced on Metal1 to Metal3 beside
+       ``sg13g2_IOPadIOVss``, ``sg13g2_IOPadVdd`` and ``sg13g2_IOPadIn``,
+       and in Magic's extraction of ``sg13g2_IOPadIOVss``,
+       ``rhio_filler_5`` and ``sg13g2_Filler200``, where one node held both
+       supplies. The kit's deck cannot see a short, and the ring probe ran
+       only the deck.
+     - high
+     - The net of each NWell band is traced in every kit pad cell and
+       filler, from the rail labels through metal, vias, contacts and NWell
+       ties, and the cells that tie a band must agree on one supply. The
+       lower band's tie in a wide filler runs on a Metal2 strap of its own
+       to the Metal3 iovdd rail. The ring probe traces the row's supply
+       nets the same way and counts every pair of supplies on one net.
+     - ``test_built_row_keeps_four_supply_nets`` and
+       ``test_net_trace_catches_the_planted_supply_short`` in
+       ``tests/test_ringprobe.py`` (planted fault
+       ``tests/faults/core_bands_on_vdd.patch``), ``tests/test_nets.py``.
+   * - K9
+     - A run of only 1 and 2 um fillers between two ``rhio_inout_16ma``
+       left the fillers' core-side NWell bands floating. With a 2 and a
+       1 um filler between two of the cells, the NWell net spanned only x 80
+       to 83 um and reached no Metal3 shape. ``place_io_fill`` fills a 3 um
+       gap with exactly that pair.
+     - low
+     - The bidirectional cell ties its core-side stubs to their supplies
+       at both edges (K5), so the fillers' bands are tied through the
+       Metal1 strips at the seams.
+     - ``test_narrow_fillers_between_library_pads_are_tied`` in
+       ``tests/test_ringprobe.py``.
+   * - K10
+     - ``rhio_filler_1`` draws its TopMetal1 rails 0.32 um past its
+       boundary in the GDS, although its LEF now stops at the boundary.
+     - low
+     - None needed. TM1.a asks for 1.64 um of TopMetal1, more than the
+       cell is wide, and the kit's 1 um ``sg13g2_Filler200`` draws its
+       TopMetal1 0.34 um past both edges. The rails of the neighbours
+       overlap it exactly, and the kit's deck found nothing at any seam.
+     - ``tests/test_ringprobe.py`` (``rhio_filler_1`` beside kit cells and
+       beside ``rhio_inout_16ma``).

@@ -2,11 +2,12 @@
 # edges.py: well and implant bands at the cell edges
 # ---------------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import klayout.db as db
 
+from .nets import Nets
 from .rules import BOUNDARY, kit_gds
 
 # wells and implants run through the left and right edges of the kit's cells
@@ -15,6 +16,7 @@ BAND_LAYERS = {
     "pSD":   (14, 0),
 }
 KIT_FILLER = "sg13g2_Filler"
+KIT_CELLS = ("sg13g2_IOPad", "sg13g2_Filler")
 SIDES = ("left", "right")
 
 
@@ -27,6 +29,7 @@ class Band:
     layer: str
     y0: float
     y1: float
+    net: str = field(default="", compare=False)
 
     def holds(self, other):
         return self.y0 <= other.y0 and other.y1 <= self.y1
@@ -96,13 +99,18 @@ def cell_bands(source, cell_name):
 
 
 def kit_bands(source=None):
-    """The band profile at the edges of the kit's fillers.
+    """The band profile of the kit's fillers, each NWell band with the net the kit ties it to."""
+    layout, name = _layout(source if source is not None else kit_gds())
+    return band_nets(layout, edge_profile(layout, name), name)
+
+
+def edge_profile(layout, name="layout"):
+    """The bands at the edges of the kit's fillers.
 
     Every kit filler must show the same bands at both edges; a kit whose
     fillers disagree is an error, because a filler of this library could then
     match only some of them.
     """
-    layout, name = _layout(source if source is not None else kit_gds())
     fillers = sorted((cell for cell in layout.each_cell() if cell.name.startswith(KIT_FILLER)),
                      key=lambda cell: cell.name)
     if not fillers:
@@ -118,6 +126,49 @@ def kit_bands(source=None):
     if not any(band.layer == "NWell" for band in profile):
         raise EdgeError(f"{name}: the kit's fillers carry no NWell band at their edges")
     return profile
+
+
+def band_nets(layout, profile, name="layout"):
+    """Each NWell band with the supply that the kit's cells tie it to.
+
+    Every kit pad cell and filler is traced from its rail labels through
+    metal, contacts and ties to the band at its left edge. A cell that leaves
+    the band untied does not count; a cell that ties it to two supplies, two
+    cells that disagree, or a band that no cell ties is an error.
+    """
+    cells = sorted((cell for cell in layout.each_cell()
+                    if cell.name.startswith(KIT_CELLS)
+                    and not cell.shapes(layout.find_layer(*BOUNDARY)).is_empty()),
+                   key=lambda cell: cell.name)
+    wells = [band for band in profile if band.layer == "NWell"]
+    found = {band: {} for band in wells}
+    for cell in cells:
+        nets = Nets(layout, cell)
+        groups = nets.supplies(0)
+        left = _boundary(layout, cell, name).left * layout.dbu
+        for band in wells:
+            names = nets.well_supplies(groups, left + 0.01, (band.y0 + band.y1) / 2)
+            if names is None:
+                raise EdgeError(f"{name}: {cell.name} has no NWell in the band "
+                                f"{band.y0} to {band.y1} um at its left edge")
+            if len(names) > 1:
+                raise EdgeError(f"{name}: {cell.name} ties the NWell band {band.y0} to "
+                                f"{band.y1} um to {', '.join(sorted(names))}")
+            for net in names:
+                found[band].setdefault(net, []).append(cell.name)
+
+    tied = []
+    for band in profile:
+        if band.layer != "NWell":
+            tied.append(band)
+            continue
+        if len(found[band]) != 1:
+            detail = "; ".join(f"{net} in {', '.join(cells)}" for net, cells in
+                               sorted(found[band].items())) or "no cell ties it"
+            raise EdgeError(f"{name}: the NWell band {band.y0} to {band.y1} um has no single "
+                            f"supply ({detail})")
+        tied.append(replace(band, net=next(iter(found[band]))))
+    return tuple(tied)
 
 
 def missing(profile, bands):

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from .draw import Box, Canvas, contacts, prims, snap_down
-from .frame_parts import SUPPLIES, band_net, draw_rails
+from .frame_parts import SUPPLIES, core_side, draw_rails, rail_over, tie_to_rail
 
 # A filler continues every well and implant band of the kit's fillers to its
 # boundary, where the kit's overhang merges with them, and ties the NWell
@@ -27,8 +27,10 @@ def build_filler(width, frame, rules, bands):
     for band in bands:
         box = Box(0, band.y0, width, band.y1)
         if band.layer == "NWell":
-            canvas.layouter.add_wire(net=canvas.nets[band_net(band, frame)],
-                                     wire=prims["NWell"], shape=box.rect())
+            if band.net not in SUPPLIES:
+                raise ValueError(f"NWell band {band.y0} to {band.y1} um has no supply net")
+            canvas.layouter.add_wire(net=canvas.nets[band.net], wire=prims["NWell"],
+                                     shape=box.rect())
         else:
             canvas.shape(band.layer, box)
 
@@ -45,15 +47,15 @@ def build_filler(width, frame, rules, bands):
         contacts(canvas, "iovss", box, ptap=True)
 
 
-    # core-side NWell bands, each with a vdd tie along its middle
-    core_taps = [_core_tap(band, rules) for band in bands
-                 if band.layer == "NWell" and band_net(band, frame) == "vdd"]
-    for y0, y1 in core_taps:
+    # core-side NWell bands, each with a tie along its middle on the kit's net
+    core_taps = [(_core_tap(band, rules), band.net) for band in bands
+                 if band.layer == "NWell" and core_side(band, frame)]
+    for (y0, y1), net in core_taps:
         inset = min(TAP_INSET, snap_down((width - rules["Act.d"] / (y1 - y0)) / 2))
         box = Box(inset, y0, width - inset, y1)
-        canvas.wire("vdd", "Activ", box)
-        canvas.wire("vdd", "Metal1", Box(0, y0, width, y1))
-        contacts(canvas, "vdd", box)
+        canvas.wire(net, "Activ", box)
+        canvas.wire(net, "Metal1", Box(0, y0, width, y1))
+        contacts(canvas, net, box)
 
     if width >= TIED_WIDTH:
         _tie(canvas, width, frame)
@@ -100,14 +102,11 @@ def _tie(canvas, width, frame):
 
 
 def _tie_core(canvas, width, frame, taps):
-    """A Metal2 strap joining the core-side ties, taken up to each Metal3 vdd rail above one."""
-    if not taps:
-        return
-    x0, x1 = width / 2 - STRAP / 2, width / 2 + STRAP / 2
-    canvas.wire("vdd", "Metal2", Box(x0, taps[0][0], x1, taps[-1][1]))
-    rails = frame.rails("vdd", "Metal3")
-    for y0, y1 in taps:
-        box = Box(x0, y0, x1, y1)
-        canvas.via("vdd", "Metal1", box)
-        if any(rail.y0 <= y0 and y1 <= rail.y1 for rail in rails):
-            canvas.via("vdd", "Metal2", box)
+    """Each core-side tie to a Metal3 rail of its own net: a via stack in the
+    middle of the cell, or a strap in a column of its own."""
+    middle, column = width / 2, width / 2 + 2 * STRAP
+    if column + STRAP / 2 > width - TAP_INSET:
+        raise ValueError(f"a {width} um filler has no room for a second tie column")
+    for (y0, y1), net in taps:
+        x = middle if rail_over(frame, net, y0, y1) else column
+        tie_to_rail(canvas, frame, net, x - STRAP / 2, x + STRAP / 2, y0, y1)

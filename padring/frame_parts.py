@@ -31,11 +31,6 @@ def core_side(band, frame):
     return low <= band.y0 and band.y1 <= high
 
 
-def band_net(band, frame):
-    """Net of an NWell band at the edge: vdd under the core rails, iovdd elsewhere."""
-    return "vdd" if core_side(band, frame) else "iovdd"
-
-
 def ring_bands(bands, frame):
     """The ring-side iovdd NWell band and the span of the ring-side pSD bands."""
     ring = [band for band in bands if not core_side(band, frame)]
@@ -77,3 +72,31 @@ def draw_pad_strip(canvas, frame):
 
 def _overlap(a, b):
     return Box(max(a.x0, b.x0), max(a.y0, b.y0), min(a.x1, b.x1), min(a.y1, b.y1))
+
+
+def rail_over(frame, net, y0, y1):
+    """Whether a Metal3 rail of net covers the height y0 to y1."""
+    return any(rail.y0 <= y0 and y1 <= rail.y1 for rail in frame.rails(net, "Metal3"))
+
+
+def tie_to_rail(canvas, frame, net, x0, x1, y0, y1):
+    """Metal2 and vias from a Metal1 tie strip (y0 to y1) to a Metal3 rail of its net.
+
+    A strip under such a rail gets a via stack over the column x0 to x1; any
+    other runs on a Metal2 strap in that column to the nearest one.
+    """
+    rails = frame.rails(net, "Metal3")
+    if not rails:
+        raise ValueError(f"no Metal3 rail of {net} for the tie at y {y0} um")
+    tie = Box(x0, y0, x1, y1)
+    if rail_over(frame, net, y0, y1):
+        canvas.wire(net, "Metal2", tie)
+        canvas.via(net, "Metal1", tie)
+        canvas.via(net, "Metal2", tie)
+        return
+    rail = min(rails, key=lambda rail: min(abs(rail.y1 - y0), abs(rail.y0 - y1)))
+    landing = (Box(x0, rail.y1 - 1.0, x1, rail.y1 - 0.1) if rail.y1 <= y0
+               else Box(x0, rail.y0 + 0.1, x1, rail.y0 + 1.0))
+    canvas.wire(net, "Metal2", Box(x0, min(landing.y0, y0), x1, max(landing.y1, y1)))
+    canvas.via(net, "Metal1", tie)
+    canvas.via(net, "Metal2", landing)

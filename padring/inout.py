@@ -5,7 +5,8 @@
 from .core import Core
 from .draw import Box, Canvas, contacts, prims, snap
 from .driver import Driver
-from .frame_parts import draw_pad_strip, draw_rails, keepout, ring_bands
+from .frame_parts import (core_side, draw_pad_strip, draw_rails, keepout, ring_bands,
+                          tie_to_rail)
 from .matrix import Matrix
 from .predriver import blocks, control_blocks, down_shift_blocks, path, schmitt_blocks
 
@@ -18,6 +19,8 @@ MATRIX_RIGHT = 69.6      # clear of the gate lines
 CONTROL_Y = 131.0        # ntap strip of the power-down pull-ups and capacitors
 CONTROL_PLACES = {"a_pull": 4.0, "a_cap": 24.5, "b_pull": 34.0, "b_cap": 54.5}
 IOVDD_RISER = (2.62, 2.92)
+EDGE_TAP_INSET = 0.30    # tie diffusion clear of the boundary, as the fillers draw it
+STUB_TIE = 0.60          # Metal2 column of a core-side stub's tie
 
 # receiver: Schmitt trigger beside the NMOS driver under the lower iovss rail,
 # the down-shift inverter on vdd in the corridor right of the pre-driver
@@ -135,6 +138,7 @@ def build_inout(name, frame, rules, sizing, bands):
 
     _ring_taps(canvas, nmos, pmos, width)
     _edge_bands(canvas, nmos, *ring_bands(bands, frame), width)
+    _core_stubs(canvas, frame, rules, bands, width, margin)
 
     canvas.boundary(Box(0, 0, width, height))
     return canvas
@@ -405,6 +409,39 @@ def _edge_bands(canvas, nmos, nwell, implant, width):
     y0 = nwell.y0 + 0.62
     canvas.wire("iovdd", "Metal1", Box(0.0, y0, ring.x0 + 0.5, y0 + 1.0))
     canvas.wire("iovdd", "Metal1", Box(ring.x1 - 0.5, y0, width, y0 + 1.0))
+
+
+def _core_stubs(canvas, frame, rules, bands, width, margin):
+    """The kit's core-side bands continued into the keep-out at both edges.
+
+    Each NWell stub carries a tie on the net the kit gives the band, taken to
+    a Metal3 rail of that net inside the keep-out, so the kit's band and any
+    filler band beside it are tied at this cell's edge. The stubs stop short
+    of the substrate island by the NWell space.
+    """
+    reach = margin - rules["NW.b"]
+    for band in bands:
+        if not core_side(band, frame):
+            continue
+        for x0, x1 in ((0.0, reach), (width - reach, width)):
+            box = Box(x0, band.y0, x1, band.y1)
+            if band.layer != "NWell":
+                canvas.shape(band.layer, box)
+                continue
+            canvas.layouter.add_wire(net=canvas.nets[band.net], wire=prims["NWell"],
+                                     shape=box.rect())
+            y0, y1 = band.y0 + rules["NW.e1"], band.y1 - rules["NW.e1"]
+            if x0 == 0.0:
+                tap = Box(EDGE_TAP_INSET, y0, x1 - rules["NW.e1"], y1)
+                strip = Box(0.0, y0, tap.x1, y1)
+            else:
+                tap = Box(x0 + rules["NW.e1"], y0, width - EDGE_TAP_INSET, y1)
+                strip = Box(tap.x0, y0, width, y1)
+            canvas.wire(band.net, "Activ", tap)
+            canvas.wire(band.net, "Metal1", strip)
+            contacts(canvas, band.net, tap)
+            tie_to_rail(canvas, frame, band.net, tap.cx - STUB_TIE / 2, tap.cx + STUB_TIE / 2,
+                        y0, y1)
 
 
 def _subcircuits(canvas):

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .nets import NetError, shorts
+
 ROOT = Path(__file__).resolve().parent.parent
 BOUNDARY = (189, 4)
 TOP = "ring_probe"
@@ -117,11 +119,38 @@ def deck(gds, top, run_dir, cores=4):
     return counts
 
 
+def supply_shorts(gds, top=TOP):
+    """Supply names that share a net across the abutted row, through metal and NWell ties."""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise ProbeError(f"{gds}: cannot read GDS ({error})") from None
+    cell = layout.cell(top)
+    if cell is None:
+        raise ProbeError(f"{gds}: no cell {top}")
+    try:
+        return shorts(layout, cell, depth=1)
+    except NetError as error:
+        raise ProbeError(str(error)) from None
+
+
+def connect(gds_dir, run_dir, sequence=SEQUENCE):
+    """Abut a sequence and return its supply shorts, without the deck."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    return supply_shorts(assemble(gds_dir, run_dir / f"{TOP}.gds", sequence))
+
+
 def run(gds_dir, run_dir, cores=4, sequence=SEQUENCE):
+    """Violations of the kit's deck by rule, and each supply short as one more item."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     gds = assemble(gds_dir, run_dir / f"{TOP}.gds", sequence)
-    return deck(gds, TOP, run_dir, cores)
+    counts = deck(gds, TOP, run_dir, cores)
+    for names in supply_shorts(gds):
+        counts[f"short {'+'.join(names)}"] = 1
+    return counts
 
 
 def main(argv=None):

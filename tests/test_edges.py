@@ -43,7 +43,7 @@ def _filler(width, top=61.62):
 
 def test_profile_of_agreeing_fillers():
     layout = _layout(("sg13g2_Filler200", 1, _filler(1)), ("sg13g2_Filler400", 2, _filler(2)))
-    assert edges.kit_bands(layout) == (edges.Band("NWell", 5.38, 61.62),
+    assert edges.edge_profile(layout) == (edges.Band("NWell", 5.38, 61.62),
                                        edges.Band("pSD", 64.82, 140.35))
 
 
@@ -52,30 +52,30 @@ def test_fillers_that_disagree_fail_in_either_order():
         layout = _layout(("sg13g2_Filler200", 1, _filler(1, first)),
                          ("sg13g2_Filler400", 2, _filler(2, second)))
         with pytest.raises(edges.EdgeError):
-            edges.kit_bands(layout)
+            edges.edge_profile(layout)
 
 
 def test_one_sided_band_fails():
     shapes = _filler(1) + [(NWELL, -0.5, 147.73, 0.5, 149.27)]
     with pytest.raises(edges.EdgeError):
-        edges.kit_bands(_layout(("sg13g2_Filler200", 1, shapes)))
+        edges.edge_profile(_layout(("sg13g2_Filler200", 1, shapes)))
 
 
 def test_shape_ending_on_the_edge_is_no_band():
     shapes = _filler(1) + [(NWELL, 1.0, 147.73, 2.0, 149.27)]
-    assert edges.kit_bands(_layout(("sg13g2_Filler200", 1, shapes))) == \
-        edges.kit_bands(_layout(("sg13g2_Filler200", 1, _filler(1))))
+    assert edges.edge_profile(_layout(("sg13g2_Filler200", 1, shapes))) == \
+        edges.edge_profile(_layout(("sg13g2_Filler200", 1, _filler(1))))
 
 
 def test_no_filler_no_nwell_and_no_boundary_fail(tmp_path):
     with pytest.raises(edges.EdgeError):
-        edges.kit_bands(_layout(("sg13g2_IOPadIn", 80, _filler(80))))
+        edges.edge_profile(_layout(("sg13g2_IOPadIn", 80, _filler(80))))
     with pytest.raises(edges.EdgeError):
-        edges.kit_bands(_layout(("sg13g2_Filler200", 1, [(PSD, -0.18, 64.82, 1.18, 140.35)])))
+        edges.edge_profile(_layout(("sg13g2_Filler200", 1, [(PSD, -0.18, 64.82, 1.18, 140.35)])))
     layout = db.Layout()
     layout.create_cell("sg13g2_Filler200")
     with pytest.raises(edges.EdgeError):
-        edges.kit_bands(layout)
+        edges.edge_profile(layout)
 
 
 def test_missing_and_garbled_gds_fail(tmp_path):
@@ -129,6 +129,7 @@ def test_kit_profile_holds_core_side_nwell_bands(profile, frame):
     core = [band for band in profile if band.layer == "NWell" and core_side(band, frame)]
     ring = [band for band in profile if band.layer == "NWell" and not core_side(band, frame)]
     assert len(core) >= 1 and len(ring) == 1
+    assert all(band.net in ("iovdd", "vdd") for band in core + ring)
 
 
 @pytest.mark.parametrize("name", FILLERS)
@@ -145,10 +146,7 @@ def test_inout_continues_or_clears_every_band(profile):
             assert side not in edges.crowding(_built(name), name, band, distance), band
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the core row's substrate island fills the "
-                   "height of the kit's core-side bands, so the cell keeps them clear and the "
-                   "kit's core-side guard bands stop at its edges")
-def test_inout_continues_core_side_bands(profile):
+def test_inout_continues_every_band(profile):
     name = "rhio_inout_16ma"
     for side, bands in edges.cell_bands(_built(name), name).items():
         assert edges.missing(profile, bands) == [], side

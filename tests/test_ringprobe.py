@@ -10,7 +10,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from padring import ringprobe
+from padring import edges, ringprobe
+from padring.nets import Nets
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -83,16 +84,51 @@ def test_built_cells_abut_kit_cells_cleanly(tmp_path):
     assert ringprobe.run(ROOT / "build" / "gds", tmp_path) == {}
 
 
-def test_filler_seams_catch_the_planted_band_fault(tmp_path):
-    """The fillers of a copy built with tests/faults/filler_core_bands.patch."""
+def _patched_build(tmp_path, patch):
+    """Library cells of a copy of the generator with one planted fault."""
     copy = tmp_path / "copy"
     for folder in ("padring", "rules", "sizing"):
         shutil.copytree(ROOT / folder, copy / folder,
                         ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / "filler_core_bands.patch"
-    subprocess.run(["git", "apply", str(patch)], cwd=copy, check=True)
+    subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / patch)], cwd=copy, check=True)
     subprocess.run([sys.executable, "-m", "padring.build", "--out", str(copy / "build")],
                    cwd=copy, check=True, capture_output=True)
-    counts = ringprobe.run(copy / "build" / "gds", tmp_path / "run",
-                           sequence=ringprobe.FILLER_SEAMS)
+    return copy / "build" / "gds"
+
+
+def test_filler_seams_catch_the_planted_band_fault(tmp_path):
+    gds = _patched_build(tmp_path, "filler_core_bands.patch")
+    counts = ringprobe.run(gds, tmp_path / "run", sequence=ringprobe.FILLER_SEAMS)
     assert counts.get("NW.b1", 0) > 0, counts
+
+
+def test_net_trace_catches_the_planted_supply_short(tmp_path):
+    gds = _patched_build(tmp_path, "core_bands_on_vdd.patch")
+    assert ("iovdd", "vdd") in ringprobe.connect(gds, tmp_path / "run",
+                                                 sequence=ringprobe.FILLER_SEAMS)
+
+
+def test_built_row_keeps_four_supply_nets(tmp_path):
+    assert ringprobe.connect(ROOT / "build" / "gds", tmp_path) == []
+
+
+def test_supply_trace_of_a_missing_or_garbled_row_fails(tmp_path):
+    with pytest.raises(ringprobe.ProbeError):
+        ringprobe.supply_shorts(tmp_path / "none.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"garbled")
+    with pytest.raises(ringprobe.ProbeError):
+        ringprobe.supply_shorts(garbled)
+
+
+def test_narrow_fillers_between_library_pads_are_tied(tmp_path):
+    """The core-side bands of a 2 and a 1 um filler between two library pads."""
+    sequence = ("rhio_inout_16ma", "rhio_filler_2", "rhio_filler_1", "rhio_inout_16ma")
+    gds = ringprobe.assemble(ROOT / "build" / "gds", tmp_path / "row.gds", sequence)
+    layout = db.Layout()
+    layout.read(str(gds))
+    nets = Nets(layout, layout.cell(ringprobe.TOP))
+    groups = nets.supplies(1)
+    for band in (band for band in edges.kit_bands() if band.layer == "NWell"):
+        for x in (81.0, 82.5):
+            assert nets.well_supplies(groups, x, (band.y0 + band.y1) / 2) == {band.net}, (band, x)

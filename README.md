@@ -47,8 +47,8 @@ The table below gives the cells built so far.
 
 | cell | size (um) | contents |
 |---|---|---|
-| `rhio_filler_1`, `_2`, `_5`, `_10` | N x 180 | rails on Metal3 to TopMetal2 and every NWell and pSD band that crosses the edges of the kit's fillers, read from the kit's GDS at build time (`padring/edges.py`): the iovdd NWell band with ntap strips and the iovss pSD bands with ptap strips on the ring side, and two vdd NWell bands with an ntap strip each and one pSD band under the core rails; the 5 and 10 um fillers tie the strips to their Metal3 rails |
-| `rhio_inout_16ma` | 80 x 180 | the whole circuit of the bidirectional cell: split output driver (8 NMOS and 8 PMOS fingers, each in its double guard ring, pad-side drains drawn as the kit draws them), pre-driver of copies A and B (level shifters, power-down control, override gates, buffers), receiver (rppd, a gate-grounded NMOS clamp to iovss and a p+ diode to iovdd, Schmitt trigger, down-shift inverter), core-side decode and `p2c` buffer on the vss island, the kit's ring-side edge bands; `c2p`, `c2p_en` and `p2c` on Metal2 with a Metal3 shape at the top edge, as the kit's cells have them |
+| `rhio_filler_1`, `_2`, `_5`, `_10` | N x 180 | rails on Metal3 to TopMetal2 and every NWell and pSD band that crosses the edges of the kit's fillers, read from the kit's GDS at build time (`padring/edges.py`): the iovdd NWell band with ntap strips and the iovss pSD bands with ptap strips on the ring side, and under the core rails two NWell bands with an ntap strip each and one pSD band; each NWell band is on the supply that the kit's cells tie it to (iovdd for the ring-side band and the lower core-side band, vdd for the upper one), and the 5 and 10 um fillers tie every strip to a Metal3 rail of that supply |
+| `rhio_inout_16ma` | 80 x 180 | the whole circuit of the bidirectional cell: split output driver (8 NMOS and 8 PMOS fingers, each in its double guard ring, pad-side drains drawn as the kit draws them), pre-driver of copies A and B (level shifters, power-down control, override gates, buffers), receiver (rppd, a gate-grounded NMOS clamp to iovss and a p+ diode to iovdd, Schmitt trigger, down-shift inverter), core-side decode and `p2c` buffer on the vss island, the kit's edge bands (the core-side ones as tied stubs inside the keep-out); `c2p`, `c2p_en` and `p2c` on Metal2 with a Metal3 shape at the top edge, as the kit's cells have them |
 
 The layout of `rhio_inout_16ma` is placed in bands from the pad upward,
 as the table below gives them (y in um).
@@ -72,12 +72,13 @@ sizes come from `sizing/rhio_inout_16ma.toml`, and
 `benches/predriver_schematic.sp` and `benches/receiver_schematic.sp`
 (`python -m padring.schematic_bench` runs both at tt and ss).
 
-Apart from the ring-side edge bands, every well, diffusion, poly, Metal1
-and Metal2 shape keeps 2.42 um from the left and right edges (the kit's
-NWell overhang of 0.62 um plus NW.b1). The cell does not continue the kit's
-core-side bands, because its substrate island fills their height, so the
-kit's core-side guard bands stop at its edges (listed miss in
-`tests/test_edges.py`). The rails of each metal are separate pieces, as in
+Apart from the edge bands, every well, diffusion, poly, Metal1 and Metal2
+shape keeps 2.42 um from the left and right edges (the kit's NWell overhang
+of 0.62 um plus NW.b1). The substrate island fills the height of the kit's
+core-side bands, so the cell continues them only into that keep-out, as
+stubs that end one NWell space short of the island. Each NWell stub carries
+a tie on its supply, taken to a Metal3 rail there, so that a kit band or a
+narrow filler's band beside the cell is tied at its edge. The rails of each metal are separate pieces, as in
 the kit's fillers, and the ring above joins them (`joined` in
 `signoff/padring.toml`).
 
@@ -85,16 +86,19 @@ The fillers' pSD band under the core rails carries no ptap. Magic joins
 every ptap on the common substrate into one net, so a vss tap there would
 join vss to iovss in extraction.
 
-`tests/test_edges.py` holds every filler's edges to the bands of the kit's
-fillers and the bidirectional cell's edges to the same bands, each either
-continued or kept clear by the keep-out. `tests/test_ringprobe.py` abuts
+`tests/test_edges.py` holds the edges of every filler and of the
+bidirectional cell to the bands of the kit's fillers. `tests/test_ringprobe.py` abuts
 every cell between kit I/O cells of other kinds, each filler between
 `sg13g2_IOPadIOVss` and `sg13g2_Filler200` and between two
 `sg13g2_Filler200`, and the library cells to each other
 (`padring/ringprobe.py`). It runs the kit's KLayout deck on the row with
 density and the extra rules left out, because density needs a filled chip,
 and it requires NW.b1 errors from fillers built with the planted fault
-`tests/faults/filler_core_bands.patch` (core-side bands left out). The
+`tests/faults/filler_core_bands.patch` (core-side bands left out). It also
+traces the row's supply nets through metal, vias, contacts and NWell ties
+(`padring/nets.py`) and counts every pair of supplies on one net as a
+violation. Fillers built with `tests/faults/core_bands_on_vdd.patch` (the
+lower core-side band put on vdd) must show iovdd and vdd on one net. The
 sign-off's abutment check covers row cells only, and the ring block of
 build-order step 6 will cover a whole ring.
 
