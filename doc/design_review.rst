@@ -702,7 +702,12 @@ OpenROAD) found K8 to K10. It also ran the kit's deck on 42 further seams
 beside ``rhio_inout_16ma``), a ring side with both corners placed by
 OpenROAD, and a routed connection to each of ``c2p``, ``c2p_en`` and ``p2c``
 through OpenROAD's global and detailed router. None of these showed a
-fault.
+fault. A second review, of the fix of K8 and K9, found K11 to K13. It ran
+the kit's deck with ``rhio_inout_16ma`` beside each of the 21 kinds of kit
+pad cell and filler, and once with the extra rules, extracted the cell
+alone and a flattened row in Magic, and measured the stubs' spacing to the
+island and the straps' spacing to the kit's Metal2 at the seam, with no
+fault found.
 
 .. list-table:: Findings of the ring trial
    :header-rows: 1
@@ -836,3 +841,35 @@ fault.
        overlap it exactly, and the kit's deck found nothing at any seam.
      - ``tests/test_ringprobe.py`` (``rhio_filler_1`` beside kit cells and
        beside ``rhio_inout_16ma``).
+   * - K11
+     - The net trace of the ring probe saw only NWell ties and metal, and
+       read supply labels only on the rail metals' label purpose. Two rails
+       joined through n+ diffusion outside a well, p+ diffusion or a poly
+       wire gave no short, nor did a label on the pin purpose or on
+       Metal1.
+     - low
+     - Diffusion cut by every gate and poly cut by every resistor body
+       (PolyRes) are traced too, NWell joins only n+ diffusion, and labels
+       are read on the label and pin purposes of every metal. The kit's 22
+       pad cells, fillers and corner show no short under the wider trace,
+       and the build before K8 still shows iovdd on vdd.
+     - ``tests/test_nets.py`` (diffusion, poly, a gate and a resistor body
+       across the conductor, the pin purpose and Metal1 labels).
+   * - K12
+     - Stale text: the README and the keep-out's description said that
+       every Metal1 and Metal2 shape apart from the edge bands keeps
+       2.42 um from the edges, where the stubs' iovdd ties run at x 0.44 to
+       1.04 um from y 118 to 148.65 um. The header of
+       ``tests/faults/filler_core_bands.patch`` still called both core-side
+       NWell bands vdd.
+     - low
+     - Both texts name the stubs' ties, and the header no longer gives the
+       bands a net.
+     - Reading, no test.
+   * - K13
+     - The ring probe never abutted two ``rhio_inout_16ma``, the seam where
+       the iovdd straps of the two cells face each other 0.88 um apart.
+       The reviewer's own run of that seam was clean.
+     - low
+     - The probe's row now holds the pair.
+     - ``tests/test_ringprobe.py``.

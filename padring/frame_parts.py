@@ -10,7 +10,8 @@ TOP_METAL_WIDTH = {"TopMetal1": "TM1.a", "TopMetal2": "TM2.a"}
 
 
 def keepout(rules):
-    """Distance from the left and right edges kept free of wells, diffusion and Metal1/2.
+    """Distance from the left and right edges kept free of wells, diffusion and
+    Metal1/2, apart from the edge bands and the ties of their stubs.
 
     The kit's cells draw NWell up to the overhang past their boundary, on a net
     this cell does not know, so an abutting cell keeps the spacing of NWells on

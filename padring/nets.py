@@ -7,15 +7,17 @@ import klayout.db as db
 SUPPLIES = ("iovdd", "iovss", "vdd", "vss")
 LABEL = 25
 
-# conductors from NWell up through the metal stack (GDS layer, datatype 0);
-# diffusion under a gate, poly and the substrate are left out, so that no
-# transistor, resistor or substrate path joins two nets
+# conductors from NWell up through the metal stack (GDS layer, datatype 0).
+# Diffusion is cut by every gate and poly by every resistor body, and the
+# substrate is left out, so that no transistor, resistor or substrate path
+# joins two nets; NWell joins only n+ diffusion (an ntap), never p+, so that
+# a diode does not either.
 METALS = (("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50),
           ("Metal5", 67), ("TopMetal1", 126), ("TopMetal2", 134))
 VIAS = (("Via1", 19), ("Via2", 29), ("Via3", 49), ("Via4", 66),
         ("TopVia1", 125), ("TopVia2", 133))
-RAIL_METALS = ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-NWELL, ACTIV, PSD, GATPOLY, CONT = (31, 0), (1, 0), (14, 0), (5, 0), (6, 0)
+NWELL, ACTIV, PSD, GATPOLY, CONT, POLYRES = (31, 0), (1, 0), (14, 0), (5, 0), (6, 0), (128, 0)
+TEXT_PURPOSES = (25, 2)
 
 
 class NetError(ValueError):
@@ -33,16 +35,22 @@ class Nets:
             return self.l2n.make_layer(layout.layer(*number))
 
         self.nwell = layer(NWELL)
-        tie = (layer(ACTIV) & self.nwell) - layer(PSD) - layer(GATPOLY)
-        self.l2n.register(tie, "ntap")
+        poly = layer(GATPOLY)
+        diffusion = layer(ACTIV) - poly
+        tie = (diffusion & self.nwell) - layer(PSD)
+        wire = poly - layer(POLYRES)
+        for name, region in (("diffusion", diffusion), ("ntap", tie), ("poly", wire)):
+            self.l2n.register(region, name)
         cont = layer(CONT)
         self.metals = {name: layer((number, 0)) for name, number in METALS}
         vias = [layer((number, 0)) for _, number in VIAS]
 
-        for region in [self.nwell, tie, cont] + list(self.metals.values()) + vias:
+        for region in [self.nwell, diffusion, tie, wire, cont] + list(self.metals.values()) + vias:
             self.l2n.connect(region)
         self.l2n.connect(self.nwell, tie)
-        self.l2n.connect(tie, cont)
+        self.l2n.connect(tie, diffusion)
+        self.l2n.connect(diffusion, cont)
+        self.l2n.connect(wire, cont)
         self.l2n.connect(cont, self.metals["Metal1"])
         stack = list(self.metals.values())
         for lower, via, upper in zip(stack, vias, stack[1:]):
@@ -51,28 +59,31 @@ class Nets:
         self.l2n.extract_netlist()
 
     def supplies(self, depth):
-        """Supply labels on the rail metals, down to depth levels of hierarchy, by net."""
+        """Supply labels of every metal, on its label or pin purpose, down to depth
+        levels of hierarchy, by net."""
         groups = {}
         for name, number in METALS:
-            if name not in RAIL_METALS:
-                continue
-            index = self.layout.find_layer(number, LABEL)
-            if index is None:
-                continue
-            shapes = self.cell.begin_shapes_rec(index)
-            shapes.max_depth = depth
-            while not shapes.at_end():
-                shape = shapes.shape()
-                if shape.is_text() and shape.text.string in SUPPLIES:
-                    point = shapes.trans() * db.Point(shape.text.x, shape.text.y)
-                    where = db.DPoint(point.x * self.layout.dbu, point.y * self.layout.dbu)
-                    net = self.l2n.probe_net(self.metals[name], where)
-                    if net is None:
-                        raise NetError(f"{self.cell.name}: label {shape.text.string} at "
-                                       f"{where.x:.3f}, {where.y:.3f} um lies on no {name}")
-                    groups.setdefault(net.cluster_id, set()).add(shape.text.string)
-                shapes.next()
+            for purpose in TEXT_PURPOSES:
+                index = self.layout.find_layer(number, purpose)
+                if index is None:
+                    continue
+                shapes = self.cell.begin_shapes_rec(index)
+                shapes.max_depth = depth
+                while not shapes.at_end():
+                    shape = shapes.shape()
+                    if shape.is_text() and shape.text.string in SUPPLIES:
+                        self._label(groups, name, shapes.trans(), shape.text)
+                    shapes.next()
         return groups
+
+    def _label(self, groups, metal, trans, text):
+        point = trans * db.Point(text.x, text.y)
+        where = db.DPoint(point.x * self.layout.dbu, point.y * self.layout.dbu)
+        net = self.l2n.probe_net(self.metals[metal], where)
+        if net is None:
+            raise NetError(f"{self.cell.name}: label {text.string} at "
+                           f"{where.x:.3f}, {where.y:.3f} um lies on no {metal}")
+        groups.setdefault(net.cluster_id, set()).add(text.string)
 
     def well_supplies(self, groups, x, y):
         """Supply names reached from the NWell at (x, y) um; None where no NWell is."""

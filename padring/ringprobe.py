@@ -31,8 +31,8 @@ SEQUENCE = (
     "sg13g2_Filler2000", "rhio_filler_1", "sg13g2_IOPadIn", "rhio_filler_2",
     "sg13g2_IOPadOut16mA", "rhio_filler_5", "sg13g2_IOPadIOVdd", "rhio_filler_10",
     "sg13g2_IOPadInOut16mA", "rhio_inout_16ma", "sg13g2_IOPadVss", "rhio_filler_10",
-    "rhio_inout_16ma", "rhio_filler_1", "rhio_inout_16ma", "rhio_filler_2",
-    "rhio_filler_5", "sg13g2_Filler200",
+    "rhio_inout_16ma", "rhio_filler_1", "rhio_inout_16ma", "rhio_inout_16ma",
+    "rhio_filler_2", "rhio_filler_5", "sg13g2_Filler200",
 ) + FILLER_SEAMS
 
 

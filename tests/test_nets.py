@@ -9,7 +9,7 @@ from padring import edges, nets
 
 NWELL, ACTIV, PSD, GATPOLY, CONT = (31, 0), (1, 0), (14, 0), (5, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-LABEL3, BOUNDARY = (30, 25), (189, 4)
+LABEL3, PIN3, LABEL1, POLYRES, BOUNDARY = (30, 25), (30, 2), (8, 25), (128, 0), (189, 4)
 
 
 def _rail(cell, layout, name, y0, y1, width=10.0):
@@ -64,7 +64,7 @@ def test_rails_joined_through_one_well_in_either_label_order():
         assert nets.shorts(layout, top, depth=0) == [("iovdd", "vdd")]
 
 
-def test_ptap_and_gated_diffusion_join_nothing():
+def test_p_diffusion_in_the_well_and_gated_diffusion_join_nothing():
     for kind in ({"ptap": True}, {"gate": True}):
         layout, top = _layout()
         _rail(top, layout, "iovdd", 66, 91.5)
@@ -73,6 +73,47 @@ def test_ptap_and_gated_diffusion_join_nothing():
         _tie(top, layout, 2.0, 101.5, 80.0)
         _tie(top, layout, 8.0, 101.5, 170.0, **kind)
         assert nets.shorts(layout, top, depth=0) == [], kind
+
+
+def _bridge(conductor, extra=()):
+    """Two rails taken down to contacts at x 2 and 8 um, y 101.5 um, on one conductor."""
+    layout, top = _layout()
+    _rail(top, layout, "iovdd", 66, 91.5)
+    _rail(top, layout, "vdd", 160, 178)
+    for x, rail_y in ((2.0, 80.0), (8.0, 170.0)):
+        for layer, box in ((CONT, db.DBox(x - 0.08, 101.42, x + 0.08, 101.58)),
+                           (METAL1, db.DBox(x - 0.3, 101.2, x + 0.3, 101.8)),
+                           (VIA1, db.DBox(x - 0.095, 101.405, x + 0.095, 101.595)),
+                           (METAL2, db.DBox(x - 0.3, min(101.5, rail_y) - 0.3, x + 0.3,
+                                            max(101.5, rail_y) + 0.3)),
+                           (VIA2, db.DBox(x - 0.095, rail_y - 0.095, x + 0.095, rail_y + 0.095))):
+            top.shapes(layout.layer(*layer)).insert(box)
+    top.shapes(layout.layer(*conductor)).insert(db.DBox(1.5, 101.2, 8.5, 101.8))
+    for layer, box in extra:
+        top.shapes(layout.layer(*layer)).insert(box)
+    return nets.shorts(layout, top, depth=0)
+
+
+def test_diffusion_and_poly_join_contacts():
+    assert _bridge(ACTIV) == [("iovdd", "vdd")]
+    assert _bridge(ACTIV, [(PSD, db.DBox(1, 100, 9, 103)), (NWELL, db.DBox(0, 99, 10, 104))]) == \
+        [("iovdd", "vdd")]
+    assert _bridge(GATPOLY) == [("iovdd", "vdd")]
+
+
+def test_gate_and_resistor_body_cut_their_conductor():
+    assert _bridge(ACTIV, [(GATPOLY, db.DBox(4.9, 100, 5.1, 103))]) == []
+    assert _bridge(GATPOLY, [(POLYRES, db.DBox(4, 100, 6, 103))]) == []
+
+
+def test_labels_on_the_pin_purpose_and_on_metal1_are_read():
+    for layer, y in ((PIN3, 80.0), (LABEL1, 101.5)):
+        layout, top = _layout()
+        _rail(top, layout, "iovdd", 66, 91.5)
+        top.shapes(layout.layer(*NWELL)).insert(db.DBox(0, 100, 10, 103))
+        _tie(top, layout, 2.0, 101.5, 80.0)
+        top.shapes(layout.layer(*layer)).insert(db.DText("vdd", 2.0, y))
+        assert nets.shorts(layout, top, depth=0) == [("iovdd", "vdd")], layer
 
 
 def test_labels_below_the_depth_are_not_read():

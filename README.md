@@ -72,13 +72,15 @@ sizes come from `sizing/rhio_inout_16ma.toml`, and
 `benches/predriver_schematic.sp` and `benches/receiver_schematic.sp`
 (`python -m padring.schematic_bench` runs both at tt and ss).
 
-Apart from the edge bands, every well, diffusion, poly, Metal1 and Metal2
-shape keeps 2.42 um from the left and right edges (the kit's NWell overhang
-of 0.62 um plus NW.b1). The substrate island fills the height of the kit's
+Apart from the edge bands and the ties of the core-side stubs described
+below, every well, diffusion, poly, Metal1 and Metal2 shape keeps 2.42 um
+from the left and right edges (the kit's NWell overhang of 0.62 um plus
+NW.b1). The substrate island fills the height of the kit's
 core-side bands, so the cell continues them only into that keep-out, as
 stubs that end one NWell space short of the island. Each NWell stub carries
-a tie on its supply, taken to a Metal3 rail there, so that a kit band or a
-narrow filler's band beside the cell is tied at its edge. The rails of each metal are separate pieces, as in
+a tie on its supply, taken to a Metal3 rail inside the keep-out (the iovdd
+stub on a Metal2 strap down to y 118 um), so that a kit band or a narrow
+filler's band beside the cell is tied at its edge. The rails of each metal are separate pieces, as in
 the kit's fillers, and the ring above joins them (`joined` in
 `signoff/padring.toml`).
 
