@@ -90,8 +90,8 @@ holds PU high and PD low, so the pad stays at high impedance.
 The figures below were measured by the benches of ``padring/bench`` on the
 netlist that ``signoff extract`` writes (capacitance only, no wire
 resistance) in the sign-off run of ``.ci/run`` on a clean clone of commit
-``eb5be92``. The run on commit ``306520d``, after the core-side pins gained
-their Metal3 shapes, gave the same figures to the digits shown. The corners are tt (1.20 V, 3.30 V, 25 C) and ss (1.08 V,
+``e37d59f``, the cell with Metal3 shapes on its core-side pins and the
+kit's core-side bands continued into its edges. The corners are tt (1.20 V, 3.30 V, 25 C) and ss (1.08 V,
 3.00 V, 125 C, worst-case resistors and capacitors). The kit's column gives
 ``sg13g2_IOPadInOut16mA`` from the kit's Liberty files for the same corners
 (``sg13g2_io_typ_1p2V_3p3V_25C`` and ``sg13g2_io_slow_1p08V_3p0V_125C``) at
@@ -164,7 +164,7 @@ its limit and stands in ``signoff/pending``.
      - 0.272
    * - largest pad current, ``vdd`` at 0 V (uA)
      - at most 1
-     - **2.82**
+     - **2.89**
      - **1.24**
      -
      -
@@ -176,13 +176,13 @@ its limit and stands in ``signoff/pending``.
      -
    * - pad level at which ``p2c`` rises, OE low (V)
      - at most 2.0
-     - 1.724
+     - 1.722
      - 1.647
      -
      -
    * - pad level at which ``p2c`` falls, OE low (V)
      - at least 0.8
-     - 1.163
+     - 1.165
      - 1.094
      -
      -

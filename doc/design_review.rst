@@ -82,7 +82,7 @@ The table below gives each finding with its fix and its cover.
        bench's. The power-down bench on the extracted cell
        (``inout_16ma_powerdown``): the pad currents settle under 0.01 uA at
        tt and ss, so no driver conducts with ``vdd`` absent, but a spike of
-       2.82 uA (tt) and 1.24 uA (ss) while ``iovdd`` passes 0.84 V misses
+       2.89 uA (tt) and 1.24 uA (ss) while ``iovdd`` passes 0.84 V misses
        the 1 uA row, which stays pending (finding G3).
    * - R5
      - The upset study overruns its budget and stalls. Striking every
@@ -123,8 +123,8 @@ The table below gives each finding with its fix and its cover.
        0.8 V and 2.0 V, and a receiver bench with OE low (architecture,
        sections 3.1 and 6.4).
      - The receiver bench on the extracted cell (``inout_16ma_receiver``,
-       a 2 us pad sweep each way): ``p2c`` rises at 1.724 V (tt) and 1.647 V
-       (ss) and falls at 1.163 V and 1.094 V, once each way.
+       a 2 us pad sweep each way): ``p2c`` rises at 1.722 V (tt) and 1.647 V
+       (ss) and falls at 1.165 V and 1.094 V, once each way.
        ``tests/figures/test_second_runs.py`` holds them within 30 mV of DC
        transfer curves of the same netlist. The pad to ``p2c`` delay against
        the Liberty table comes with the Liberty views, not built yet.
@@ -643,11 +643,12 @@ sign-off run named in the datasheet.
    * - G3
      - With ``vdd`` at 0 V and ``iovdd`` ramping in 10 us, the pad current
        spikes for one to two nanoseconds while ``iovdd`` passes about
-       0.84 V: 2.82 uA at tt and 1.24 uA at ss, against 1 uA. The settled
+       0.84 V: 2.89 uA at tt and 1.24 uA at ss, against 1 uA. The settled
        currents are under 0.01 uA, so no driver conducts. With Gear's method
        the spike at tt was 1.56 uA with 10 ns steps and 2.82 uA with 1 ns
-       steps (runs made while the bench was built, the second one the
-       bench as signed off), so its height is not yet resolved.
+       steps (runs made while the bench was built, on the cell before the
+       ring trial of section 5, the second one the bench as signed off
+       then), so its height is not yet resolved.
      - medium
      - None yet. The row stays pending with its figures. The node that
        switches at 0.84 V was not probed.

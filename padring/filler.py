@@ -46,7 +46,6 @@ def build_filler(width, frame, rules, bands):
         canvas.wire("iovss", "Metal1", Box(0, y0, width, y1))
         contacts(canvas, "iovss", box, ptap=True)
 
-
     # core-side NWell bands, each with a tie along its middle on the kit's net
     core_taps = [(_core_tap(band, rules), band.net) for band in bands
                  if band.layer == "NWell" and core_side(band, frame)]

@@ -25,7 +25,8 @@ class NetError(ValueError):
 
 
 class Nets:
-    """Flat connectivity of one cell: NWell, its ties, contacts and every metal and via."""
+    """Flat connectivity of one cell: NWell and its ties, diffusion, poly, contacts,
+    and every metal and via."""
 
     def __init__(self, layout, cell):
         self.layout, self.cell = layout, cell

@@ -120,7 +120,7 @@ def deck(gds, top, run_dir, cores=4):
 
 
 def supply_shorts(gds, top=TOP):
-    """Supply names that share a net across the abutted row, through metal and NWell ties."""
+    """Supply names that share a net across the abutted row (see padring/nets.py)."""
     layout = db.Layout()
     try:
         layout.read(str(gds))

@@ -187,10 +187,10 @@ get one bond pad.
 
 ## 6 Run time
 
-One whole `.ci/run` on a clean clone of commit `306520d`, with an empty
-HOME and the locked specification beside it, took 5 min 44 s on the 8-core
-development machine: venv set-up and build, 827 tests in 2 min 40 s (among
+One whole `.ci/run` on a clean clone of commit `e37d59f`, with an empty
+HOME and the locked specification beside it, took 5 min 58 s on the 8-core
+development machine: venv set-up and build, 844 tests in 3 min 4 s (among
 them three runs of the kit's KLayout deck by the ring probe), the whole
 sign-off in about 2 min with the benches of `rhio_inout_16ma` at both
-corners and the planted fault, and the 12 tests of `tests/figures` in 36 s.
+corners and the planted fault, and the 12 tests of `tests/figures` in 34 s.
 This is well inside the 60-minute budget.
