@@ -5,7 +5,6 @@
 import klayout.db as db
 
 SUPPLIES = ("iovdd", "iovss", "vdd", "vss")
-LABEL = 25
 
 # conductors from NWell up through the metal stack (GDS layer, datatype 0).
 # Diffusion is cut by every gate and poly by every resistor body, and the
@@ -94,7 +93,15 @@ class Nets:
         return groups.get(net.cluster_id, set())
 
 
-def shorts(layout, cell, depth=1):
-    """Sets of supply names that share one net, from the labels depth levels down."""
+def shorts(layout, cell, depth=1, every=False):
+    """Sets of supply names that share one net, from the labels depth levels down.
+
+    With every set, a supply that carries no label is an error, because a
+    trace that reads no label of it cannot find it shorted.
+    """
     groups = Nets(layout, cell).supplies(depth)
+    seen = set().union(*groups.values()) if groups else set()
+    unseen = [name for name in SUPPLIES if name not in seen]
+    if every and unseen:
+        raise NetError(f"{cell.name}: no label of {', '.join(unseen)} down to depth {depth}")
     return sorted({tuple(sorted(names)) for names in groups.values() if len(names) > 1})

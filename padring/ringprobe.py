@@ -130,7 +130,7 @@ def supply_shorts(gds, top=TOP):
     if cell is None:
         raise ProbeError(f"{gds}: no cell {top}")
     try:
-        return shorts(layout, cell, depth=1)
+        return shorts(layout, cell, depth=1, every=True)
     except NetError as error:
         raise ProbeError(str(error)) from None
 

@@ -189,3 +189,14 @@ def test_cell_without_the_band_fails():
     cell.shapes(layout.layer(*BOUNDARY)).insert(db.DBox(0, 0, 10, 180))
     with pytest.raises(edges.EdgeError):
         edges.band_nets(layout, (BAND,))
+
+
+def test_every_supply_must_carry_a_label():
+    layout, top = _layout()
+    for name, y in (("iovdd", 66), ("iovss", 100), ("vdd", 140)):
+        _rail(top, layout, name, y, y + 10)
+    assert nets.shorts(layout, top, depth=0) == []
+    with pytest.raises(nets.NetError):
+        nets.shorts(layout, top, depth=0, every=True)
+    _rail(top, layout, "vss", 160, 170)
+    assert nets.shorts(layout, top, depth=0, every=True) == []

@@ -120,6 +120,16 @@ def test_supply_trace_of_a_missing_or_garbled_row_fails(tmp_path):
     with pytest.raises(ringprobe.ProbeError):
         ringprobe.supply_shorts(garbled)
 
+    # a row whose supplies carry no label is no pass
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(ringprobe.TOP)
+    top.shapes(layout.layer(30, 0)).insert(db.DBox(0, 66, 80, 91.5))
+    bare = tmp_path / "bare.gds"
+    layout.write(str(bare))
+    with pytest.raises(ringprobe.ProbeError):
+        ringprobe.supply_shorts(bare)
+
 
 def test_narrow_fillers_between_library_pads_are_tied(tmp_path):
     """The core-side bands of a 2 and a 1 um filler between two library pads."""
