@@ -102,8 +102,9 @@ xpd2p  pd     pd_1   iovdd iovdd sg13_hv_pmos w=10u   l=0.45u ng=1
 .ends predrv
 
 * ---------------------------------------------------------------------------
-* driver half of one copy: one gate stripe of every finger (PMOS stripes in 3 devices)
+* driver half of one copy: one gate stripe of each of the 8 fingers
 * ---------------------------------------------------------------------------
+* Each PMOS stripe is drawn as 3 devices in a row, so xmp has 24 fingers.
 .subckt drvhalf iovdd iovss pad pu pd
 xmp    pad    pu     iovdd iovdd sg13_hv_pmos w=192.48u l=0.45u ng=24
 xmn    pad    pd     iovss iovss sg13_hv_nmos w=51.44u l=0.45u ng=8
@@ -158,6 +159,9 @@ vmid    mid_s    mid      0
 
 .control
 set num_threads=1
+* Every analysis stops at 60000 points, 20 times the fewest of the longest
+* (the 30 us ramp at 10 ns), and a stopped run fails.
+stop after 60000
 
 * ---------------------------------------------------------------------------
 * static current, vdd up, OE low

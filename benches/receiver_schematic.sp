@@ -65,6 +65,8 @@ xrx     vdd vss iovdd iovss pad p2c rx
 
 .control
 set num_threads=1
+* A sweep has at most 3301 points, so a run stopped at 10000 has gone wrong.
+stop after 10000
 
 * ---------------------------------------------------------------------------
 * trip points, pad swept up then down

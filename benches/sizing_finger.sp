@@ -54,6 +54,8 @@ xqpb   vddio  gatep  vddio  vddio  sg13_hv_pmos w=pmos_w l=length ng=1 m=pmos_ro
 .control
 set num_threads=1
 set numdgt=7
+* 20 times the 300 points of the gate ramp
+stop after 6000
 
 op
 let finger_nmos_current = -i(vnout)

@@ -2,19 +2,17 @@
 # schematic_bench.py: pre-driver and receiver schematic benches
 # ---------------------------------------------------------------------------
 
-import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from .spec import SpecError, bound
+from .spice.runner import SpiceError, check_output, printed, run
+
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
-PDK = "ihp-sg13g2"
 
 
 class BenchError(Exception):
@@ -91,69 +89,84 @@ FIGURES = {
     ),
 }
 
-# (low, high) in SI units, None where the figure is open on that side
+# design limits where the specification has no row, (low, high) in SI
+# units and None where the figure is open on that side
+STATIC_MAX = 1e-6          # A of supply current in any static state
+LINE_SLACK = 0.05          # V a gate line may sit off its rail
+RAMP_SLACK = 0.3           # V a gate line may rise while iovdd ramps up
+
 LIMITS = {
-    "truth_rows":        (4,       4),
-    "truth_rows_low":    (4,       4),
-    "truth_rows_trip":   (4,       4),
-    "rise_break":        (0,       None),
-    "fall_break":        (0,       None),
-    "static_on_a":       (0,       1e-6),
-    "static_on_b":       (0,       1e-6),
-    "static_off_a":      (0,       1e-6),
-    "static_off_b":      (0,       1e-6),
-    "off_pu_gap_a":      (-0.05,   0.05),
-    "off_pu_gap_b":      (-0.05,   0.05),
-    "off_pd_a":          (-0.05,   0.05),
-    "off_pd_b":          (-0.05,   0.05),
-    "off_pad_i_low":     (0,       1e-6),
-    "off_pad_i_high":    (0,       1e-6),
+    "rise_break":        (0,            None),
+    "fall_break":        (0,            None),
+    "static_on_a":       (0,            STATIC_MAX),
+    "static_on_b":       (0,            STATIC_MAX),
+    "static_off_a":      (0,            STATIC_MAX),
+    "static_off_b":      (0,            STATIC_MAX),
+    "off_pu_gap_a":      (-LINE_SLACK,  LINE_SLACK),
+    "off_pu_gap_b":      (-LINE_SLACK,  LINE_SLACK),
+    "off_pd_a":          (-LINE_SLACK,  LINE_SLACK),
+    "off_pd_b":          (-LINE_SLACK,  LINE_SLACK),
     # level shifter left in the state that would turn a driver on
-    "drop_high_pu_ls_a": (-0.5,    1.0),
-    "drop_low_pd_lsb_a": (-0.5,    1.0),
-    **{f"{case}_{line}_{copy}": (-0.05, 0.05)
+    "drop_high_pu_ls_a": (-0.5,         1.0),
+    "drop_low_pd_lsb_a": (-0.5,         1.0),
+    **{f"{case}_{line}_{copy}": (-LINE_SLACK, LINE_SLACK)
        for case in ("drop_high", "drop_low")
        for line in ("pu_gap", "pd") for copy in "ab"},
-    "ramp_pu_gap_a":     (-0.05,   0.3),
-    "ramp_pu_gap_b":     (-0.05,   0.3),
-    "ramp_pd_a":         (-0.05,   0.3),
-    "ramp_pd_b":         (-0.05,   0.3),
-    "ramp_pad_i":        (0,       1e-6),
-    "trip_rise":         (0.8,     2.0),
-    "trip_fall":         (0.8,     2.0),
-    "dn_over_up":        (-0.05,   0.05),
-    "dn_over_down":      (-0.05,   0.05),
-    "p2c_low":           (-0.05,   0.05),
-    "p2c_high_gap":      (-0.05,   0.05),
-    "static_iovdd_low":  (0,       1e-6),
-    "static_iovdd_high": (0,       1e-6),
-    "static_vdd_low":    (0,       1e-6),
-    "static_vdd_high":   (0,       1e-6),
+    "ramp_pu_gap_a":     (-LINE_SLACK,  RAMP_SLACK),
+    "ramp_pu_gap_b":     (-LINE_SLACK,  RAMP_SLACK),
+    "ramp_pd_a":         (-LINE_SLACK,  RAMP_SLACK),
+    "ramp_pd_b":         (-LINE_SLACK,  RAMP_SLACK),
+    "dn_over_up":        (-LINE_SLACK,  LINE_SLACK),
+    "dn_over_down":      (-LINE_SLACK,  LINE_SLACK),
+    "p2c_low":           (-LINE_SLACK,  LINE_SLACK),
+    "p2c_high_gap":      (-LINE_SLACK,  LINE_SLACK),
+    "static_iovdd_low":  (0,            STATIC_MAX),
+    "static_iovdd_high": (0,            STATIC_MAX),
+    "static_vdd_low":    (0,            STATIC_MAX),
+    "static_vdd_high":   (0,            STATIC_MAX),
     **{f"{edge}_{stage}": (0, None)
        for edge in ("rise", "fall") for stage in STAGES},
 }
 
-# The tt delays hold margin under the cell budget for layout parasitics.
 # The power-down threshold must lie under vdd_low, where the truth table is
 # run again with the control released.
-CORNER_LIMITS = {
-    "tt": {
-        "delay_rise":    (0,       1.7e-9),
-        "delay_fall":    (0,       1.5e-9),
-        "pdn_trip_a":    (0.5,     1.00),
-        "pdn_trip_b":    (0.5,     1.00),
-    },
-    "ss": {
-        "delay_rise":    (0,       3.64e-9),
-        "delay_fall":    (0,       3.61e-9),
-        "pdn_trip_a":    (0.5,     0.90),
-        "pdn_trip_b":    (0.5,     0.90),
-    },
-}
+PDN_TRIP_LOW = 0.5
+
+
+def spec_limits(corner):
+    """Limits taken from rows of the locked specification, in SI units."""
+    truth_rows = 4
+    wrong = bound("inout_16ma_truth", "max", "rows")
+    powerdown = bound("inout_16ma_powerdown", "max", "uA") * 1e-6
+    trip_low = bound("inout_16ma_trip_fall", "min", "V")
+    trip_high = bound("inout_16ma_trip_rise", "max", "V")
+    table = {
+        # each Schmitt trigger threshold lies between the input's low and
+        # high levels
+        "trip_rise":      (trip_low, trip_high),
+        "trip_fall":      (trip_low, trip_high),
+        "off_pad_i_low":  (0, powerdown),
+        "off_pad_i_high": (0, powerdown),
+        "ramp_pad_i":     (0, powerdown),
+    }
+    for name in ("truth_rows", "truth_rows_low", "truth_rows_trip"):
+        table[name] = (truth_rows - wrong, truth_rows)
+    for edge in ("rise", "fall"):
+        row = f"inout_16ma_delay_{edge}_{corner}"
+        table[f"delay_{edge}"] = (0, bound(row, "max", "ns", corner=corner) * 1e-9)
+    return table
 
 
 def limits(corner: str) -> dict:
-    return {**LIMITS, **CORNER_LIMITS[corner]}
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner}")
+    try:
+        table = spec_limits(corner)
+    except SpecError as error:
+        raise BenchError(f"specification: {error}") from None
+    vdd_low = CORNERS[corner].vdd_low
+    table.update({"pdn_trip_a": (PDN_TRIP_LOW, vdd_low), "pdn_trip_b": (PDN_TRIP_LOW, vdd_low)})
+    return {**LIMITS, **table}
 
 
 def judge(deck: str, corner: str, figures: dict) -> list:
@@ -173,66 +186,13 @@ def judge(deck: str, corner: str, figures: dict) -> list:
 
 
 # ---------------------------------------------------------------------------
-# output parser
-# ---------------------------------------------------------------------------
-
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
-TROUBLE = re.compile(
-    r"error|warning|failed|too small|aborted|singular|no convergence",
-    re.IGNORECASE,
-)
-STEP_FAILED = re.compile(r"^Warning: (dynamic|true) gmin stepping failed$", re.IGNORECASE)
-STEP_DONE = re.compile(r"^Note: (true gmin|source) stepping completed$", re.IGNORECASE)
-STEP_START = re.compile(r"^Note: Starting dynamic gmin stepping$", re.IGNORECASE)
-
-
-def recovered(lines, index) -> bool:
-    for line in lines[index + 1:]:
-        line = line.strip()
-        if STEP_DONE.match(line):
-            return True
-        if STEP_START.match(line) or (TROUBLE.search(line) and not STEP_FAILED.match(line)):
-            return False
-    return False
-
-
-def parse_output(text: str, names) -> dict:
-    # ngspice falls back from dynamic gmin stepping to true gmin and then
-    # source stepping, so a failed step passes once a later method completes
-    # the same operating point.
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        if STEP_FAILED.match(line.strip()) and recovered(lines, index):
-            continue
-        if TROUBLE.search(line):
-            raise BenchError(f"ngspice reported: {line.strip()}")
-
-    wanted = set(names)
-    figures = {}
-    for line in lines:
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name, raw = match.group(1), match.group(2).strip()
-        if name in figures:
-            raise BenchError(f"{name} printed twice")
-        try:
-            value = float(raw)
-        except ValueError:
-            raise BenchError(f"{name} has no number: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not finite: {raw}")
-        figures[name] = value
-
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise BenchError("figures missing: " + ", ".join(missing))
-    return figures
-
-
-# ---------------------------------------------------------------------------
 # run one deck at one corner
 # ---------------------------------------------------------------------------
+
+def parse_output(text: str, names) -> dict:
+    check_output(text)
+    return printed(text, names)
+
 
 def run_deck(deck: str, corner: str, workdir=None, ngspice: str = "ngspice",
              pdk_root=None) -> dict:
@@ -240,36 +200,16 @@ def run_deck(deck: str, corner: str, workdir=None, ngspice: str = "ngspice",
         raise BenchError(f"unknown deck {deck}")
     if corner not in CORNERS:
         raise BenchError(f"unknown corner {corner}")
-
-    program = shutil.which(ngspice)
-    if program is None:
-        raise BenchError(f"{ngspice} not found")
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    spiceinit = Path(root) / PDK / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise BenchError(f"{spiceinit} not found")
     source = BENCHES / f"{deck}_schematic.sp"
     if not source.is_file():
         raise BenchError(f"{source} not found")
 
     base = Path(workdir) if workdir else Path(tempfile.gettempdir())
     base.mkdir(parents=True, exist_ok=True)
-    run = Path(tempfile.mkdtemp(prefix=f"schematic_{deck}_{corner}_", dir=base))
-    shutil.copy(spiceinit, run / ".spiceinit")
-    shutil.copy(source, run / source.name)
-    (run / "corner.inc").write_text(corner_include(corner))
-
-    env = dict(os.environ, PDK_ROOT=str(root), PDK=PDK, OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        [program, "-b", source.name], cwd=run, env=env,
-        capture_output=True, text=True,
-    )
-    (run / "ngspice.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} in {run}")
-    return parse_output(result.stdout + "\n" + result.stderr, FIGURES[deck])
+    folder = Path(tempfile.mkdtemp(prefix=f"schematic_{deck}_{corner}_", dir=base))
+    (folder / "corner.inc").write_text(corner_include(corner))
+    output = run(source.read_text(), folder, source.stem, ngspice=ngspice, pdk_root=pdk_root)
+    return printed(output, FIGURES[deck])
 
 
 # ---------------------------------------------------------------------------
@@ -286,7 +226,7 @@ def run_all(workdir=None, corners=("tt", "ss")) -> tuple:
     for (deck, corner), future in futures.items():
         try:
             results[deck, corner] = future.result()
-        except BenchError as error:
+        except (BenchError, SpiceError) as error:
             failures.append(f"{deck} {corner}: {error}")
             continue
         failures += judge(deck, corner, results[deck, corner])

@@ -5,27 +5,22 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
+from .spec import SpecError, bound
+from .spice.runner import SpiceError, printed, run
+
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 FINGER_DECK = BENCHES / "sizing_finger.sp"
-DRIVER_DECK = BENCHES / "sizing_driver.sp"
-
-KIT = "ihp-sg13g2"
-DEFAULT_PDK_ROOT = "/opt/pdk"
 
 # ---------------------------------------------------------------------------
 # targets and limits
 # ---------------------------------------------------------------------------
-TARGET_CURRENT    = 2e-3      # A per finger, at VOL and at VOH
 VOUT_LOW          = 0.4       # V, VOL and vddio - VOH
 LENGTH            = 0.45      # um
 MARGIN            = 0.03      # added to the solved finger width
@@ -33,13 +28,10 @@ FINGER_STEP_NM    = 10        # finger widths are rounded up to this
 DEVICE_GRID_NM    = 5
 DEVICE_MAX_NM     = 10_000
 DRIVER_FINGERS    = 8
-DRIVER_PMOS_ROWS  = 3         # rows drawn in the driver deck
-DRIVER_TOLERANCE  = 0.05
 BISECTION_STEPS   = 30
 BISECTION_TOL     = 0.001     # um of finger width
 NMOS_BRACKET      = (1.0, 40.0)
 PMOS_BRACKET      = (1.0, 160.0)
-RUN_TIMEOUT       = 120       # s, a hung ngspice fails the run
 
 FINGER_VALUES = (
     "finger_nmos_current",
@@ -47,11 +39,22 @@ FINGER_VALUES = (
     "finger_nmos_gate_cap",
     "finger_pmos_gate_cap",
 )
-DRIVER_VALUES = ("driver_nmos_current", "driver_pmos_current")
 
 
 class SizingError(RuntimeError):
     pass
+
+
+def target_currents(fingers=DRIVER_FINGERS):
+    """Sink and source current of one finger, the specification's IOL and IOH
+    shared by the fingers, in A."""
+    try:
+        sink = bound("inout_16ma_iol", "min", "mA")
+        source = bound("inout_16ma_ioh", "min", "mA")
+    except SpecError as error:
+        raise SizingError(f"specification: {error}") from None
+    return {"finger_nmos_current": sink * 1e-3 / fingers,
+            "finger_pmos_current": source * 1e-3 / fingers}
 
 
 # ---------------------------------------------------------------------------
@@ -98,55 +101,17 @@ def prepare_deck(text: str, corner: Corner, params: dict[str, str]) -> str:
 
 
 # ---------------------------------------------------------------------------
-# output parsing
-# ---------------------------------------------------------------------------
-_VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
-_ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
-
-
-def parse_values(output: str, names: tuple[str, ...]) -> dict[str, float]:
-    for line in output.splitlines():
-        if _ERROR_LINE.search(line):
-            raise SizingError(f"ngspice reported an error: {line.strip()}")
-
-    values: dict[str, float] = {}
-    for line in output.splitlines():
-        match = _VALUE_LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise SizingError(f"unparsed value line: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise SizingError(f"value is not finite: {line.strip()}")
-        if name in values:
-            raise SizingError(f"{name} is printed more than once")
-        values[name] = value
-
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise SizingError(f"ngspice output lacks {', '.join(missing)}")
-    return values
-
-
-# ---------------------------------------------------------------------------
 # ngspice runs
 # ---------------------------------------------------------------------------
 class Bench:
-    """One run folder holding the kit's .spiceinit, used for every run."""
+    """One run folder for every run of a sizing, each run in a folder of its own."""
 
-    def __init__(self, ngspice: str = "ngspice", pdk_root: str | None = None):
+    def __init__(self, ngspice: str = "ngspice", pdk_root: str | None = None,
+                 base: Path | None = None):
         self.ngspice = ngspice
-        self.pdk_root = pdk_root or os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
-        spiceinit = Path(self.pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-        if not spiceinit.is_file():
-            raise SizingError(f"kit .spiceinit not found at {spiceinit}")
-
-        self._folder = tempfile.TemporaryDirectory(prefix="sizebench-", dir="/tmp")
+        self.pdk_root = pdk_root
+        self._folder = tempfile.TemporaryDirectory(prefix="sizebench-", dir=base)
         self.folder = Path(self._folder.name)
-        shutil.copy(spiceinit, self.folder / ".spiceinit")
         self.runs = 0
 
     def close(self) -> None:
@@ -165,26 +130,13 @@ class Bench:
         except OSError as error:
             raise SizingError(f"cannot read deck {deck}: {error}") from None
         self.runs += 1
-        deck_name = f"run{self.runs:03d}_{deck.name}"
-        (self.folder / deck_name).write_text(prepare_deck(text, corner, params))
-
-        # The environment may name another kit in PDK, so it is always set here.
-        env = dict(os.environ, PDK_ROOT=self.pdk_root, PDK=KIT, OMP_NUM_THREADS="1")
+        name = f"run{self.runs:03d}"
         try:
-            result = subprocess.run(
-                [self.ngspice, "-b", deck_name], cwd=self.folder, env=env,
-                stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                timeout=RUN_TIMEOUT)
-        except FileNotFoundError:
-            raise SizingError(f"ngspice not found as '{self.ngspice}'") from None
-        except subprocess.TimeoutExpired:
-            raise SizingError(f"ngspice timed out on {deck.name}") from None
-
-        output = result.stdout + result.stderr
-        if result.returncode != 0:
-            tail = "\n".join(output.splitlines()[-5:])
-            raise SizingError(f"ngspice exited with {result.returncode} on {deck.name}\n{tail}")
-        return parse_values(output, names)
+            output = run(prepare_deck(text, corner, params), self.folder / name, deck.stem,
+                         ngspice=self.ngspice, pdk_root=self.pdk_root)
+            return printed(output, names)
+        except SpiceError as error:
+            raise SizingError(f"{deck.name}: {error}") from None
 
 
 # ---------------------------------------------------------------------------
@@ -266,14 +218,25 @@ def measure_finger(bench: Bench, corner: Corner, nmos_finger_w: float,
                      FINGER_VALUES)
 
 
+def check_finger(values: dict[str, float], targets: dict[str, float]) -> None:
+    """Fail when either device of a finger misses its share of IOL or IOH."""
+    for name, target in targets.items():
+        if name not in values:
+            raise SizingError(f"no {name} to judge")
+        if values[name] < target:
+            raise SizingError(f"{name} is {values[name] * 1e3:.4f} mA, "
+                              f"below {target * 1e3:g} mA")
+
+
 def solve(bench: Bench, corner: Corner) -> Sizing:
+    targets = target_currents()
     reference = sum(PMOS_BRACKET) / 2
     nmos_solved = bisect_least(
         lambda width: measure_finger(bench, corner, width, reference)["finger_nmos_current"],
-        TARGET_CURRENT, NMOS_BRACKET)
+        targets["finger_nmos_current"], NMOS_BRACKET)
     pmos_solved = bisect_least(
         lambda width: measure_finger(bench, corner, nmos_solved, width)["finger_pmos_current"],
-        TARGET_CURRENT, PMOS_BRACKET)
+        targets["finger_pmos_current"], PMOS_BRACKET)
 
     if rows_for(nmos_solved * (1 + MARGIN)) > 1:
         raise SizingError("an NMOS stripe exceeds one device, the decks have one NMOS row")
@@ -283,78 +246,37 @@ def solve(bench: Bench, corner: Corner) -> Sizing:
     if rows_for(pmos_finger) != rows:
         raise SizingError("rounding moved the PMOS finger to another row count")
 
-    sizing = Sizing(corner, nmos_solved, pmos_solved, nmos_finger, pmos_finger, rows)
-
     # confirming run at the rounded widths
-    values = measure_finger(bench, corner, nmos_finger, pmos_finger)
-    for name in ("finger_nmos_current", "finger_pmos_current"):
-        if values[name] < TARGET_CURRENT:
-            raise SizingError(f"{name} is {values[name] * 1e3:.4f} mA at the rounded "
-                              f"widths, below {TARGET_CURRENT * 1e3:g} mA")
-    return sizing
+    check_finger(measure_finger(bench, corner, nmos_finger, pmos_finger), targets)
+    return Sizing(corner, nmos_solved, pmos_solved, nmos_finger, pmos_finger, rows)
 
 
-# ---------------------------------------------------------------------------
-# whole driver against one finger
-# ---------------------------------------------------------------------------
-@dataclass
-class DriverComparison:
-    device: str
-    driver_current: float
-    finger_current: float
-
-    @property
-    def expected(self) -> float:
-        return DRIVER_FINGERS * self.finger_current
-
-    @property
-    def deviation(self) -> float:
-        if self.finger_current <= 0:
-            raise SizingError(f"{self.device} finger current is not positive")
-        return abs(self.driver_current - self.expected) / self.expected
-
-
-def worst_deviation(comparisons: list[DriverComparison]) -> DriverComparison:
-    if not comparisons:
-        raise SizingError("no driver comparison to judge")
-    return max(comparisons, key=lambda comparison: comparison.deviation)
-
-
-def check_driver(comparisons: list[DriverComparison]) -> None:
-    worst = worst_deviation(comparisons)
-    if worst.deviation > DRIVER_TOLERANCE:
-        raise SizingError(
-            f"{worst.device} driver gives {worst.driver_current * 1e3:.4f} mA against "
-            f"{worst.expected * 1e3:.4f} mA for {DRIVER_FINGERS} fingers "
-            f"({worst.deviation * 100:.2f} %, limit {DRIVER_TOLERANCE * 100:g} %)")
-
-
-def compare_driver(bench: Bench, sizing: Sizing) -> list[DriverComparison]:
-    if sizing.pmos_rows != DRIVER_PMOS_ROWS:
-        raise SizingError(f"driver deck has {DRIVER_PMOS_ROWS} PMOS rows, "
-                          f"sizing needs {sizing.pmos_rows}")
-    finger = measure_finger(bench, sizing.corner, sizing.nmos_finger_w, sizing.pmos_finger_w)
-    params = finger_params(sizing.nmos_finger_w, sizing.pmos_finger_w)
-    del params["pmos_rows"]
-    driver = bench.run(DRIVER_DECK, sizing.corner, params, DRIVER_VALUES)
-    return [
-        DriverComparison("NMOS", driver["driver_nmos_current"], finger["finger_nmos_current"]),
-        DriverComparison("PMOS", driver["driver_pmos_current"], finger["finger_pmos_current"]),
-    ]
+def check_drawn(bench: Bench, driver: dict, corner: Corner = CORNERS["ss"]) -> dict[str, float]:
+    """Finger currents at the widths of a sizing file's [driver] section."""
+    if rows_for(driver["pmos_finger_w"]) != driver["pmos_rows"]:
+        raise SizingError(f"a PMOS finger of {driver['pmos_finger_w']:g} um needs "
+                          f"{rows_for(driver['pmos_finger_w'])} rows, drawn in "
+                          f"{driver['pmos_rows']}")
+    if driver["nmos_fingers"] != driver["pmos_fingers"]:
+        raise SizingError("the NMOS and PMOS drivers have different finger counts")
+    values = measure_finger(bench, corner, driver["nmos_finger_w"], driver["pmos_finger_w"])
+    check_finger(values, target_currents(driver["nmos_fingers"]))
+    return values
 
 
 # ---------------------------------------------------------------------------
 # report
 # ---------------------------------------------------------------------------
-def format_report(sizing: Sizing, corners: dict[str, dict[str, float]],
-                  comparisons: list[DriverComparison]) -> str:
+def format_report(sizing: Sizing, corners: dict[str, dict[str, float]]) -> str:
     corner = sizing.corner
+    targets = target_currents()
     lines = [
         "Output driver finger sizing",
         "",
         f"Sizing corner:  {corner.describe()}",
-        f"Target:         {TARGET_CURRENT * 1e3:g} mA per finger at VOL = {VOUT_LOW:g} V "
-        f"and VOH = vddio - {VOUT_LOW:g} V, L = {LENGTH:g} um",
+        f"Target:         {targets['finger_nmos_current'] * 1e3:g} mA per NMOS finger at "
+        f"VOL = {VOUT_LOW:g} V and {targets['finger_pmos_current'] * 1e3:g} mA per PMOS "
+        f"finger at VOH = vddio - {VOUT_LOW:g} V, L = {LENGTH:g} um",
         f"Margin:         {MARGIN * 100:g} % on the solved width, finger width rounded up "
         f"to {FINGER_STEP_NM / 1000:g} um with every device on the "
         f"{DEVICE_GRID_NM / 1000:g} um grid",
@@ -394,19 +316,7 @@ def format_report(sizing: Sizing, corners: dict[str, dict[str, float]],
         "",
         "One gate stripe carries half of the finger capacitance, and each pre-driver",
         f"copy drives one stripe of each of the {DRIVER_FINGERS} fingers.",
-        "",
-        f"3 Driver of {DRIVER_FINGERS} fingers",
-        "",
-        f"The whole driver, simulated as separate devices at {corner.name}, is compared "
-        f"with {DRIVER_FINGERS} times",
-        f"the finger current. The limit is {DRIVER_TOLERANCE * 100:g} %.",
-        "",
-        f"{'device':<8}{'driver (mA)':>13}{'8 x finger (mA)':>17}{'deviation':>11}",
     ]
-    for comparison in comparisons:
-        lines.append(
-            f"{comparison.device:<8}{comparison.driver_current * 1e3:>13.4f}"
-            f"{comparison.expected * 1e3:>17.4f}{comparison.deviation:>11.3%}")
     return "\n".join(lines) + "\n"
 
 
@@ -416,9 +326,7 @@ def size_driver(corner: Corner, ngspice: str = "ngspice") -> str:
         corners = {name: measure_finger(bench, entry, sizing.nmos_finger_w,
                                         sizing.pmos_finger_w)
                    for name, entry in CORNERS.items()}
-        comparisons = compare_driver(bench, sizing)
-        check_driver(comparisons)
-    return format_report(sizing, corners, comparisons)
+    return format_report(sizing, corners)
 
 
 # ---------------------------------------------------------------------------

@@ -8,7 +8,7 @@ import pytest
 from padring.bench import inout
 from padring.bench.inout import (
     C2P_SLEW, COPIES, CYCLES, RAMP_START, ROW_ORDER, ROW_TIME, TOGGLE_DELAY, TOGGLE_SPAN, TRUTH,
-    _pwl, _steps, _transient, delays, held_levels, judged_span, powerdown_currents, printed,
+    _pwl, _steps, _transient, delays, held_levels, judged_span, powerdown_currents,
     reached_levels, reaches, slew_ramp, swing_charges, toggle_bound, trip_points, truth_rows,
     truth_states,
 )
@@ -110,42 +110,6 @@ def test_toggle_bound_fails_on_bad_min(monkeypatch, name):
     monkeypatch.setattr(inout, "LIMITS", CASES / name)
     with pytest.raises(MeasureError):
         toggle_bound()
-
-
-# ---------------------------------------------------------------------------
-# printed values
-# ---------------------------------------------------------------------------
-DRIVE_LOG = "\nNo. of Data Rows : 1\niol = 1.812345e-02\n  ioh   =  -2.0e-02  \nvout = 0.4\n"
-
-
-def test_printed_reads_each_name():
-    assert printed(DRIVE_LOG, ("iol", "ioh")) == {"iol": 1.812345e-02, "ioh": -2.0e-02}
-
-
-def test_printed_ignores_other_names():
-    assert printed(DRIVE_LOG + "vout = 0.5\n", ("ioh",)) == {"ioh": -2.0e-02}
-
-
-def test_printed_fails_on_name_twice():
-    with pytest.raises(MeasureError, match="iol printed twice"):
-        printed(DRIVE_LOG + "iol = 1.9e-02\n", ("iol", "ioh"))
-
-
-@pytest.mark.parametrize("output", ["", DRIVE_LOG.replace("iol", "iol_max")])
-def test_printed_fails_on_missing_name(output):
-    with pytest.raises(MeasureError, match="not printed: iol"):
-        printed(output, ("iol", "ioh"))
-
-
-def test_printed_fails_on_garbled_number():
-    with pytest.raises(MeasureError, match="ioh has no number"):
-        printed(DRIVE_LOG.replace("-2.0e-02", "-2.0e-02A"), ("iol", "ioh"))
-
-
-@pytest.mark.parametrize("word", ["nan", "inf", "-inf"])
-def test_printed_fails_on_non_finite(word):
-    with pytest.raises(MeasureError):
-        printed(DRIVE_LOG.replace("1.812345e-02", word), ("iol", "ioh"))
 
 
 # ---------------------------------------------------------------------------

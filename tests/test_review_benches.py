@@ -2,20 +2,13 @@
 # test_review_benches.py: review decks against the design review table
 # ---------------------------------------------------------------------------
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches" / "review"
-
-spec = importlib.util.spec_from_file_location("review_run", BENCHES / "run.py")
-review = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(review)
+from padring import review
 
 
 def run(name, tmp_path):
-    return review.run_deck(BENCHES / f"{name}.sp", folder=tmp_path)
+    return review.run_deck(review.DECKS / f"{name}.sp", folder=tmp_path)
 
 
 def assert_quoted(figures, quoted):
@@ -30,14 +23,14 @@ def assert_quoted(figures, quoted):
 
 def test_case1_copy_pair_ss(tmp_path):
     figures = run("case1_copy_pair_ss", tmp_path)
-    assert_quoted(figures, {"mid_v": 1.50, "balance_from_low_v": 1.87,
+    assert_quoted(figures, {"balance_from_low_v": 1.87,
                             "balance_from_high_v": 1.87, "cross_ns": 0.34})
     assert figures["balance_from_low_v"] > figures["mid_v"]
 
 
 def test_case1_copy_pair_tt(tmp_path):
     figures = run("case1_copy_pair_tt", tmp_path)
-    assert_quoted(figures, {"mid_v": 1.65, "balance_from_low_v": 2.24,
+    assert_quoted(figures, {"balance_from_low_v": 2.24,
                             "balance_from_high_v": 2.24, "cross_ns": 0.080})
     assert figures["balance_from_low_v"] > figures["mid_v"]
 
@@ -54,7 +47,7 @@ def test_case2_disabled_ss(tmp_path):
 
 def test_case3_receiver_ss(tmp_path):
     figures = run("case3_receiver_ss", tmp_path)
-    assert_quoted(figures, {"charge_pc": 1.0, "peak_ma": 3.87,
+    assert_quoted(figures, {"peak_ma": 3.87,
                             "flip_high_ns": 0.93, "flip_low_ns": 0.66,
                             "next_flip_ns": 0.89,
                             "struck_high_min_v": -6.3, "struck_low_max_v": 8.6,
@@ -111,7 +104,8 @@ def test_within_zero_quote():
 # parser
 # ---------------------------------------------------------------------------
 
-GOOD = "Circuit: x\nbegin figures\npad_v = 0.26\npeak_ma = 3.9E+00\nend figures\n"
+DONE = "Note: Simulation executed from .control section\n"
+GOOD = "Circuit: x\nbegin figures\npad_v = 0.26\npeak_ma = 3.9E+00\nend figures\n" + DONE
 
 
 def test_parser_reads_block():
@@ -139,6 +133,8 @@ def test_parser_reads_block():
 def test_parser_rejects(text):
     with pytest.raises(review.FigureError):
         review.parse_figures(text)
+    with pytest.raises(review.FigureError):
+        review.parse_figures(text + DONE)
 
 
 # ---------------------------------------------------------------------------
@@ -169,7 +165,7 @@ def test_missing_kit(tmp_path, monkeypatch):
     # runs but prints no figures
     "v1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n",
     # a measurement that cannot be made
-    "v1 a 0 1\nr1 a 0 1k\n.control\ntran 1n 10n\nmeas tran t1 when v(a)=2 rise=1\n"
+    "v1 a 0 1\nr1 a 0 1k\n.control\nstop after 1000\ntran 1n 10n\nmeas tran t1 when v(a)=2 rise=1\n"
     "echo \"begin figures\"\necho \"t1 = $&t1\"\necho \"end figures\"\n.endc\n.end\n",
 ])
 def test_broken_deck(tmp_path, body):

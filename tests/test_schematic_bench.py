@@ -3,12 +3,13 @@
 # ---------------------------------------------------------------------------
 
 import re
-import shutil
 import subprocess
 
 import pytest
 
 from padring import schematic_bench as bench
+from padring import spec
+from padring.spice.runner import SpiceError
 
 NAMES = ("trip_rise", "trip_fall")
 GOOD = """
@@ -53,7 +54,7 @@ def test_parse_accepts_gmin_fallback_that_completes():
 
 
 @pytest.mark.parametrize("text, message", [
-    (GOOD.replace("trip_fall = 1.1075\n", ""), "missing"),
+    (GOOD.replace("trip_fall = 1.1075\n", ""), "not printed"),
     (GOOD.replace("trip_fall = 1.1075", "trip_fall = "), "no number"),
     (GOOD.replace("trip_fall = 1.1075", "trip_fall = 1.1 1.2"), "no number"),
     (GOOD.replace("trip_fall = 1.1075", "trip_fall = 1.1O75"), "no number"),
@@ -66,10 +67,11 @@ def test_parse_accepts_gmin_fallback_that_completes():
                               "Warning: True gmin stepping failed\n"
                               "Warning: source stepping failed"), "reported"),
     (GOOD + "doAnalyses: TRAN:  Timestep too small\n", "reported"),
-    ("", "missing"),
+    ("", "control section"),
+    (GOOD.replace("Note: Simulation executed from .control section\n", ""), "control section"),
 ])
 def test_parse_rejects_bad_output(text, message):
-    with pytest.raises(bench.BenchError, match=message):
+    with pytest.raises(SpiceError, match=message):
         bench.parse_output(text, NAMES)
 
 
@@ -123,41 +125,72 @@ def fake_ngspice(tmp_path, body):
     return str(program)
 
 
-def fake_kit(tmp_path):
-    folder = tmp_path / "kit" / bench.PDK / "libs.tech" / "ngspice"
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("* empty\n")
-    return tmp_path / "kit"
-
-
-def test_run_fails_without_ngspice(tmp_path):
-    with pytest.raises(bench.BenchError, match="not found"):
-        bench.run_deck("receiver", "ss", tmp_path, ngspice=str(tmp_path / "ngspice"))
-
-
-def test_run_fails_without_kit(tmp_path):
-    program = fake_ngspice(tmp_path, "exit 0\n")
-    with pytest.raises(bench.BenchError, match="spiceinit"):
-        bench.run_deck("receiver", "ss", tmp_path, ngspice=program, pdk_root=tmp_path)
+def test_run_fails_on_short_output(tmp_path):
+    program = fake_ngspice(tmp_path, "echo 'trip_rise = 1.6'\necho 'trip_fall = 1.1'\n"
+                                     "echo 'Note: Simulation executed from .control section'\n")
+    with pytest.raises(SpiceError, match="not printed: dn_over_up"):
+        bench.run_deck("receiver", "ss", tmp_path, ngspice=program)
 
 
 def test_run_fails_on_exit_code(tmp_path):
     program = fake_ngspice(tmp_path, "echo 'trip_rise = 1.6'\nexit 1\n")
-    with pytest.raises(bench.BenchError, match="exited with 1"):
-        bench.run_deck("receiver", "ss", tmp_path, ngspice=program,
-                       pdk_root=fake_kit(tmp_path))
+    with pytest.raises(SpiceError, match="exited with 1"):
+        bench.run_deck("receiver", "ss", tmp_path, ngspice=program)
 
 
-def test_run_fails_on_short_output(tmp_path):
-    program = fake_ngspice(tmp_path, "echo 'trip_rise = 1.6'\necho 'trip_fall = 1.1'\n")
-    with pytest.raises(bench.BenchError, match="missing"):
-        bench.run_deck("receiver", "ss", tmp_path, ngspice=program,
-                       pdk_root=fake_kit(tmp_path))
-
-
-def test_run_fails_on_unknown_corner(tmp_path):
+def test_run_fails_on_unknown_corner_or_deck(tmp_path):
     with pytest.raises(bench.BenchError, match="corner"):
         bench.run_deck("receiver", "nokit", tmp_path)
+    with pytest.raises(bench.BenchError, match="deck"):
+        bench.run_deck("driver", "ss", tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# limits from the specification
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", bench.CORNERS)
+def test_delay_limits_are_the_specification_rows(corner):
+    table = bench.limits(corner)
+    for edge in ("rise", "fall"):
+        row = spec.bound(f"inout_16ma_delay_{edge}_{corner}", "max", "ns")
+        assert table[f"delay_{edge}"] == (0, pytest.approx(row * 1e-9))
+
+
+def test_trip_and_powerdown_limits_are_the_specification_rows():
+    table = bench.limits("ss")
+    low = spec.bound("inout_16ma_trip_fall", "min", "V")
+    high = spec.bound("inout_16ma_trip_rise", "max", "V")
+    assert table["trip_fall"] == table["trip_rise"] == (low, high)
+    powerdown = spec.bound("inout_16ma_powerdown", "max", "uA") * 1e-6
+    for name in ("off_pad_i_low", "off_pad_i_high", "ramp_pad_i"):
+        assert table[name] == (0, pytest.approx(powerdown))
+
+
+def test_a_changed_row_moves_the_limit(tmp_path, monkeypatch):
+    text = spec.LIMITS.read_text()
+    changed = tmp_path / "limits.toml"
+    changed.write_text(text.replace('name   = "inout_16ma_trip_rise"\nfigure = '
+                                    '"inout_16ma_receiver.trip_rise_v"\nmax    = 2.0',
+                                    'name   = "inout_16ma_trip_rise"\nfigure = '
+                                    '"inout_16ma_receiver.trip_rise_v"\nmax    = 1.9'))
+    assert changed.read_text() != text
+    monkeypatch.setattr(spec, "LIMITS", changed)
+    assert bench.limits("tt")["trip_rise"] == (0.8, 1.9)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace('name   = "inout_16ma_powerdown"', 'name   = "inout_16ma_pdn"'),
+    lambda text: text.replace('max    = 1\nunit   = "uA"', 'max    = 1\nunit   = "nA"'),
+    lambda text: text.replace('max     = 3.64', 'max     = "3.64"'),
+    lambda text: text + "[[spec\n",
+], ids=["no_row", "wrong_unit", "text_max", "garbled"])
+def test_limits_fail_on_a_bad_specification(tmp_path, monkeypatch, edit):
+    changed = tmp_path / "limits.toml"
+    changed.write_text(edit(spec.LIMITS.read_text()))
+    monkeypatch.setattr(spec, "LIMITS", changed)
+    with pytest.raises(bench.BenchError, match="specification"):
+        bench.limits("ss")
 
 
 # ---------------------------------------------------------------------------
@@ -174,7 +207,7 @@ def test_trip_threshold_takes_the_higher_copy_in_both_orders(tmp_path):
             'echo "picked = $&m_v"\n.endc\n.end\n')
         result = subprocess.run(["ngspice", "-b", "pick.sp"], cwd=tmp_path,
                                 capture_output=True, text=True)
-        assert bench.parse_output(result.stdout, ("picked",))["picked"] == pytest.approx(0.90)
+        assert bench.printed(result.stdout, ("picked",))["picked"] == pytest.approx(0.90)
 
 
 def test_flexcell_gates_match_pdkmaster_export():
@@ -202,8 +235,15 @@ def test_flexcell_gates_match_pdkmaster_export():
             assert body.split() == expected.split(), local
 
 
-def test_receiver_trip_points_at_ss(tmp_path):
-    assert shutil.which("ngspice"), "ngspice not found"
-    figures = bench.run_deck("receiver", "ss", tmp_path)
-    assert 0.8 <= figures["trip_fall"] < figures["trip_rise"] <= 2.0
-    assert bench.judge("receiver", "ss", figures) == []
+# ---------------------------------------------------------------------------
+# both decks at both corners
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("deck", bench.FIGURES)
+@pytest.mark.parametrize("corner", bench.CORNERS)
+def test_deck_meets_its_limits(tmp_path, deck, corner):
+    figures = bench.run_deck(deck, corner, tmp_path)
+    print(" ".join(f"{name}={value:.4g}" for name, value in figures.items()))
+    if deck == "receiver":
+        assert figures["trip_fall"] < figures["trip_rise"]
+    assert bench.judge(deck, corner, figures) == []

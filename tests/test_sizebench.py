@@ -5,13 +5,14 @@ from pathlib import Path
 
 import pytest
 
-from padring import sizebench
+from padring import sizebench, spec
 from padring.sizebench import (
-    CORNERS, DRIVER_FINGERS, FINGER_VALUES, Bench, DriverComparison, SizingError,
-    bisect_least, check_driver, parse_values, prepare_deck, round_finger, rows_for,
-    worst_deviation,
+    CORNERS, FINGER_VALUES, Bench, SizingError, bisect_least, check_drawn, check_finger,
+    prepare_deck, round_finger, rows_for, target_currents,
 )
+from padring.sizing import read_sizing
 
+REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
 
@@ -19,42 +20,46 @@ def case(name: str) -> str:
     return (CASES / name).read_text()
 
 
+def fake_ngspice(folder: Path, name: str, replace=None) -> str:
+    """A program that prints a case file as ngspice's output and exits 0."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = case(name)
+    if replace:
+        text = text.replace(*replace)
+    (folder / "output.txt").write_text(text)
+    program = folder / "ngspice"
+    program.write_text(f"#!/bin/sh\ncat {folder / 'output.txt'}\n")
+    program.chmod(0o755)
+    return str(program)
+
+
 # ---------------------------------------------------------------------------
-# output parsing
+# output of a run
 # ---------------------------------------------------------------------------
-def test_parse_reads_every_value():
-    values = parse_values(case("sizebench_finger_ok.txt"), FINGER_VALUES)
+def test_run_reads_every_value(tmp_path):
+    with Bench(fake_ngspice(tmp_path, "sizebench_finger_ok.txt"), base=tmp_path) as bench:
+        values = sizebench.measure_finger(bench, CORNERS["ss"], 12.86, 48.12)
     assert values["finger_nmos_current"] == pytest.approx(2.0625365e-3)
     assert values["finger_pmos_current"] == pytest.approx(2.0592854e-3)
     assert values["finger_pmos_gate_cap"] == pytest.approx(8.9283033e-14)
 
 
-@pytest.mark.parametrize("name", [
-    "sizebench_finger_garbled.txt",
-    "sizebench_finger_truncated.txt",
-    "sizebench_finger_error.txt",
-])
-def test_parse_fails_on_bad_output(name):
-    with pytest.raises(SizingError):
-        parse_values(case(name), FINGER_VALUES)
-
-
-def test_parse_fails_on_empty_output():
-    with pytest.raises(SizingError, match="lacks"):
-        parse_values("", FINGER_VALUES)
-
-
-def test_parse_fails_on_repeated_value():
-    text = case("sizebench_finger_ok.txt") + "finger_nmos_current = 1.0e-03\n"
-    with pytest.raises(SizingError, match="more than once"):
-        parse_values(text, FINGER_VALUES)
-
-
-def test_parse_fails_on_non_finite_value():
-    text = case("sizebench_finger_ok.txt").replace(
-        "finger_nmos_current = 2.0625365e-03", "finger_nmos_current = nan")
-    with pytest.raises(SizingError, match="finite"):
-        parse_values(text, FINGER_VALUES)
+@pytest.mark.parametrize("name, replace", [
+    ("sizebench_finger_garbled.txt", None),
+    ("sizebench_finger_truncated.txt", None),
+    ("sizebench_finger_error.txt", None),
+    ("sizebench_finger_ok.txt", ("finger_nmos_current = 2.0625365e-03",
+                                 "finger_nmos_current = nan")),
+    ("sizebench_finger_ok.txt", ("finger_pmos_gate_cap = 8.9283033e-14",
+                                 "finger_pmos_gate_cap = 8.9283033e-14\n"
+                                 "finger_pmos_gate_cap = 8.9e-14")),
+    ("sizebench_finger_ok.txt", ("Note: Simulation executed", "Warning: Timestep too small\n"
+                                 "Note: Simulation executed")),
+], ids=["garbled", "truncated", "error", "nan", "twice", "timestep"])
+def test_run_fails_on_bad_output(tmp_path, name, replace):
+    with Bench(fake_ngspice(tmp_path, name, replace), base=tmp_path) as bench:
+        with pytest.raises(SizingError):
+            sizebench.measure_finger(bench, CORNERS["ss"], 12.86, 48.12)
 
 
 # ---------------------------------------------------------------------------
@@ -109,8 +114,16 @@ def test_ngspice_exit_status():
 
 
 def test_missing_kit(tmp_path):
-    with pytest.raises(SizingError, match=".spiceinit"):
-        Bench(pdk_root=str(tmp_path))
+    with Bench(pdk_root=str(tmp_path), base=tmp_path) as bench:
+        with pytest.raises(SizingError, match="no compiled models"):
+            sizebench.measure_finger(bench, CORNERS["ss"], 12.0, 48.0)
+
+
+def test_missing_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with Bench(base=tmp_path) as bench:
+        with pytest.raises(SizingError, match="PDK_ROOT is not set"):
+            sizebench.measure_finger(bench, CORNERS["ss"], 12.0, 48.0)
 
 
 def test_cli_fails_without_ngspice(tmp_path):
@@ -178,48 +191,68 @@ def test_rows_keep_devices_within_limit(finger, rows):
 
 
 # ---------------------------------------------------------------------------
-# driver comparison
+# finger currents against the specification
 # ---------------------------------------------------------------------------
-def comparison(device, deviation):
-    finger = 2e-3
-    return DriverComparison(device, DRIVER_FINGERS * finger * (1 + deviation), finger)
+def test_targets_are_the_specification_rows_shared_by_the_fingers():
+    targets = target_currents(8)
+    assert targets["finger_nmos_current"] == pytest.approx(
+        spec.bound("inout_16ma_iol", "min", "mA") * 1e-3 / 8)
+    assert targets["finger_pmos_current"] == pytest.approx(
+        spec.bound("inout_16ma_ioh", "min", "mA") * 1e-3 / 8)
 
 
-def test_driver_within_limit():
-    check_driver([comparison("NMOS", 0.0499), comparison("PMOS", -0.0499)])
+TARGETS = {"finger_nmos_current": 2e-3, "finger_pmos_current": 2e-3}
 
 
-@pytest.mark.parametrize("deviation", [0.0501, -0.0501])
-def test_driver_just_past_limit(deviation):
-    with pytest.raises(SizingError, match="NMOS"):
-        check_driver([comparison("NMOS", deviation), comparison("PMOS", 0.0)])
+def test_finger_at_target_passes():
+    check_finger({"finger_nmos_current": 2e-3, "finger_pmos_current": 2.0001e-3}, TARGETS)
 
 
-@pytest.mark.parametrize("order", [("NMOS", "PMOS"), ("PMOS", "NMOS")])
-def test_driver_worst_in_both_orders(order):
-    first = comparison(order[0], 0.01)
-    second = comparison(order[1], 0.03)
-    assert worst_deviation([first, second]) is second
-    assert worst_deviation([second, first]) is second
+@pytest.mark.parametrize("device", ["finger_nmos_current", "finger_pmos_current"])
+def test_finger_just_under_target_fails(device):
+    values = {name: 2.1e-3 for name in TARGETS}
+    values[device] = 1.9999e-3
+    with pytest.raises(SizingError, match=device):
+        check_finger(values, TARGETS)
 
 
-def test_driver_fails_on_bad_finger_current():
-    with pytest.raises(SizingError):
-        check_driver([DriverComparison("NMOS", 16e-3, 0.0)])
-    with pytest.raises(SizingError):
-        check_driver([])
+def test_finger_without_a_value_fails():
+    with pytest.raises(SizingError, match="no finger_pmos_current"):
+        check_finger({"finger_nmos_current": 3e-3}, TARGETS)
 
 
 # ---------------------------------------------------------------------------
-# whole driver against one finger at ss
+# drawn widths at ss
 # ---------------------------------------------------------------------------
-def test_driver_matches_eight_fingers():
-    with Bench() as bench:
-        sizing = sizebench.solve(bench, CORNERS["ss"])
-        comparisons = sizebench.compare_driver(bench, sizing)
+@pytest.fixture(scope="module")
+def driver():
+    return read_sizing(REPO / "sizing" / "rhio_inout_16ma.toml")["driver"]
 
-    assert [entry.device for entry in comparisons] == ["NMOS", "PMOS"]
-    for entry in comparisons:
-        assert entry.finger_current >= sizebench.TARGET_CURRENT
-        assert entry.deviation <= sizebench.DRIVER_TOLERANCE
-    check_driver(comparisons)
+
+def test_drawn_fingers_reach_their_share_at_ss(tmp_path, driver):
+    with Bench(base=tmp_path) as bench:
+        values = check_drawn(bench, driver)
+    print({name: f"{values[name] * 1e3:.4f} mA" for name in target_currents()})
+    targets = target_currents(driver["nmos_fingers"])
+    for name, target in targets.items():
+        assert values[name] >= target
+
+
+@pytest.mark.parametrize("key, device", [
+    ("nmos_finger_w", "finger_nmos_current"),
+    ("pmos_finger_w", "finger_pmos_current"),
+])
+def test_fingers_without_their_margin_fail(tmp_path, driver, key, device):
+    """The drawn widths carry 3 % over the solved ones; 4 % less must miss."""
+    narrow = dict(driver)
+    narrow[key] = round(driver[key] * 0.96, 2)
+    with Bench(base=tmp_path) as bench:
+        with pytest.raises(SizingError, match=device):
+            check_drawn(bench, narrow)
+
+
+def test_drawn_rows_must_hold_the_pmos_finger(tmp_path, driver):
+    wrong = dict(driver, pmos_rows=driver["pmos_rows"] + 1)
+    with Bench(base=tmp_path) as bench:
+        with pytest.raises(SizingError, match="rows"):
+            check_drawn(bench, wrong)

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from padring.spice.runner import Setting, SpiceError, check_output, render, run, start_up
+from padring.spice.runner import (SOURCE_FOLDERS, Setting, SpiceError, check_bounded,
+                                  check_output, printed, render, run, start_up)
 
 CASES = Path(__file__).parent / "cases"
 CONTROL_DONE = "Note: Simulation executed from .control section"
@@ -201,11 +202,13 @@ def test_check_rejects_log_without_control_section(text):
 # ---------------------------------------------------------------------------
 # start-up file
 # ---------------------------------------------------------------------------
-def kit(root, names):
+def kit(root, names, sources=SOURCE_FOLDERS):
     folder = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     folder.mkdir(parents=True)
     for name in names:
         (folder / name).write_bytes(b"")
+    for parts in sources:
+        (root / "ihp-sg13g2").joinpath(*parts).mkdir(parents=True, exist_ok=True)
     return folder
 
 
@@ -235,6 +238,52 @@ def test_start_up_fails_without_models(tmp_path):
         start_up(tmp_path)
 
 
+def test_start_up_puts_the_kit_folders_on_the_source_path(tmp_path):
+    kit(tmp_path, ["psp103.osdi"])
+    paths = [line for line in start_up(tmp_path).splitlines() if "sourcepath" in line]
+    assert len(paths) == 1
+    for parts in SOURCE_FOLDERS:
+        assert str((tmp_path / "ihp-sg13g2").joinpath(*parts)) in paths[0]
+
+
+def test_start_up_fails_without_a_kit_folder(tmp_path):
+    kit(tmp_path, ["psp103.osdi"], sources=SOURCE_FOLDERS[:-1])
+    with pytest.raises(SpiceError, match="kit folders not found"):
+        start_up(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# step bound
+# ---------------------------------------------------------------------------
+def control(*lines):
+    return "* deck\nr1 a 0 1k\n.control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+@pytest.mark.parametrize("deck, count", [
+    (control("op", "print v(a)"), 0),
+    (control("stop after 100", "tran 1n 10n"), 1),
+    (control("stop after 100", "foreach k 1 2", "  tran 1n 10n", "end", "dc v1 0 1 0.1"), 2),
+    (control("STOP AFTER 5", "op", "Dc v1 0 1 0.5"), 1),
+])
+def test_bounded_deck_passes(deck, count):
+    assert check_bounded(deck) == count
+
+
+@pytest.mark.parametrize("deck, message", [
+    (control("tran 1n 10n"), "no 'stop after'"),
+    (control("dc v1 0 1 0.1", "stop after 100"), "no 'stop after'"),
+    (control("op", "  tran 1n 10n", "stop after 100", "tran 1n 10n"), "line 5"),
+    (control("stop after 0", "tran 1n 10n"), "no positive count"),
+    (control("stop after ten", "tran 1n 10n"), "no positive count"),
+    (control("stop after -5", "tran 1n 10n"), "no positive count"),
+    (".tran 1n 10n\n" + control("stop after 100", "run"), "outside the control"),
+    (".op\n" + control("op"), "outside the control"),
+])
+def test_unbounded_deck_fails(deck, message):
+    with pytest.raises(SpiceError, match=message):
+        check_bounded(deck)
+
+
 # ---------------------------------------------------------------------------
 # runs
 # ---------------------------------------------------------------------------
@@ -245,6 +294,7 @@ c1 out 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
+stop after 2000
 tran 0.1n 20n
 wrdata rc.txt v(out)
 .endc
@@ -262,7 +312,17 @@ tran 1p 1u 0 1p
 .end
 """
 
-NGSPICE = shutil.which("ngspice") is not None and bool(os.environ.get("PDK_ROOT"))
+# the operating point of a discontinuous source: every gmin and source step
+# fails, and ngspice goes on to print a value
+NO_CONVERGENCE_DECK = """* no operating point
+b1 0 a i = v(a) > 0.5 ? 1e-3*(1 + v(a)) : -1e-3*(1 + abs(v(a)))
+r1 a 0 1k
+.control
+op
+print v(a)
+.endc
+.end
+"""
 
 
 def test_run_fails_on_unknown_program(tmp_path):
@@ -289,7 +349,6 @@ def test_run_fails_without_pdk_root(tmp_path, monkeypatch):
         run(RC_DECK, tmp_path, "rc", ngspice="true")
 
 
-@pytest.mark.skipif(not NGSPICE, reason="needs ngspice and PDK_ROOT")
 def test_run_returns_output_of_rc_deck(tmp_path):
     output = run(RC_DECK, tmp_path, "rc")
     assert CONTROL_DONE in output
@@ -297,7 +356,75 @@ def test_run_returns_output_of_rc_deck(tmp_path):
     assert (tmp_path / "rc.txt").read_text().split()[:2] == ["time", "v(out)"]
 
 
-@pytest.mark.skipif(not NGSPICE, reason="needs ngspice and PDK_ROOT")
 def test_run_fails_on_step_bound(tmp_path):
     with pytest.raises(SpiceError, match="condition met"):
         run(STALL_DECK, tmp_path, "stall")
+
+
+def test_run_fails_on_no_convergence(tmp_path):
+    with pytest.raises(SpiceError, match="ngspice reported"):
+        run(NO_CONVERGENCE_DECK, tmp_path, "stuck")
+
+
+def test_run_fails_on_unbounded_deck_before_starting(tmp_path):
+    with pytest.raises(SpiceError, match="no 'stop after'"):
+        run(RC_DECK.replace("stop after 2000\n", ""), tmp_path / "run", "rc")
+    assert not (tmp_path / "run").exists()
+
+
+def fake_ngspice(folder, text):
+    """A program that prints text and exits 0, standing in for ngspice."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "output.txt").write_bytes(text)
+    program = folder / "ngspice"
+    program.write_text(f"#!/bin/sh\ncat {folder / 'output.txt'}\n")
+    program.chmod(0o755)
+    return str(program)
+
+
+@pytest.mark.parametrize("text", [
+    b"\x00\x17\xfe garbled \x9c\n" * 20,
+    case("bench_log_truncated.txt").encode(),
+    case("bench_log_gmin_failed.txt").encode(),
+    case("bench_log_timestep.txt").encode(),
+], ids=["garbled", "truncated", "no_convergence", "timestep"])
+def test_run_fails_on_bad_output(tmp_path, text):
+    program = fake_ngspice(tmp_path / "bin", text)
+    with pytest.raises(SpiceError):
+        run(RC_DECK, tmp_path / "run", "rc", ngspice=program)
+
+
+# ---------------------------------------------------------------------------
+# printed values
+# ---------------------------------------------------------------------------
+DRIVE_LOG = "\nNo. of Data Rows : 1\niol = 1.812345e-02\n  ioh   =  -2.0e-02  \nvout = 0.4\n"
+
+
+def test_printed_reads_each_name():
+    assert printed(DRIVE_LOG, ("iol", "ioh")) == {"iol": 1.812345e-02, "ioh": -2.0e-02}
+
+
+def test_printed_ignores_other_names():
+    assert printed(DRIVE_LOG + "vout = 0.5\n", ("ioh",)) == {"ioh": -2.0e-02}
+
+
+def test_printed_fails_on_name_twice():
+    with pytest.raises(SpiceError, match="iol printed twice"):
+        printed(DRIVE_LOG + "iol = 1.9e-02\n", ("iol", "ioh"))
+
+
+@pytest.mark.parametrize("output", ["", DRIVE_LOG.replace("iol", "iol_max")])
+def test_printed_fails_on_missing_name(output):
+    with pytest.raises(SpiceError, match="not printed: iol"):
+        printed(output, ("iol", "ioh"))
+
+
+def test_printed_fails_on_garbled_number():
+    with pytest.raises(SpiceError, match="ioh has no number"):
+        printed(DRIVE_LOG.replace("-2.0e-02", "-2.0e-02A"), ("iol", "ioh"))
+
+
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf"])
+def test_printed_fails_on_non_finite(word):
+    with pytest.raises(SpiceError):
+        printed(DRIVE_LOG.replace("1.812345e-02", word), ("iol", "ioh"))

@@ -33,6 +33,8 @@ cpad2  pad_high  0      {load}
 .control
 set num_threads=1
 set rndseed=1
+* 20 times the 2500 points of 5 ns at 2 ps
+stop after 50000
 tran 2p 5n uic
 let mid = 0.5 * v(iovdd)[0]
 meas tran cross when v(pad_low)=mid rise=1

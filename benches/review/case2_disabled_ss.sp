@@ -62,6 +62,8 @@ iinput     stage_input  0          exp(0 {amplitude} 100p {rise} 100p {fall})
 .control
 set num_threads=1
 set rndseed=1
+* 20 times the 10000 points of 10 ns at 1 ps
+stop after 200000
 op
 let pad_v = v(pad)
 let pullup_ma = 1e3 * i(vvoh)

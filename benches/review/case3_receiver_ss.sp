@@ -62,6 +62,8 @@ iwlow       0          wide_low   exp(0 {amplitude} 100p {rise} 100p {fall})
 .control
 set num_threads=1
 set rndseed=1
+* 20 times the 5000 points of 5 ns at 1 ps
+stop after 100000
 tran 1p 5n
 let mid = 0.5 * v(iovdd)[0]
 let half_core = 0.5 * v(vdd)[0]

@@ -29,6 +29,8 @@ xpmos    0    iovdd  pad    pu  sg13g2_Clamp_P8N8D
 .control
 set num_threads=1
 set rndseed=1
+* 20 times the 1500 points of 1.5 us at 1 ns
+stop after 30000
 tran 1n 1.5u
 meas tran pu_end  find v(pu)      at=1.5u
 meas tran pd_end  find v(pd)      at=1.5u

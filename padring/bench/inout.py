@@ -2,16 +2,10 @@
 # inout.py: benches of the bidirectional cell on its extracted netlist
 # ---------------------------------------------------------------------------
 
-import math
-import re
-import tomllib
-from pathlib import Path
-
-from ..spice.runner import bench_deck, run
+from ..spec import LIMITS, SpecError, bound
+from ..spice.runner import bench_deck, printed, run
 from .measure import (MeasureError, crossings, first_crossing, highest_passing, integral,
                       level, read_table, value_at, window, wrong_rows)
-
-LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "padring.limits.toml"
 
 # ---------------------------------------------------------------------------
 # bench conditions
@@ -58,17 +52,12 @@ def slew_ramp():
 def toggle_bound():
     """The class toggle rate of the locked specification, in Hz."""
     try:
-        rows = tomllib.loads(LIMITS.read_text())["spec"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"cannot read the toggle row from {LIMITS}: {error}") from None
-    for row in rows:
-        if row.get("name") == "inout_16ma_toggle":
-            bound = row.get("min")
-            if row.get("unit") != "MHz" or isinstance(bound, bool) \
-                    or not isinstance(bound, (int, float)) or not math.isfinite(bound) or bound <= 0:
-                raise MeasureError("the toggle row has no positive min in MHz")
-            return float(bound) * 1e6
-    raise MeasureError("the specification has no row inout_16ma_toggle")
+        rate = bound("inout_16ma_toggle", "min", "MHz", path=LIMITS)
+    except SpecError as error:
+        raise MeasureError(f"toggle row: {error}") from None
+    if rate <= 0:
+        raise MeasureError("the toggle row has no positive min in MHz")
+    return rate * 1e6
 
 
 def _folder(setting, name):
@@ -94,35 +83,6 @@ def _steps(levels, hold, edge):
         start = index * hold
         points += [(start, levels[index - 1]), (start + edge, value)]
     return points
-
-
-# ---------------------------------------------------------------------------
-# printed values of an op
-# ---------------------------------------------------------------------------
-
-PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-def printed(output, names):
-    """Values that an ngspice print of scalar vectors wrote, each exactly once."""
-    found = {}
-    for line in output.splitlines():
-        match = PRINTED.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name = match.group(1)
-        if name in found:
-            raise MeasureError(f"{name} printed twice")
-        try:
-            found[name] = float(match.group(2))
-        except ValueError:
-            raise MeasureError(f"{name} has no number: {line.strip()!r}") from None
-        if not math.isfinite(found[name]):
-            raise MeasureError(f"{name} is not finite: {match.group(2)}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError("not printed: " + ", ".join(missing))
-    return found
 
 
 # ---------------------------------------------------------------------------

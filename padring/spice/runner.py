@@ -12,6 +12,14 @@ from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 KIT = "ihp-sg13g2"
+
+# folders that the kit's own ngspice start-up puts on the source path, so
+# that a deck can name a model library or kit netlist without its folder
+SOURCE_FOLDERS = (
+    ("libs.tech", "ngspice", "models"),
+    ("libs.ref", "sg13g2_stdcell", "spice"),
+    ("libs.ref", "sg13g2_io", "spice"),
+)
 PLACEHOLDER = re.compile(r"@([A-Za-z][A-Za-z0-9_]*)@")
 
 
@@ -145,6 +153,82 @@ def check_output(text):
 
 
 # ---------------------------------------------------------------------------
+# step bound
+# ---------------------------------------------------------------------------
+
+ANALYSIS = re.compile(r"^\s*(tran|dc)\b", re.IGNORECASE)
+ANALYSIS_CARD = re.compile(r"^\s*\.(tran|dc|ac|noise|op)\b", re.IGNORECASE)
+STOP_AFTER = re.compile(r"^\s*stop\s+after\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def check_bounded(deck):
+    """Every transient and sweep of a deck must follow a 'stop after' count.
+
+    ngspice stops an analysis at that many time or sweep points and prints
+    "condition met", which check_output rejects, so a stalled run ends
+    as a failure instead of running on.
+    """
+    inside = bounded = False
+    analyses = 0
+    for number, line in enumerate(deck.splitlines(), start=1):
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+            continue
+        if word.startswith(".endc"):
+            inside = False
+            continue
+        if not inside:
+            if ANALYSIS_CARD.match(line):
+                raise SpiceError(f"line {number}: analysis card {line.strip()!r} "
+                                 "outside the control section")
+            continue
+        stop = STOP_AFTER.match(line)
+        if stop:
+            if not stop.group(1).isdigit() or int(stop.group(1)) <= 0:
+                raise SpiceError(f"line {number}: step bound {stop.group(1)!r} "
+                                 "is no positive count")
+            bounded = True
+        elif ANALYSIS.match(line):
+            analyses += 1
+            if not bounded:
+                raise SpiceError(f"line {number}: {line.strip()!r} has no "
+                                 "'stop after' count before it")
+    return analyses
+
+
+# ---------------------------------------------------------------------------
+# printed figures
+# ---------------------------------------------------------------------------
+
+PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
+
+
+def printed(output, names):
+    """Values of 'name = value' lines, each name exactly once and finite."""
+    wanted = set(names)
+    found = {}
+    for line in output.splitlines():
+        match = PRINTED.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, text = match.group(1), match.group(2).strip()
+        if name in found:
+            raise SpiceError(f"{name} printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise SpiceError(f"{name} has no number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{name} is not finite: {text}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError("not printed: " + ", ".join(missing))
+    return found
+
+
+# ---------------------------------------------------------------------------
 # one run
 # ---------------------------------------------------------------------------
 
@@ -156,7 +240,12 @@ def start_up(pdk_root=None):
     models = sorted((Path(root) / KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
     if not models:
         raise SpiceError(f"no compiled models under {root}/{KIT}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    folders = [Path(root, KIT, *parts) for parts in SOURCE_FOLDERS]
+    missing = [str(folder) for folder in folders if not folder.is_dir()]
+    if missing:
+        raise SpiceError("kit folders not found: " + ", ".join(missing))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10",
+             "setcs sourcepath = ( $sourcepath " + " ".join(map(str, folders)) + " )"]
     lines += [f"osdi {path}" for path in models]
     return "\n".join(lines) + "\n"
 
@@ -166,14 +255,19 @@ def run(deck, folder, name, ngspice="ngspice", pdk_root=None):
     program = shutil.which(ngspice)
     if program is None:
         raise SpiceError(f"{ngspice} not found")
+    check_bounded(deck)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(start_up(pdk_root))
     (folder / f"{name}.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     result = subprocess.run([program, "-b", f"{name}.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    output = result.stdout + "\n" + result.stderr
+                            capture_output=True, stdin=subprocess.DEVNULL)
+    try:
+        output = result.stdout.decode() + "\n" + result.stderr.decode()
+    except UnicodeDecodeError as error:
+        (folder / f"{name}.log").write_bytes(result.stdout + b"\n" + result.stderr)
+        raise SpiceError(f"ngspice wrote no text on {folder / name}.sp ({error})") from None
     (folder / f"{name}.log").write_text(output)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} on {folder / name}.sp")

@@ -66,6 +66,7 @@ Xdut c2p c2p_en iovdd iovss p2c pad vdd vss rhio_inout_16ma
 .control
 set wr_singlescale
 set wr_vecnames
+stop after 5000
 dc vpad 0 {vddio} 0.002
 wrdata up.txt v(p2c)
 dc vpad {vddio} 0 -0.002
