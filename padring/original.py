@@ -1,11 +1,12 @@
 # ---------------------------------------------------------------------------
-# original.py: cell originality against the kit I/O library
+# original.py: distance of cells from the kit I/O library
 # ---------------------------------------------------------------------------
 
 import argparse
 import os
 import sys
 from dataclasses import dataclass
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
@@ -15,11 +16,29 @@ LAYERS = (
     ("GatPoly", 5, 0),
     ("Metal1",  8, 0),
 )
+BOUNDARY = (189, 4)
+
+# The kit's own pads at another drive strength, as tri-state or as the analog
+# pad differ from their nearest kit sibling by 0.015 to 0.06, and unrelated
+# kit cells (a filler against a supply pad) by 0.34 or more. A cell under
+# this limit is counted as derived from its nearest kit cell.
+NEAR_COPY = Fraction(15, 100)
+
+# Every cell is brought to a 1 nm grid first, so that a copy written with
+# another database unit is not read as a scaled, different cell.
+DBU = 0.001
 
 ORIENTATIONS = tuple(
     db.Trans(rotation, mirror, 0, 0)
     for mirror in (False, True)
     for rotation in range(4)
+)
+
+CORNERS = (
+    ("lower left",  lambda box: db.Point(box.left,  box.bottom)),
+    ("lower right", lambda box: db.Point(box.right, box.bottom)),
+    ("upper left",  lambda box: db.Point(box.left,  box.top)),
+    ("upper right", lambda box: db.Point(box.right, box.top)),
 )
 
 KIT_IO_GDS = Path("ihp-sg13g2", "libs.ref", "sg13g2_io", "gds", "sg13g2_io.gds")
@@ -35,35 +54,39 @@ class OriginalError(Exception):
 
 @dataclass
 class Shapes:
-    name:   str
-    layers: tuple   # merged db.Region per entry of LAYERS
-    areas:  tuple
-    bbox:   db.Box
+    name:     str
+    layers:   tuple    # merged db.Region per entry of LAYERS, on the DBU grid
+    areas:    tuple
+    bbox:     db.Box   # around the three layers together
+    boundary: db.Box   # empty when the cell has no boundary shape
 
     @classmethod
     def from_cell(cls, layout, cell):
+        scale = db.ICplxTrans(layout.dbu / DBU)
         layers = []
         for _, number, datatype in LAYERS:
             index = layout.find_layer(number, datatype)
             if index is None:
                 layers.append(db.Region())
             else:
-                layers.append(db.Region(cell.begin_shapes_rec(index)).merged())
+                region = db.Region(cell.begin_shapes_rec(index))
+                layers.append(region.transformed(scale).merged())
         layers = tuple(layers)
+
         bbox = db.Box()
         for region in layers:
             bbox += region.bbox()
-        return cls(cell.name, layers, tuple(r.area() for r in layers), bbox)
+
+        boundary = db.Box()
+        index = layout.find_layer(*BOUNDARY)
+        if index is not None:
+            boundary = db.Region(cell.begin_shapes_rec(index)).transformed(scale).bbox()
+
+        areas = tuple(region.area() for region in layers)
+        return cls(cell.name, layers, areas, bbox, boundary)
 
     def is_empty(self):
         return all(region.is_empty() for region in self.layers)
-
-    # Move by the corner of the box around all three layers together, never per
-    # layer, because per-layer corners would hide layers shifted against each other.
-    def normalised(self, trans=db.Trans()):
-        full = db.Trans(-self.bbox.transformed(trans).p1) * trans
-        layers = tuple(region.transformed(full) for region in self.layers)
-        return Shapes(self.name, layers, self.areas, self.bbox.transformed(full))
 
 
 def read_layout(path):
@@ -100,7 +123,6 @@ def kit_cells(kit_gds=None):
     cells = [Shapes.from_cell(layout, cell) for cell in layout.each_cell()]
     if not cells:
         raise OriginalError(f"{path}: no cells in the kit GDS")
-    cells = [cell.normalised() for cell in cells]
     _kit_cache[key] = cells
     return cells
 
@@ -109,27 +131,105 @@ def kit_cells(kit_gds=None):
 # Comparison
 # ---------------------------------------------------------------------------
 
-def _equal(shapes, kit):
-    # merged area and box size do not change under the 8 orientations
-    if shapes.areas != kit.areas:
-        return False
-    size = (kit.bbox.width(), kit.bbox.height())
-    for trans in ORIENTATIONS:
-        box = shapes.bbox.transformed(trans)
-        if (box.width(), box.height()) != size:
-            continue
-        moved = shapes.normalised(trans)
-        if all((mine ^ theirs).is_empty()
-               for mine, theirs in zip(moved.layers, kit.layers)):
-            return True
-    return False
+@dataclass
+class Nearest:
+    fraction:    Fraction   # XOR area over union area, summed over LAYERS
+    kit:         tuple      # kit cells at that fraction, sorted by name
+    orientation: db.Trans   # of the first of them, before the shift
+    anchor:      str
+
+    @property
+    def near_copy(self):
+        return self.fraction < NEAR_COPY
+
+
+def _fraction(shapes, kit, trans, limit=None):
+    # XOR and union from one boolean, as |A or B| = (|A| + |B| + |A xor B|) / 2
+    pairs = sorted(zip(shapes.layers, kit.layers, shapes.areas, kit.areas),
+                   key=lambda pair: pair[2] + pair[3], reverse=True)
+    rest = sum(abs(pair[2] - pair[3]) for pair in pairs)
+    differing = 0
+    total = sum(shapes.areas) + sum(kit.areas)
+    for mine, theirs, area_mine, area_theirs in pairs:
+        xor = (mine.transformed(trans) ^ theirs).area()
+        differing += 2 * xor
+        total += xor
+        rest -= abs(area_mine - area_theirs)
+
+        # Stop once the layers left cannot bring the fraction down to the
+        # limit, and return that bound, which lies above the limit.
+        bound = Fraction(differing + 2 * rest, total + rest)
+        if limit is not None and bound > limit:
+            return bound
+    return Fraction(differing, total)
+
+
+def least_possible(shapes, kit):
+    """Lower bound of the fraction from the areas alone, for any placement."""
+    differing = sum(abs(mine - theirs) for mine, theirs in zip(shapes.areas, kit.areas))
+    total = sum(shapes.areas) + sum(kit.areas)
+    return Fraction(2 * differing, total + differing)
+
+
+def _anchors(shapes, kit, trans):
+    boxes = [("box", shapes.bbox, kit.bbox)]
+    if not shapes.boundary.empty() and not kit.boundary.empty():
+        boxes.append(("boundary", shapes.boundary, kit.boundary))
+    for box_name, mine, theirs in boxes:
+        mine = mine.transformed(trans)
+        for corner_name, corner in CORNERS:
+            yield f"{box_name} {corner_name}", corner(theirs) - corner(mine)
+
+
+def difference(shapes, kit, limit=None):
+    """Least fraction against one kit cell, with its orientation and anchor.
+
+    Each orientation is tried at every corner of the box around the three
+    layers and, where both cells have one, of the cell boundary. A fraction
+    above limit is a lower bound only.
+    """
+    if kit.is_empty():
+        return Fraction(1), ORIENTATIONS[0], "none"
+
+    best = None
+    ceiling = limit
+    tried = set()
+    for orientation in ORIENTATIONS:
+        for anchor, shift in _anchors(shapes, kit, orientation):
+            trans = db.Trans(shift) * orientation
+            if trans in tried:
+                continue
+            tried.add(trans)
+            fraction = _fraction(shapes, kit, trans, ceiling)
+            if best is None or fraction < best[0]:
+                best = (fraction, orientation, anchor)
+                ceiling = fraction if ceiling is None else min(ceiling, fraction)
+            if fraction == 0:
+                return best
+    return best
 
 
 def judge(shapes, kit):
     if shapes.is_empty():
         names = ", ".join(name for name, _, _ in LAYERS)
         raise OriginalError(f"{shapes.name}: no shapes on {names}")
-    return [cell.name for cell in kit if _equal(shapes, cell)]
+
+    # Kit cells whose area bound already lies above the best fraction found
+    # are skipped. Ties are kept, so every kit cell at the least fraction is named.
+    ranked = sorted(kit, key=lambda cell: least_possible(shapes, cell))
+    best = None
+    names = []
+    for cell in ranked:
+        if best is not None and least_possible(shapes, cell) > best[0]:
+            break
+        limit = None if best is None else best[0]
+        fraction, orientation, anchor = difference(shapes, cell, limit)
+        if best is None or fraction < best[0]:
+            best = (fraction, orientation, anchor)
+            names = [cell.name]
+        elif fraction == best[0]:
+            names.append(cell.name)
+    return Nearest(best[0], tuple(sorted(names)), best[1], best[2])
 
 
 def project_cells(cell_gds, cell_name=None):
@@ -148,7 +248,7 @@ def project_cells(cell_gds, cell_name=None):
 
 
 def compare(cell_gds, cell_name=None, kit_gds=None):
-    """Names of the kit I/O cells that the cell equals, empty when original.
+    """Nearest kit I/O cell of one cell.
 
     Without cell_name the GDS must hold exactly one top cell.
     """
@@ -160,6 +260,11 @@ def compare(cell_gds, cell_name=None, kit_gds=None):
     return judge(cells[0], kit_cells(kit_gds))
 
 
+def verdict(name, nearest):
+    state = f"near copy (under {float(NEAR_COPY):.2f})" if nearest.near_copy else "original"
+    return f"{name}: {state}, {float(nearest.fraction):.4f} from {', '.join(nearest.kit)}"
+
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
@@ -167,8 +272,9 @@ def compare(cell_gds, cell_name=None, kit_gds=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m padring.original",
-        description="Compare cells with every cell of the kit I/O library "
-                    "in Activ, GatPoly and Metal1 under all 8 orientations.")
+        description="Report how far each cell lies from the nearest cell of the "
+                    "kit I/O library in Activ, GatPoly and Metal1 under all 8 "
+                    "orientations, and fail on a near copy.")
     parser.add_argument("gds", nargs="+", help="project GDS, every top cell is judged")
     parser.add_argument("--kit", help="kit I/O GDS (default under $PDK_ROOT)")
     arguments = parser.parse_args(argv)
@@ -189,16 +295,14 @@ def main(argv=None):
             continue
         for cell in cells:
             try:
-                equals = judge(cell, kit)
+                nearest = judge(cell, kit)
             except OriginalError as error:
                 print(f"error: {error}", file=sys.stderr)
                 status = 2
                 continue
-            if equals:
-                print(f"{cell.name}: equals {', '.join(equals)}")
+            print(verdict(cell.name, nearest))
+            if nearest.near_copy:
                 status = max(status, 1)
-            else:
-                print(f"{cell.name}: original against {len(kit)} kit I/O cells")
     return status
 
 

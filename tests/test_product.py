@@ -33,10 +33,14 @@ def test_the_import_scan_sees_a_flexio_import(tmp_path):
     assert any(name.startswith("c4m.flexio") for name in _imports(probe))
 
 
-def test_built_cells_are_original_against_the_kit_io_library():
+def test_built_cells_are_original_against_the_kit_io_library(capsys):
     cells = sorted((ROOT / "build" / "gds").glob("rhio_*.gds"))
     assert len(cells) >= 5, "run make build first"
     assert original.main([str(path) for path in cells]) == 0
+
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(":")[0] for line in lines] == [path.stem for path in cells]
+    assert all(": original, " in line for line in lines)
 
 
 def test_cdl_gives_rppd_its_body(tmp_path):
