@@ -12,6 +12,10 @@ TRACK_END = 0.20         # track beyond its outer stubs
 TRACK_SPACE = 0.40       # between two nets sharing a track
 
 
+class StubOrderError(ValueError):
+    """No order of the tracks lets every stub reach its own without a crossing."""
+
+
 class Channel:
     """Metal1 tracks reached by vertical Metal2 stubs.
 
@@ -72,7 +76,7 @@ class Channel:
             ready = [net for net in left_nets
                      if not any(b == net and a in left_nets for a, b in below)]
             if not ready:
-                raise ValueError(f"stub order has a cycle among {', '.join(left_nets[:6])}")
+                raise StubOrderError(f"stub order has a cycle among {', '.join(left_nets[:6])}")
             end = None
             for net in ready:
                 start, stop = self.span(net)

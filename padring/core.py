@@ -75,6 +75,7 @@ class Core:
         self.upper = Channel(ROW_Y + height + 0.6, 1)
         self.handover = ROW_Y - FEED_DEPTH
         self.ties = []
+        self.cells = []
 
         # decode groups
         for key, x0 in self.rows.items():
@@ -86,6 +87,8 @@ class Core:
                 cell = _cell(gate)
                 canvas.place(name, x, ROW_Y)
                 width = cell.layout.boundary.right
+                if gate != "fill":
+                    self.cells.append((name, key, Box(x, ROW_Y, x + width, ROW_Y + height)))
                 if gate == "tie":
                     self.ties.append(Box(x, ROW_Y, x + width, ROW_Y + height))
                 elif isinstance(pins, str):

@@ -2,6 +2,7 @@
 # inout.py: bidirectional pad cell with split driver
 # ---------------------------------------------------------------------------
 
+from .channel import StubOrderError
 from .core import Core
 from .draw import Box, Canvas, contacts, prims, snap
 from .driver import Driver
@@ -9,6 +10,7 @@ from .frame_parts import (core_side, draw_pad_strip, draw_rails, keepout, ring_b
                           tie_to_rail)
 from .matrix import Matrix
 from .predriver import blocks, control_blocks, down_shift_blocks, path, schmitt_blocks
+from .spacing import FUNCTIONS, check_spacing, least_spacing, owned
 
 PORTS = ("c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss")
 LINE = 0.40              # Metal2 gate line width
@@ -34,7 +36,7 @@ DN_OUT = 76.6
 DN_VSS = 77.2
 VSS_TAP = 140.6          # vss taken off its Metal3 rail
 RISER_CLEAR = 0.55
-PAIR_SPACING = 10.0      # same-function paths of copies A and B
+NUDGES = 60              # NMOS nudges of 0.1 um tried for an order of the stubs
 
 # Metal2 drain straps: 2 mA an NMOS drain against the kit's 2 mA/um for
 # Metal2; the PMOS straps are as wide for their length to the pad
@@ -45,12 +47,13 @@ PMOS_DRAIN_STRAP = 1.20
 # of the NMOS driver carry on down to the pad strip
 PAD_BUS = (60.70, 65.30)
 
-# left edges of the core-side gate groups; each gate line path keeps 10 um
-# from the others, clear of the c2p and c2p_en pins and of the p2c buffer
+# left edges of the core-side gate groups, clear of the c2p and c2p_en pins
+# and of the p2c buffer; the tie cells at the inner ends of the two PD groups
+# hold their diffusions just over the pair spacing apart
 CORE_GROUPS = {
     ("a", "pu"): 3.2,
     ("a", "pd"): 25.0,
-    ("b", "pd"): 42.0,
+    ("b", "pd"): 43.0,
     ("b", "pu"): 63.6,
 }
 
@@ -97,7 +100,8 @@ def build_inout(name, frame, rules, sizing, bands):
     n_width, _ = nmos.size()
     n_x1 = snap(lines["pd_a"] - LINE / 2 - 0.3)
     n_box = nmos.draw(canvas, snap(n_x1 - n_width), 4.0, other_rail="iovdd")
-    assert lines["pd_b"] + LINE / 2 + 0.9 <= width - margin, "no room for the gate lines"
+    if lines["pd_b"] + LINE / 2 + 0.9 > width - margin:
+        raise ValueError(f"no room for the gate lines: pd_b at {lines['pd_b']:.2f} um")
     pmos.exit_gates(canvas, lines, LINES_TOP, LINE)
     nmos.exit_gates(canvas, lines, LINES_TOP, LINE)
     for net, x in lines.items():
@@ -141,7 +145,23 @@ def build_inout(name, frame, rules, sizing, bands):
     _core_stubs(canvas, frame, rules, bands, width, margin)
 
     canvas.boundary(Box(0, 0, width, height))
+
+    # pair spacing of the copies, on the drawn diffusions
+    canvas.diffusions = _diffusions(canvas, matrix, core)
+    canvas.pair_spacing = check_spacing(canvas.diffusions, least_spacing())
     return canvas
+
+
+def _diffusions(canvas, matrix, core):
+    """Activ of every PU and PD device and gate cell of both copies, with its owner."""
+    owners = [(block.name.split("_")[0], path(block), f"{matrix.name} block {block.name}",
+               block.row.active) for block in matrix.blocks if path(block) in FUNCTIONS]
+    owners += [(copy, group, f"core gate {name}", box) for name, (copy, group), box in core.cells]
+    shapes = []
+    for polygon in canvas.layouter.layout.filter_polygons(mask=prims["Activ"].mask, split=True):
+        bounds = polygon.shape.bounds
+        shapes.append(Box(bounds.left, bounds.bottom, bounds.right, bounds.top))
+    return owned(shapes, owners)
 
 
 def _predriver(canvas, matrix, core, lines, margin):
@@ -152,32 +172,14 @@ def _predriver(canvas, matrix, core, lines, margin):
     of the first NMOS block that takes it.
     """
     gate_lines = [(net, lines[net], LINES_TOP, False) for net in ("pu_a", "pu_b", "pd_a", "pd_b")]
-
-    # NMOS blocks are nudged until no two stubs need each other's track first
-    for attempt in range(60):
-        places, risers = _places(matrix, snap(margin + 1.2), 0.1 * attempt)
-        extra = gate_lines + [(net, x, CONTROL_Y if net.startswith("pdn_s") else core.handover,
-                               False) for net, x in risers]
-        try:
-            matrix.tracks(canvas, places, extra)
-            break
-        except ValueError:
-            continue
-    else:
-        raise ValueError("no order of the pre-driver channel's tracks found")
+    places, risers, extra = _order(canvas, matrix, snap(margin + 1.2), gate_lines, core.handover)
     for kind in ("n", "p"):
         ends = {copy: [(places[b.name], places[b.name] + b.row.width()) for b in matrix.blocks
                        if b.kind == kind and b.name.startswith(copy)] for copy in ("a", "b")}
-        assert max(e for _, e in ends["a"]) + 1.0 <= min(s for s, _ in ends["b"]), \
-            f"copies A and B overlap in the {kind} band"
-        assert max(e for _, e in ends["b"]) <= MATRIX_RIGHT + 0.01, f"{kind} band past the gate lines"
-        for function in ("pu", "pd"):
-            spans = {copy: [(places[b.name], places[b.name] + b.row.width())
-                            for b in matrix.blocks if b.kind == kind
-                            and b.name.startswith(copy) and path(b) == function]
-                     for copy in ("a", "b")}
-            gap = min(b0 - a1 for _, a1 in spans["a"] for b0, _ in spans["b"])
-            assert gap >= PAIR_SPACING, f"{function} paths of A and B {gap:.2f} um apart in {kind}"
+        if max(e for _, e in ends["a"]) + 1.0 > min(s for s, _ in ends["b"]):
+            raise ValueError(f"copies A and B overlap in the {kind} band")
+        if max(e for _, e in ends["b"]) > MATRIX_RIGHT + 0.01:
+            raise ValueError(f"{kind} band past the gate lines")
     ups = [(net, x) for net, x in risers if net.startswith("pdn_s")]
     for net, x in risers:
         if not net.startswith("pdn_s"):
@@ -201,6 +203,21 @@ def _predriver(canvas, matrix, core, lines, margin):
             canvas.via("iovss", "Metal2", piece)
         x = max(x, right_edge)
     return ups
+
+
+def _order(canvas, matrix, left, gate_lines, handover):
+    """Places, risers and outside stubs at the first NMOS nudge whose stubs can be
+    ordered on the channel's tracks."""
+    for attempt in range(NUDGES):
+        places, risers = _places(matrix, left, 0.1 * attempt)
+        extra = gate_lines + [(net, x, CONTROL_Y if net.startswith("pdn_s") else handover,
+                               False) for net, x in risers]
+        try:
+            matrix.tracks(canvas, places, extra)
+        except StubOrderError:
+            continue
+        return places, risers, extra
+    raise StubOrderError(f"no order of the {matrix.name} channel's stubs in {NUDGES} nudges")
 
 
 RISER_NETS = ("pu_c", "pu_cb", "pd_c", "pd_cb", "vdd", "pdn_s")
@@ -228,7 +245,8 @@ def _control(canvas, control, matrix, core, ups):
             x = snap(x + 0.1)
         places[block.name] = x
         end = x + block.row.width()
-    assert end <= MATRIX_RIGHT, "power-down devices past the gate lines"
+    if end > MATRIX_RIGHT:
+        raise ValueError(f"power-down devices end at {end:.2f} um, past the gate lines")
     channel = control.draw(canvas, CONTROL_Y, places, extra)
     for net, x in core.risers:
         if net != "vdd":

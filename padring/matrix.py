@@ -75,7 +75,7 @@ class Matrix:
         return found
 
     def tracks(self, canvas, places, extra_stubs=()):
-        """Tracks the channel needs; raises ValueError when the stubs cannot be ordered.
+        """Tracks the channel needs; raises StubOrderError when the stubs cannot be ordered.
 
         Tracks depend only on each stub's x and on the side it enters from.
         PMOS stubs and stubs from below (y under the channel) enter near.

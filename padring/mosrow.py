@@ -37,7 +37,9 @@ class MosRow:
         return self.prim.endswith("pmos")
 
     def create(self, canvas):
-        assert len(self.sd) == len(self.gates) + 1
+        if len(self.sd) != len(self.gates) + 1:
+            raise ValueError(f"{self.prefix}: {len(self.gates)} gates need "
+                             f"{len(self.gates) + 1} source/drain nets, got {len(self.sd)}")
         for index, gate in enumerate(self.gates):
             name = f"{self.prefix}{index}"
             canvas.device(name, self.prim, {

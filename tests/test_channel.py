@@ -4,7 +4,8 @@
 
 import pytest
 
-from padring.channel import STUB_PITCH, Channel
+from padring import inout
+from padring.channel import STUB_PITCH, Channel, StubOrderError
 
 
 def _channel(stubs):
@@ -40,14 +41,15 @@ def test_stubs_one_pitch_apart_pass_and_just_closer_collide():
     apart.check()
     close = _channel([("a", 0.0, 9.0), ("b", STUB_PITCH - 0.01, 9.0)])
     close.assign()
-    with pytest.raises(ValueError, match="collide"):
+    with pytest.raises(ValueError, match="collide") as error:
         close.check()
+    assert not isinstance(error.value, StubOrderError)
 
 
 def test_a_crossing_that_cannot_be_ordered_fails():
     channel = _channel([("a", 1.0, 9.0), ("b", 1.1, 20.0),
                         ("b", 5.0, 9.0), ("a", 5.1, 20.0)])
-    with pytest.raises(ValueError, match="cycle"):
+    with pytest.raises(StubOrderError, match="cycle"):
         channel.assign()
 
 
@@ -64,3 +66,64 @@ def test_no_stub_after_the_tracks_are_fixed():
     channel.assign()
     with pytest.raises(ValueError, match="already drawn"):
         channel.add("b", 2.0, 9.0)
+
+
+# ---------------------------------------------------------------------------
+# nudge loop of the pre-driver matrix
+# ---------------------------------------------------------------------------
+
+class _Matrix:
+    """A matrix without blocks whose channel fails a given number of times."""
+
+    name = "pre"
+    blocks = []
+
+    def __init__(self, failures, fault):
+        self.failures = failures
+        self.fault = fault
+        self.calls = 0
+
+    def tracks(self, canvas, places, extra):
+        self.calls += 1
+        if self.calls <= self.failures:
+            self.fault()
+        return 1
+
+
+def _cycle():
+    _channel([("a", 1.0, 9.0), ("b", 1.1, 20.0), ("b", 5.0, 9.0), ("a", 5.1, 20.0)]).assign()
+
+
+def _collision():
+    channel = _channel([("a", 0.0, 9.0), ("b", 0.2, 9.0)])
+    channel.assign()
+    channel.check()
+
+
+def _too_late():
+    channel = _channel([("a", 1.0, 9.0)])
+    channel.assign()
+    channel.add("b", 2.0, 9.0)
+
+
+def test_the_loop_moves_on_from_an_unordered_channel():
+    matrix = _Matrix(3, _cycle)
+    places, risers, extra = inout._order(None, matrix, 1.0, [("pu_a", 70.0, 100.0, False)], 143.3)
+    assert matrix.calls == 4
+    assert (places, risers, extra) == ({}, [], [("pu_a", 70.0, 100.0, False)])
+
+
+def test_the_loop_gives_up_after_every_nudge():
+    matrix = _Matrix(inout.NUDGES, _cycle)
+    with pytest.raises(StubOrderError, match="no order"):
+        inout._order(None, matrix, 1.0, [], 143.3)
+    assert matrix.calls == inout.NUDGES
+
+
+@pytest.mark.parametrize("fault, message", [(_collision, "collide"), (_too_late, "already drawn")])
+def test_the_loop_passes_other_channel_errors_on(fault, message):
+    matrix = _Matrix(1, fault)
+    with pytest.raises(ValueError, match=message) as error:
+        inout._order(None, matrix, 1.0, [], 143.3)
+    assert not isinstance(error.value, StubOrderError)
+    assert matrix.calls == 1
