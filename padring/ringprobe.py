@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -94,29 +95,87 @@ def violations(report):
     return counts
 
 
-def deck(gds, top, run_dir, cores=4):
-    """Run the kit's DRC deck on one GDS and return its violations by rule."""
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    folder = kit_dir() / "libs.tech" / "klayout" / "tech" / "drc"
+# rule folders the kit's runner reads tables from, in its order
+TABLE_FOLDERS = ("feol", "beol", "forbidden", "geometry", "pin")
 
-    # density needs a filled chip, so it is left to the ring block
-    command = [os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"), "run_drc.py",
-               f"--path={Path(gds).resolve()}", f"--topcell={top}",
-               f"--run_dir={(run_dir / 'drc').resolve()}",
-               f"--mp={cores}", "--no_density", "--disable_extra_rules"]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (run_dir / "drc.log").write_text(result.stdout + result.stderr)
-    reports = sorted((run_dir / "drc").glob("*.lyrdb"))
-    if not reports:
-        raise ProbeError(f"the kit's deck wrote no report (exit {result.returncode})")
+# a table whose KLayout run failed, in the runner's parallel and single modes
+CRASH_MARKS = ("generated an exception", "Traceback (most recent call last)")
+
+
+def deck_dir():
+    return kit_dir() / "libs.tech" / "klayout" / "tech" / "drc"
+
+
+def tables(folder):
+    """Tables of a DRC deck folder, named from each rule file as the kit's runner names them."""
+    names = []
+    for group in TABLE_FOLDERS:
+        for path in sorted((Path(folder) / "rule_decks" / group).glob("*.drc")):
+            parts = path.stem.split("_")
+            names.append("_".join(parts[2:]) if len(parts) >= 3 else path.stem)
+    if not names:
+        raise ProbeError(f"{folder}: no DRC tables")
+    return list(dict.fromkeys(names))
+
+
+def collect(folder, stem, top, runs):
+    """Violations by rule from the report of every table, given each table's exit and log."""
+    if not runs:
+        raise ProbeError("no DRC table ran")
     counts = {}
-    for report in reports:
-        for name, count in violations(report).items():
-            counts[name] = counts.get(name, 0) + count
-    if result.returncode not in (0, 1) or (result.returncode == 1 and not counts):
-        raise ProbeError(f"the kit's deck ended with exit {result.returncode}")
+    for name, (exit_code, log) in runs.items():
+        for mark in CRASH_MARKS:
+            if mark in log:
+                raise ProbeError(f"DRC table {name} crashed ({mark!r} in its log)")
+        found = violations(Path(folder) / f"{stem}_{top}_{name}.lyrdb")
+        if exit_code != (1 if found else 0):
+            raise ProbeError(f"DRC table {name} ended with exit {exit_code} "
+                             f"and {sum(found.values())} violations")
+        for rule, count in found.items():
+            counts[rule] = counts.get(rule, 0) + count
     return counts
+
+
+def deck(gds, top, run_dir, cores=4, folder=None):
+    """Run the kit's DRC deck, or a copy of its folder, on one GDS and return violations by rule."""
+    folder = Path(folder) if folder is not None else deck_dir()
+    run_dir = Path(run_dir)
+    out = (run_dir / "drc").resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    stem = Path(gds).stem
+    names = tables(folder)
+    if cores < 1:
+        raise ProbeError(f"cores must be at least 1, not {cores}")
+
+    # The kit's rule values are passed by name, because the runner looks for
+    # them beside its own folder and falls back to the deck's defaults, which
+    # differ in a few rules, when it runs from a copy.
+    values = (kit_dir() / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib"
+              / "sg13g2_tech_mod.json")
+    if not values.is_file():
+        raise ProbeError(f"{values}: no such rule values")
+
+    # stale reports would stand in for a table that writes none
+    for name in names:
+        (out / f"{stem}_{top}_{name}.lyrdb").unlink(missing_ok=True)
+
+    # One runner per table keeps each table's report, because the runner
+    # deletes the table reports once it merges more than one. Density needs
+    # a filled chip, so it is left to the ring block.
+    def check(name):
+        command = [os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"), "run_drc.py",
+                   f"--path={Path(gds).resolve()}", f"--topcell={top}", f"--run_dir={out}",
+                   f"--table={name}", f"--drc_json={values}", "--mp=1",
+                   "--no_density", "--disable_extra_rules"]
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        return result.returncode, result.stdout + result.stderr
+
+    with ThreadPoolExecutor(max_workers=cores) as pool:
+        runs = dict(zip(names, pool.map(check, names)))
+
+    (run_dir / "drc.log").write_text("".join(
+        f"--- table {name}, exit {exit_code}\n{log}" for name, (exit_code, log) in runs.items()))
+    return collect(out, stem, top, runs)
 
 
 def supply_shorts(gds, top=TOP):

@@ -2,6 +2,7 @@
 # test_ringprobe.py: library cells abutted to kit I/O cells
 # ---------------------------------------------------------------------------
 
+import importlib.util
 import shutil
 import subprocess
 import sys
@@ -64,7 +65,108 @@ def test_missing_library_cell_fails(tmp_path):
         ringprobe.assemble(tmp_path, tmp_path / "probe.gds")
 
 
-def test_the_deck_finds_metal1_just_too_close(tmp_path):
+def _touch(path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("")
+
+
+def test_tables_are_named_from_the_five_rule_folders(tmp_path):
+    for name in ("feol/5_1_nwell.drc", "beol/5_16_metal1.drc", "beol/5_17_metaln.drc",
+                 "forbidden/forbidden.drc", "geometry/3_1_offgrid.drc", "pin/7_4_pin.drc",
+                 "other/9_9_extra.drc", "antenna.drc", "beol/notes.txt"):
+        _touch(tmp_path / "rule_decks" / name)
+    assert ringprobe.tables(tmp_path) == ["nwell", "metal1", "metaln", "forbidden",
+                                          "offgrid", "pin"]
+
+
+def test_a_deck_without_tables_fails(tmp_path):
+    _touch(tmp_path / "rule_decks" / "antenna.drc")
+    with pytest.raises(ringprobe.ProbeError):
+        ringprobe.tables(tmp_path)
+    with pytest.raises(ringprobe.ProbeError):
+        ringprobe.deck(tmp_path / "probe.gds", "probe", tmp_path / "run", folder=tmp_path)
+
+
+def test_tables_match_the_kit_runner():
+    folder = ringprobe.deck_dir()
+    spec = importlib.util.spec_from_file_location("run_drc", folder / "run_drc.py")
+    runner = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(runner)
+
+    # the switches the probe leaves at the runner's defaults
+    switches = {key: "false" for key in ("no_feol", "no_beol", "no_forbidden", "no_offgrid",
+                                         "no_angle", "no_pin")}
+    ours = ringprobe.tables(folder)
+    assert "metal1" in ours
+    assert len(ours) == len(set(ours))
+    assert set(ours) == set(runner.get_list_of_tables(str(folder), switches))
+
+
+def _runs(folder, tables):
+    """Reports of synthetic tables and the exit and log of each run."""
+    runs = {}
+    for name, (exit_code, categories, log) in tables.items():
+        if categories is not None:
+            _report(folder / f"probe_top_{name}.lyrdb", categories)
+        runs[name] = (exit_code, log)
+    return runs
+
+
+def test_reports_of_every_table_are_summed_in_either_order(tmp_path):
+    tables = {"metal1": (1, ["M1.b", "M1.a"], "Passed"),
+              "metaln": (1, ["M2.b"], ""),
+              "nwell": (0, [], "")}
+    runs = _runs(tmp_path, tables)
+    forward = ringprobe.collect(tmp_path, "probe", "top", runs)
+    backward = ringprobe.collect(tmp_path, "probe", "top", dict(reversed(list(runs.items()))))
+    assert forward == backward == {"M1.a": 1, "M1.b": 1, "M2.b": 1}
+
+
+def test_reports_of_other_runs_are_not_read(tmp_path):
+    runs = _runs(tmp_path, {"metal1": (0, [], "")})
+    _report(tmp_path / "probe_top_full.lyrdb", ["M1.b"])
+    _report(tmp_path / "probe_top_metaln.lyrdb", ["M2.b"])
+    assert ringprobe.collect(tmp_path, "probe", "top", runs) == {}
+
+
+def test_a_table_that_raised_fails_despite_its_report(tmp_path):
+    crashed = "22-Dec | ERROR   | metal1 generated an exception: Command 'klayout' returned 1"
+    runs = _runs(tmp_path, {"metal1": (0, [], crashed), "metaln": (0, [], "")})
+    with pytest.raises(ringprobe.ProbeError, match="metal1"):
+        ringprobe.collect(tmp_path, "probe", "top", runs)
+
+    trace = "Traceback (most recent call last):\n  File \"run_drc.py\", line 580"
+    runs = _runs(tmp_path, {"metal1": (1, ["M1.b"], trace)})
+    with pytest.raises(ringprobe.ProbeError, match="metal1"):
+        ringprobe.collect(tmp_path, "probe", "top", runs)
+
+
+def test_a_table_without_its_report_fails(tmp_path):
+    runs = _runs(tmp_path, {"metal1": (0, [], ""), "metaln": (0, None, "")})
+    _report(tmp_path / "probe_top_full.lyrdb", [])
+    with pytest.raises(ringprobe.ProbeError, match="probe_top_metaln"):
+        ringprobe.collect(tmp_path, "probe", "top", runs)
+
+
+def test_an_exit_that_disagrees_with_the_report_fails(tmp_path):
+    for exit_code, categories in ((0, ["M1.b"]), (1, []), (2, []), (2, ["M1.b"])):
+        runs = _runs(tmp_path, {"metal1": (exit_code, categories, "")})
+        with pytest.raises(ringprobe.ProbeError, match="exit"):
+            ringprobe.collect(tmp_path, "probe", "top", runs)
+
+
+def test_no_table_run_fails(tmp_path):
+    with pytest.raises(ringprobe.ProbeError):
+        ringprobe.collect(tmp_path, "probe", "top", {})
+
+
+def test_no_core_fails(tmp_path):
+    with pytest.raises(ringprobe.ProbeError, match="cores"):
+        ringprobe.deck(tmp_path / "probe.gds", "probe", tmp_path / "run", cores=0)
+
+
+def _metal1_pairs(path):
+    """One Metal1 pair 10 nm under the kit's M1.b space (0.18 um) and one just at it."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("probe")
@@ -73,10 +175,24 @@ def test_the_deck_finds_metal1_just_too_close(tmp_path):
     top.shapes(metal1).insert(db.Box(2170, 0, 4170, 1000))
     top.shapes(metal1).insert(db.Box(0, 3000, 2000, 4000))
     top.shapes(metal1).insert(db.Box(2180, 3000, 4180, 4000))
-    gds = tmp_path / "probe.gds"
-    layout.write(str(gds))
-    counts = ringprobe.deck(gds, "probe", tmp_path / "run", cores=2)
+    layout.write(str(path))
+    return path
+
+
+def test_the_deck_finds_metal1_just_too_close(tmp_path):
+    counts = ringprobe.deck(_metal1_pairs(tmp_path / "probe.gds"), "probe", tmp_path / "run",
+                            cores=2)
     assert counts.get("M1.b") == 1
+
+
+def test_a_crashed_metal1_table_fails_the_deck(tmp_path):
+    folder = tmp_path / "drc"
+    shutil.copytree(ringprobe.deck_dir(), folder)
+    subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "drc_table_crash.patch")],
+                   cwd=folder, check=True)
+    gds = _metal1_pairs(tmp_path / "probe.gds")
+    with pytest.raises(ringprobe.ProbeError, match="metal1"):
+        ringprobe.deck(gds, "probe", tmp_path / "run", cores=2, folder=folder)
 
 
 def test_built_cells_abut_kit_cells_cleanly(tmp_path):
@@ -87,7 +203,7 @@ def test_built_cells_abut_kit_cells_cleanly(tmp_path):
 def _patched_build(tmp_path, patch):
     """Library cells of a copy of the generator with one planted fault."""
     copy = tmp_path / "copy"
-    for folder in ("padring", "rules", "sizing"):
+    for folder in ("padring", "rules", "signoff", "sizing"):
         shutil.copytree(ROOT / folder, copy / folder,
                         ignore=shutil.ignore_patterns("__pycache__"))
     subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / patch)], cwd=copy, check=True)
