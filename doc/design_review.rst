@@ -75,11 +75,12 @@ The table below gives each finding with its fix and its cover.
        and holds PU high and PD low until ``vdd`` is present. The two
        controls share no node (architecture, section 3.1).
      - The schematic bench ``benches/predriver_schematic.sp`` for the
-       circuit (``python -m padring.schematic_bench``: PU at ``iovdd`` and PD
-       at 0 V with ``vdd`` at 0 V, at tt and ss). The control of each copy
-       is drawn in ``rhio_inout_16ma`` and matches its CDL in lvs, and
-       ``tests/test_sizing_benches.py`` holds the drawn sizes equal to the
-       bench's. The power-down bench on the extracted cell
+       circuit, run at tt and ss by ``tests/test_schematic_bench.py``
+       (test_deck_meets_its_limits: PU at ``iovdd`` and PD at 0 V with
+       ``vdd`` at 0 V). The control of each copy is drawn in
+       ``rhio_inout_16ma`` and matches its CDL in lvs, and
+       ``tests/test_sizing_benches.py`` holds the drawn devices of each copy
+       equal to the bench's, both ways. The power-down bench on the extracted cell
        (``inout_16ma_powerdown``): the pad currents settle under 0.01 uA at
        tt and ss, so no driver conducts with ``vdd`` absent, but a spike of
        2.89 uA (tt) and 1.24 uA (ss) while ``iovdd`` passes 0.84 V misses
@@ -241,8 +242,10 @@ kit's cell as drawn.
      - 1
 
 The decks are in ``benches/review``, one per case and corner run, and
-``benches/review/run.py`` runs them. ``tests/test_review_benches.py`` runs
-every deck and holds each figure quoted below to within 10 %.
+``python -m padring.review`` runs them. ``tests/test_review_benches.py`` runs
+every deck and holds each figure quoted below that the deck measures to
+within 10 %. The mid-swing levels and the 1.0 pC strike charge are inputs of
+the decks, not measured.
 
 2.2 Verdicts
 ------------
@@ -280,9 +283,11 @@ that follows from it.
        and PD_B paths in four separate regions at least 10 um apart before
        layout. Whether 10 um is enough was not simulated. In
        ``rhio_inout_16ma`` the core-side gates now stand in four groups
-       (PU_A, PD_A, PD_B, PU_B from left to right) whose diffusions are at
-       least 10 um apart, taken from the group origins in
-       ``padring/inout.py``. In the drawn gate matrix the PU and PD paths
+       (PU_A, PD_A, PD_B, PU_B from left to right). Measured on the drawn
+       Activ, PD_A and PD_B are 10.21 um apart (their tie cells) and every
+       other pair of groups at least 12.81 um. Until the spacing check
+       measured the diffusions, the PD groups stood 9.21 um apart, because
+       the groups had been placed by their origins alone. In the drawn gate matrix the PU and PD paths
        of one copy are 7.55 um apart in the NMOS band and 2.64 um in the
        PMOS band, and PD_A lies 3.36 um from PU_B in the NMOS band, so the
        case stays open for the ring side (same-function paths are at least
@@ -352,8 +357,9 @@ that follows from it.
        at once. With ``vdd`` first, ``iovdd`` is at 0 V and the drivers
        have no supply to drive from (reasoned, not simulated).
      - ``case4_kit_powerup_ss.sp`` (the kit's cell, without a control).
-       ``benches/predriver_schematic.sp`` for the control, not run for this
-       table. The power-down bench, build-order step 2, not built yet.
+       For the control, ``benches/predriver_schematic.sp`` at tt and ss in
+       ``tests/test_schematic_bench.py``, and the power-down bench on the
+       extracted cell (``inout_16ma_powerdown``) in the sign-off.
    * - 5
      - A strike that turns on half the PMOS driver lifts a pad driven low
        to 0.60 V at ss and 0.69 V at tt. The opposite strike leaves a pad
@@ -368,8 +374,9 @@ that follows from it.
        a receiver with a lower threshold on the same line, such as the
        kit's at 0.56 V at ss (R7), would read a false 1, so the datasheet
        must give these single-strike pad levels.
-     - ``case5_pad_low_ss.sp``, ``case5_pad_low_tt.sp``. Later the
-       receiver bench, build-order step 2, not built yet.
+     - ``case5_pad_low_ss.sp``, ``case5_pad_low_tt.sp``, and the
+       receiver bench on the extracted cell (``inout_16ma_receiver``) in the
+       sign-off.
    * - 6
      - A pad discharge must reach a rail before a rail clamp can carry it.
        The case holds for the cells of the second release. ``rhio_in`` has
@@ -422,8 +429,10 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
        because its gate oxide is rated for the 1.2 V core supply only.
      - A thick-oxide inverter on ``vdd`` is placed between them. The kit's
        own receiver also uses a thick-oxide inverter on the core supply.
-     - The receiver schematic bench ``benches/receiver_schematic.sp``. Later
-       the receiver bench, build-order step 2, not built yet.
+     - The receiver schematic bench ``benches/receiver_schematic.sp`` at tt
+       and ss in ``tests/test_schematic_bench.py`` (dn_over_up and
+       dn_over_down, within 50 mV of ``vdd``), and the receiver bench on the
+       extracted cell (``inout_16ma_receiver``) in the sign-off.
    * - C1
      - The kit's cells carry an NWell band on ``iovdd`` from y 5.38 to
        61.62 um with ntap and Metal1 strips (y 6 to 61 um) running to both
@@ -458,9 +467,10 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
        the shifters flip down to ``vdd`` 0.75 V (tt) and 0.73 V (ss), and
        the control's threshold rose to 0.90 V and 0.81 V. These are the
        drawn sizes.
-     - ``python -m padring.schematic_bench``: the truth table holds at all
-       four rows 50 mV above the threshold at tt and ss (truth_rows_trip).
-       Later the power-down bench of build-order step 2 on a ``vdd`` ramp.
+     - ``tests/test_schematic_bench.py`` (test_deck_meets_its_limits): the
+       truth table holds at all four rows 50 mV above the threshold at tt
+       and ss (truth_rows_trip). No bench ramps ``vdd`` on the extracted
+       cell yet.
    * - C3
      - The power-down sense draws 1.68 uA (tt) and 0.93 uA (ss) from
        ``iovdd`` in each copy with ``vdd`` up, against the aim of 1 uA.
@@ -469,7 +479,8 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
        ``iovss``, and the sense NMOS is 0.4 um by 3 um. Each control draws
        0.55 uA at tt and 0.30 uA at ss with ``vdd`` up. These are the drawn
        sizes.
-     - ``python -m padring.schematic_bench`` (static_on, limit 1 uA).
+     - ``tests/test_schematic_bench.py`` at tt and ss (static_on, limit
+       1 uA).
    * - C4
      - Each NMOS drain strap of ``rhio_inout_16ma`` is Metal2 0.5 um wide
        and carries 2 mA at IOL 16 mA, twice the kit's Metal2
@@ -501,7 +512,9 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
        review.
      - The drive bench on the extracted netlist decides. If it misses,
        the PMOS finger grows by about 3 % or the straps widen.
-     - The drive bench's IOH row, build-order step 2.
+     - The IOH row of the drive bench on the extracted cell
+       (``inout_16ma_drive``): 16.48 mA at ss in the sign-off run named in
+       the datasheet.
    * - C7
      - Above Metal3 the kit swaps the core rails (``vdd`` low and ``vss``
        high on Metal4 to TopMetal1) and carries TopMetal2 rails for
@@ -520,10 +533,17 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
        dipped to 2.22 V with 1 pC on each (extracted netlist, tt, 2 pF).
      - Both copies are placed PU path first, so each PD path faces the
        other copy's PU path. The same-function paths of A and B are now at
-       least 20.9 um apart in the NMOS band and 37.8 um in the PMOS band,
-       and the generator fails when any pair comes closer than 10 um.
-     - The placement check in ``padring/inout.py``; the pair-spacing row of
-       the upset study, build-order step 5, not built yet.
+       least 20.9 um apart in the NMOS band and 37.8 um in the PMOS band.
+       The generator measures every Activ shape of the PU and PD devices
+       and gate cells of both copies, in the matrix and the core, and fails
+       when a same-function pair comes closer than the pair-spacing row
+       (``padring/spacing.py``). The nearest pairs are 20.85 um (PU) and
+       21.68 um (PD) in the matrix, and 55.01 um (PU) and 10.21 um (PD) in
+       the core.
+     - ``tests/test_spacing.py``, which also builds with
+       ``tests/faults/core_pd_groups_close.patch`` (the PD groups at
+       9.21 um) and requires the build to stop. The pair-spacing row of the
+       upset study, build-order step 5, is not built yet.
    * - D2
      - The CDL wrote ``rppd`` with two terminals, where the kit's model
        takes three, so any simulation of the CDL stopped.
@@ -537,14 +557,18 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
      - The bench's driver half now has the drawn widths. Its delays moved
        from 1.277 to 1.269 ns rising and stayed 1.098 ns falling at tt
        (``python -m padring.schematic_bench``).
-     - ``tests/test_sizing_benches.py`` (test_driver_half_is_the_drawn_one).
+     - ``tests/test_sizing_benches.py`` (test_driver_half_is_the_benched_one,
+       which compares every driver device of each copy in the CDL with the
+       bench's driver half).
    * - D4
      - At ss and 16 mA the extracted devices give VOL 0.385 V and
        vddio - VOH 0.387 V, and about 0.6 Ohm of PMOS strap and via adds
        9 to 10 mV (reckoned), which leaves about 4 mV of the 0.4 V budget.
      - The PMOS drain straps widen from 1.0 to 1.2 um. The drive bench on
        the extracted netlist with its wiring decides.
-     - The IOH rows of the drive bench, build-order step 2, not built yet.
+     - The IOH row of the drive bench on the extracted cell
+       (``inout_16ma_drive``): 16.48 mA at ss, VOH at vddio - 0.4 V, in the
+       sign-off run named in the datasheet.
 
 
 4 Findings of the bench step
@@ -874,3 +898,79 @@ fault found.
      - low
      - The probe's row now holds the pair.
      - ``tests/test_ringprobe.py``.
+
+
+6 Review of the hardening change
+================================
+
+A review of the planned hardening ("Design review of the hardening change")
+compared four variants of the pre-driver at ss and tt and chose C-elements on
+the four gate lines and a duplicated receiver. One reviewer, with only the
+requirements and the changed plan, then worked cases through it on the
+extracted first cell and the kit's models. The figures below are that
+review's, and the severity is the one it gave. The change itself is not
+built yet, so no finding has a fix in the cell.
+
+The table below gives each finding with its planned fix and its cover.
+
+.. list-table:: Review of the hardening change
+   :header-rows: 1
+   :widths: 5 35 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - E1
+     - The delay rows already fail on the drawn cell (rise 2.246 ns at tt
+       and 3.659 ns at ss against 2.14 ns and 3.64 ns, about 1.0 to 1.7 ns
+       of it wiring). A C-element switches on the later copy, 0.34 ns
+       behind at ss, and adds 0.3 to 0.5 ns, so three of the four delay
+       rows would fail.
+     - high
+     - The level shifters and buffers are to be made faster until every
+       delay row holds with the merge, the skew and the wiring
+       (architecture, section 3.1). Not built yet, with the hardening.
+     - The delay bench on the extracted cell (``inout_16ma_delay``) in the
+       sign-off. The rise rows stay pending at 2.251 ns (tt) and 3.662 ns
+       (ss).
+   * - E2
+     - A strike of 0.2 pC on one copy's power-down sense node holds that
+       copy off for 84 ns (104 ns at 1 pC). The C-elements then hold every
+       gate line, and a ``c2p`` edge at 5 ns never reaches the pad. The
+       four steady states of the upset study never toggle ``c2p``, so the
+       study would pass the node.
+     - high
+     - Each control is to recover within a strike's length or have its
+       override filtered (architecture, section 3.1), and the study gains
+       a fifth state that toggles ``c2p`` 1 ns after the strike, with the
+       edge rows (``*_qcrit_edge``, section 5). Not built yet.
+     - None yet. The upset study and the hardening, build-order step 5,
+       not built yet. The ``*_qcrit_edge`` rows stand in
+       ``signoff/pending``.
+   * - E3
+     - A pad-voltage window of 5.3 V at 0.5 A is out of reach. A diode of
+       the kit's size drops about 3 V at 0.5 A, which leaves the clamp
+       2.28 V and needs about 3,230 um of ``sg13_hv_nmos`` at ss, 98 % of
+       the cell. Magic extracts the diodes as ``dantenna`` and
+       ``dpantenna``, which need about 1 kV to pass 0.5 A, so a bench would
+       see only the driver drains.
+     - high
+     - The diodes are to be the kit's ESD devices, mapped to its ESD models
+       through the project's own extraction. The rows bound the diode
+       current per um of perimeter at 1.33 A by the kit's 2 kV diode
+       (23 mA/um, tt) and hold the pad voltage at or under the kit's cell
+       on the same bench, as a goal (architecture, sections 3.1, 3.2, 6.4
+       and 8). The 5.3 V rows were withdrawn before they landed.
+     - None yet. The pad diodes and the ESD bench, build-order step 3, not
+       built yet. The ``*_esd_density`` rows stand in ``signoff/pending``.
+   * - E4
+     - The study as first planned needs 1,680 runs per corner for the
+       changed cell, at 8.1 s a run: 57 minutes on 8 cores for this cell
+       alone, against 30 minutes for every cell.
+     - medium
+     - CI strikes each node at 2 pC and bisects only where it upsets, runs
+       the pairs at ss only, and leaves the 10 pC range to a run outside CI
+       (architecture, section 5).
+     - None yet. The upset study, build-order step 5, not built yet.

@@ -32,7 +32,7 @@ installs itself.
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC in the kit's deck, LVS and extraction with Magic and netgen, LEF, committed views, specification rows and planted faults |
-| ngspice 45 | sizing benches and, through `signoff`, every simulation |
+| ngspice 45 | sizing, schematic and review benches and, through `signoff`, every bench of the extracted cells, all through one runner (`padring/spice/runner.py`) |
 | KLayout, Magic, netgen | called by `signoff`; the kit's KLayout deck also runs in `tests/test_ringprobe.py` |
 | OpenROAD | the ring example of section 4 and its test |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | frame (the kit's I/O LEF), models, rule values, comparisons |
@@ -67,15 +67,33 @@ as the table below gives them (y in um).
 The ring-side gates are plain thick-oxide devices with the sizes of the
 c4m-flexcell thick-oxide gates, drawn in one gate matrix so that every
 ring-side net routes in one channel (`padring/matrix.py`). The device
-sizes come from `sizing/rhio_inout_16ma.toml`, and
-`tests/test_sizing_benches.py` holds them equal to the schematic benches
-`benches/predriver_schematic.sp` and `benches/receiver_schematic.sp`
-(`python -m padring.schematic_bench` runs both at tt and ss).
+sizes come from `sizing/rhio_inout_16ma.toml`. `tests/test_sizing_benches.py`
+compares every device of the committed CDL (type, W, L and terminals), copy
+by copy, with the schematic benches `benches/predriver_schematic.sp` and
+`benches/receiver_schematic.sp`, both ways. `tests/test_schematic_bench.py`
+runs both benches at tt and ss (`python -m padring.schematic_bench` runs them
+alone), with the limits of the specification's rows where a row exists (truth
+table, delay, power-down current, trip points) and the design limits of
+`padring/schematic_bench.py` elsewhere. `tests/test_sizebench.py` runs the
+finger deck `benches/sizing_finger.sp` at the drawn `[driver]` widths at ss
+and requires each finger to carry its share of the IOL and IOH rows at VOL
+0.4 V and VOH vddio - 0.4 V.
+
+The generator measures the Activ of every PU and PD device and gate cell of
+both pre-driver copies on the finished layout and stops when a diffusion of
+copy A lies closer to one of copy B on the same function than the
+pair-spacing row (10 um, `padring/spacing.py`). The nearest pairs of the
+built cell are 20.85 um (PU) and 21.68 um (PD) in the gate matrix, and
+55.01 um (PU) and 10.21 um (PD) among the core-side gates.
 
 Apart from the edge bands and the ties of the core-side stubs described
-below, every well, diffusion, poly, Metal1 and Metal2 shape keeps 2.42 um
-from the left and right edges (the kit's NWell overhang of 0.62 um plus
-NW.b1). The substrate island fills the height of the kit's
+below, the generator keeps devices 2.42 um from the left and right edges
+(the kit's NWell overhang of 0.62 um plus NW.b1). The wells around them
+reach closer: measured on the built cell, the pre-driver matrix NWell
+reaches x 2.32 um (y 94.8 to 108 um, where the kit's cells draw no NWell at
+the edge) and the PMOS driver's outer pSD 2.34 um, while Metal1 keeps
+2.52 um and GatPoly 4.0 um. The kit's deck in the ring probe decides every
+seam. The substrate island fills the height of the kit's
 core-side bands, so the cell continues them only into that keep-out, as
 stubs that end one NWell space short of the island. Each NWell stub carries
 a tie on its supply, taken to a Metal3 rail inside the keep-out (the iovdd
@@ -96,7 +114,15 @@ every cell between kit I/O cells of other kinds, each filler between
 (`padring/ringprobe.py`). It runs the kit's KLayout deck on the row with
 density and the extra rules left out, because density needs a filled chip,
 and it requires NW.b1 errors from fillers built with the planted fault
-`tests/faults/filler_core_bands.patch` (core-side bands left out). It also
+`tests/faults/filler_core_bands.patch` (core-side bands left out). The deck
+runs table by table (`run_drc.py --table`), because with `--mp` the kit's
+runner deletes each table's report after merging them, and logs a crashed
+table without failing. The probe fails when a table's report is missing,
+when a table's log holds a Python traceback or "generated an exception",
+and when a table's exit code disagrees with its report. A copy of the deck
+with `tests/faults/drc_table_crash.patch` (the Metal1 table raises) must
+fail it on a row that holds an M1.b error. No count bounds a KLayout run,
+so a hung table would stop the probe without a verdict. It also
 traces the row's supply nets through metal, vias, contacts and NWell ties
 (`padring/nets.py`) and counts every pair of supplies on one net as a
 violation. Fillers built with `tests/faults/core_bands_on_vdd.patch` (the
@@ -117,8 +143,15 @@ kit's fillers leave the first 8.5 um open.
 
 The sign-off's `original` check compares only cells with devices and only
 against the kit's standard cells. `padring/original.py` compares every built
-cell with every cell of the kit's I/O library, and `tests/test_product.py`
-runs it.
+cell with every cell of the kit's I/O library on Activ, GatPoly and Metal1
+under all eight orientations, aligned by each corner of the box around those
+layers and, where both cells have one, of the cell boundary. It reports the
+nearest kit cell and the fraction of the three layers' area that differs from
+it (XOR area over union area), and a cell under 0.15 fails as a near copy.
+The kit's own pad variants differ from one another by 0.015 to 0.06 and
+unrelated kit cells by 0.34 or more. The fraction weighs shapes by area, so a
+copy that drops one large plate (27 % of `sg13g2_IOPadIn`) would pass.
+`tests/test_product.py` runs the check on every built cell.
 
 The benches of `rhio_inout_16ma` (truth, power-down, drive, swing, toggle,
 delay, pad capacitance and receiver) run inside the sign-off on the netlist
@@ -174,7 +207,17 @@ get one bond pad.
 - `cells/` and `lef/` hold the committed CDL and LEF views, which the
   sign-off's `rebuilt` check holds equal to the rebuilt ones.
 - `padring/spice/` holds the ngspice runner with its failure policy, and
-  `padring/bench/` the benches of the cells and their measurements.
+  `padring/bench/` the benches of the cells and their measurements. Every
+  deck runs through that runner, one thread and one folder a run, with the
+  kit's compiled models and model folders from `$PDK_ROOT` (a missing
+  `PDK_ROOT` fails). It refuses a deck whose transient or sweep has no
+  `stop after` count before it, and it fails a run on any ngspice error, on
+  a warning that voids a result (a failed gmin or source stepping that no
+  later method completes, a time step too small, a singular matrix), on a
+  stopped analysis, on output that is not text and on a log that never
+  reaches the end of its control section.
+- `padring/spec.py` reads the rows of the locked specification, so that a
+  bench or a check takes a limit from its row, never as a literal.
 - `benches/` holds the ngspice decks.
 - `examples/ring/` holds the OpenROAD ring example.
 - `signoff/` holds the sign-off configuration, the locked specification and
