@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from padring.build import ROOT
@@ -197,3 +198,20 @@ def test_build_stops_on_the_planted_core_groups(tmp_path):
     assert "SpacingError: pd diffusions of copies A and B are 9.210 um apart" in run.stderr
     assert "core gate core_a_pd6 (32.305" in run.stderr
     assert "core gate core_b_pd0 (42.105" in run.stderr
+
+
+def test_core_pd_figure_against_the_written_gds():
+    """A second measurement of the core PD figure: the Activ-free span of the
+    core row between the two PD groups, read from the built GDS alone."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(ROOT / "build" / "gds" / "rhio_inout_16ma.gds"))
+    top = layout.top_cell()
+    activ = db.Region(top.begin_shapes_rec(layout.layer(1, 0))).merged()
+    scale = 1 / layout.dbu
+    row = db.Box(int(30 * scale), int(150 * scale), int(46 * scale), int(165 * scale))
+    inside = sorted((box.left / scale, box.right / scale)
+                    for box in (polygon.bbox() for polygon in (activ & db.Region(row)).each()))
+    spans = [start - end for (_, end), (start, _) in zip(inside, inside[1:])]
+    assert max(spans) == pytest.approx(10.21, abs=1e-3)
