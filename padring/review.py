@@ -2,13 +2,12 @@
 # review.py: run a design review deck and read its figures
 # ---------------------------------------------------------------------------
 
-import math
 import re
 import sys
 import tempfile
 from pathlib import Path
 
-from .spice.runner import SpiceError, check_output, run
+from .spice.runner import SpiceError, check_output, printed, run
 
 DECKS = Path(__file__).resolve().parent.parent / "benches" / "review"
 BEGIN = "begin figures"
@@ -38,22 +37,17 @@ def parse_figures(text):
     if last <= first:
         raise FigureError("figures block is empty or out of order")
 
-    figures = {}
-    for line in lines[first:last]:
+    block = lines[first:last]
+    names = []
+    for line in block:
         match = FIGURE.match(line)
         if match is None:
             raise FigureError(f"unparsed line in figures block: {line!r}")
-        name, text_value = match.groups()
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise FigureError(f"figure {name} is not a number: {text_value!r}") from None
-        if not math.isfinite(value):
-            raise FigureError(f"figure {name} is not finite: {text_value!r}")
-        if name in figures:
-            raise FigureError(f"figure {name} is printed twice")
-        figures[name] = value
-    return figures
+        names.append(match.group(1))
+    try:
+        return printed("\n".join(block), names)
+    except SpiceError as error:
+        raise FigureError(str(error)) from None
 
 
 def within(value, quoted, tolerance=0.10):

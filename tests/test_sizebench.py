@@ -7,7 +7,7 @@ import pytest
 
 from padring import sizebench, spec
 from padring.sizebench import (
-    CORNERS, FINGER_VALUES, Bench, SizingError, bisect_least, check_drawn, check_finger,
+    CORNERS, Bench, SizingError, bisect_least, check_drawn, check_finger,
     prepare_deck, round_finger, rows_for, target_currents,
 )
 from padring.sizing import read_sizing

@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_spice_runner.py: ngspice setting, decks, failure policy and runs
 # ---------------------------------------------------------------------------
-import os
-import shutil
 from pathlib import Path
 
 import pytest
