@@ -234,8 +234,9 @@ One whole `.ci/run` on a clean clone of commit `fdc9b40`, with an empty
 HOME and the locked specification beside it, took 8 min 20 s on the 8-core
 development machine: venv set-up and build, 1002 tests in 5 min 28 s (among
 them the pre-driver and receiver schematic benches at tt and ss, the review
-decks, and the kit's KLayout deck run table by table by the ring probe on
-five rows), the whole sign-off in about 2 min with the benches of
+decks, and four runs of the kit's KLayout deck, table by table: two on
+rows of library and kit cells and two on a small Metal1 layout, one of
+those with the planted crash), the whole sign-off in about 2 min with the benches of
 `rhio_inout_16ma` at both corners and the planted fault, and the 12 tests of
 `tests/figures` in 34 s.
 This is well inside the 60-minute budget.
