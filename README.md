@@ -82,18 +82,20 @@ and requires each finger to carry its share of the IOL and IOH rows at VOL
 The generator measures the Activ of every PU and PD device and gate cell of
 both pre-driver copies on the finished layout and stops when a diffusion of
 copy A lies closer to one of copy B on the same function than the
-pair-spacing row (10 um, `padring/spacing.py`). The nearest pairs of the
-built cell are 20.85 um (PU) and 21.68 um (PD) in the gate matrix, and
-55.01 um (PU) and 10.21 um (PD) among the core-side gates.
+pair-spacing row (10 um, `padring/spacing.py`). On the build of commit
+`fdc9b40` the nearest pairs are 20.85 um (PU) and 21.68 um (PD) in the gate
+matrix, and 55.01 um (PU) and 10.21 um (PD) among the core-side gates, and
+`tests/test_spacing.py` holds these figures.
 
 Apart from the edge bands and the ties of the core-side stubs described
-below, the generator keeps devices 2.42 um from the left and right edges
-(the kit's NWell overhang of 0.62 um plus NW.b1). The wells around them
-reach closer: measured on the built cell, the pre-driver matrix NWell
-reaches x 2.32 um (y 94.8 to 108 um, where the kit's cells draw no NWell at
-the edge) and the PMOS driver's outer pSD 2.34 um, while Metal1 keeps
-2.52 um and GatPoly 4.0 um. The kit's deck in the ring probe decides every
-seam. The substrate island fills the height of the kit's
+below, the generator places every device inside a keep-out of 2.42 um from
+the left and right edges (the kit's NWell overhang of 0.62 um plus NW.b1).
+Measured with KLayout on the build of commit `3df166e`, every other
+diffusion and Metal1 shape keeps at least 2.52 um from those edges and
+GatPoly 4.0 um, while the wells around the devices reach closer: the
+pre-driver matrix NWell to x 2.32 um (y 94.8 to 108 um, where the kit's
+cells draw no NWell at the edge) and the PMOS driver's outer pSD to 2.34 um.
+The kit's deck in the ring probe decides every seam. The substrate island fills the height of the kit's
 core-side bands, so the cell continues them only into that keep-out, as
 stubs that end one NWell space short of the island. Each NWell stub carries
 a tie on its supply, taken to a Metal3 rail inside the keep-out (the iovdd
@@ -148,8 +150,8 @@ under all eight orientations, aligned by each corner of the box around those
 layers and, where both cells have one, of the cell boundary. It reports the
 nearest kit cell and the fraction of the three layers' area that differs from
 it (XOR area over union area), and a cell under 0.15 fails as a near copy.
-The kit's own pad variants differ from one another by 0.015 to 0.06 and
-unrelated kit cells by 0.34 or more. The fraction weighs shapes by area, so a
+Run on the kit's I/O GDS itself, the check finds the kit's pad variants
+0.015 to 0.06 apart and unrelated kit cells 0.34 or more. The fraction weighs shapes by area, so a
 copy that drops one large plate (27 % of `sg13g2_IOPadIn`) would pass.
 `tests/test_product.py` runs the check on every built cell.
 
