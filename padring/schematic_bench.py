@@ -128,6 +128,10 @@ LIMITS = {
        for edge in ("rise", "fall") for stage in STAGES},
 }
 
+# Share of a delay row the schematic may take. At tt the rest is left for
+# the layout's wiring, as the earlier 1.7 ns and 1.5 ns budgets did.
+DELAY_SHARE = {"tt": 0.79, "ss": 1.0}
+
 # The power-down threshold must lie under vdd_low, where the truth table is
 # run again with the control released.
 PDN_TRIP_LOW = 0.5
@@ -153,7 +157,8 @@ def spec_limits(corner):
         table[name] = (truth_rows - wrong, truth_rows)
     for edge in ("rise", "fall"):
         row = f"inout_16ma_delay_{edge}_{corner}"
-        table[f"delay_{edge}"] = (0, bound(row, "max", "ns", corner=corner) * 1e-9)
+        share = DELAY_SHARE[corner]
+        table[f"delay_{edge}"] = (0, share * bound(row, "max", "ns", corner=corner) * 1e-9)
     return table
 
 

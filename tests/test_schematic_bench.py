@@ -154,7 +154,15 @@ def test_delay_limits_are_the_specification_rows(corner):
     table = bench.limits(corner)
     for edge in ("rise", "fall"):
         row = spec.bound(f"inout_16ma_delay_{edge}_{corner}", "max", "ns")
-        assert table[f"delay_{edge}"] == (0, pytest.approx(row * 1e-9))
+        share = bench.DELAY_SHARE[corner]
+        assert table[f"delay_{edge}"] == (0, pytest.approx(share * row * 1e-9))
+
+
+def test_tt_delay_limits_keep_the_wiring_budget():
+    """No looser than the 1.7 ns and 1.5 ns the schematic was held to at tt."""
+    table = bench.limits("tt")
+    assert table["delay_rise"][1] <= 1.7e-9
+    assert table["delay_fall"][1] <= 1.5e-9
 
 
 def test_trip_and_powerdown_limits_are_the_specification_rows():

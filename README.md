@@ -74,7 +74,8 @@ by copy, with the schematic benches `benches/predriver_schematic.sp` and
 runs both benches at tt and ss (`python -m padring.schematic_bench` runs them
 alone), with the limits of the specification's rows where a row exists (truth
 table, delay, power-down current, trip points) and the design limits of
-`padring/schematic_bench.py` elsewhere. `tests/test_sizebench.py` runs the
+`padring/schematic_bench.py` elsewhere. At tt the schematic may take only
+79 % of each delay row, leaving the rest for the layout's wiring. `tests/test_sizebench.py` runs the
 finger deck `benches/sizing_finger.sp` at the drawn `[driver]` widths at ss
 and requires each finger to carry its share of the IOL and IOH rows at VOL
 0.4 V and VOH vddio - 0.4 V.
