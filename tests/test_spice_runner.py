@@ -162,6 +162,7 @@ def test_check_rejects_bad_log(name):
     "Error: unknown subckt: xdut pad rhio_inout_16ma",
     "Warning: singular matrix:  check node pad",
     "Warning: Dynamic gmin stepping failed",
+    "Fatal: out of memory",
 ])
 def test_check_rejects_trouble_line(line):
     with pytest.raises(SpiceError, match="ngspice reported"):

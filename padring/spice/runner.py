@@ -114,7 +114,7 @@ def bench_deck(name, setting, values):
 # ---------------------------------------------------------------------------
 
 TROUBLE = re.compile(
-    r"error|warning|failed|too small|aborted|singular|no convergence|"
+    r"error|warning|failed|fatal|too small|aborted|singular|no convergence|"
     r"interrupted|pause requested|condition met|not available|cannot|can't",
     re.IGNORECASE,
 )
