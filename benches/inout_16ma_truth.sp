@@ -1,4 +1,4 @@
-* truth: PU, PD and pad of rhio_inout_16ma through every row of the truth table
+* truth: PU, PD, pad and p2c of rhio_inout_16ma through every row of the truth table
 * ---------------------------------------------------------------------------
 * supplies
 * ---------------------------------------------------------------------------
@@ -23,6 +23,6 @@ set wr_singlescale
 set wr_vecnames
 stop after @step_limit@
 tran @max_step@ @stop@ 0 @max_step@
-wrdata truth.txt v(c2p_en) v(c2p) v(pad) v(xdut.pu_a) v(xdut.pu_b) v(xdut.pd_a) v(xdut.pd_b)
+wrdata truth.txt v(c2p_en) v(c2p) v(pad) v(p2c) v(xdut.pu_a) v(xdut.pu_b) v(xdut.pd_a) v(xdut.pd_b)
 .endc
 .end

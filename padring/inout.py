@@ -187,6 +187,11 @@ def _predriver(canvas, matrix, core, lines, margin):
     channel = matrix.draw(canvas, MATRIX_Y, places, extra)
     channel.draw(canvas)
 
+    # level-shifter outputs named for the power-down bench's initial conditions
+    for net in LEVEL_SHIFTER_NETS:
+        left, right = channel.span(net)
+        canvas.label(net, "Metal1", (left + right) / 2, channel.track_y(net))
+
     # tap strips to the Metal3 rails, clear of the risers
     ntap = matrix.ntap.grown(-0.3, -0.1)
     canvas.wire("iovdd", "Metal2", ntap)
@@ -221,6 +226,8 @@ def _order(canvas, matrix, left, gate_lines, handover):
 
 
 RISER_NETS = ("pu_c", "pu_cb", "pd_c", "pd_cb", "vdd", "pdn_s")
+LEVEL_SHIFTER_NETS = tuple(f"{net}_{copy}" for copy in ("a", "b")
+                           for net in ("pu_ls", "pu_lsb", "pd_ls", "pd_lsb"))
 GAP = 0.30
 RISER_GAP = 0.50
 RISER_PITCH = 0.45

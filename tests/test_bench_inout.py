@@ -7,13 +7,15 @@ import pytest
 
 from padring.bench import inout
 from padring.bench.inout import (
-    C2P_SLEW, COPIES, CYCLES, RAMP_START, ROW_ORDER, ROW_TIME, TOGGLE_DELAY, TOGGLE_SPAN, TRUTH,
-    _pwl, _steps, _transient, delays, held_levels, judged_span, powerdown_currents,
-    reached_levels, reaches, slew_ramp, swing_charges, toggle_bound, trip_points, truth_rows,
+    C2P_SLEW, COPIES, CYCLES, JUDGED, LATCH_STARTS, LEAKAGE_STATES, RAMP_START, ROW_ORDER,
+    ROW_TIME, TOGGLE_DELAY, TOGGLE_SPAN, TRUTH, _pwl, _steps, _transient, cycle_swings, delays,
+    held_levels, judged_span, largest_currents, latch_held, latch_probes, leakage_figures,
+    loopback_rows, powerdown_currents, powerdown_figures, receiver_figures, settled_currents,
+    slew_ramp, swing_charges, swings_every_cycle, toggle_bound, trip_points, truth_rows,
     truth_states,
 )
-from padring.bench.measure import MeasureError, crossings, wrong_rows
-from padring.spice.runner import Setting, render
+from padring.bench.measure import MeasureError, crossings, window, wrong_rows
+from padring.spice.runner import Setting, SpiceError, render
 
 CASES  = Path(__file__).parent / "cases"
 VDD    = 1.2
@@ -127,13 +129,13 @@ def ideal(row, vddio=VDDIO):
     return voltages
 
 
-def truth_table(states):
+def truth_table(states, probes=PROBES):
     """Probe voltages held over each visit, with a 2 ns edge after each row change."""
-    table = {"time": [0.0], **{probe: [states[0][probe]] for probe in PROBES}}
+    table = {"time": [0.0], **{probe: [states[0][probe]] for probe in probes}}
     for index, state in enumerate(states):
         for time in (index * ROW_TIME + 2e-9, (index + 1) * ROW_TIME):
             table["time"].append(time)
-            for probe in PROBES:
+            for probe in probes:
                 table[probe].append(state[probe])
     return table
 
@@ -182,6 +184,83 @@ def test_truth_fails_on_short_table():
 
 
 # ---------------------------------------------------------------------------
+# loopback
+# ---------------------------------------------------------------------------
+def with_p2c(states, vdd=VDD):
+    """States with p2c following Dout where OE is high, and high where OE is low."""
+    for row, state in zip(ROW_ORDER, states):
+        state["v(p2c)"] = row[1] * vdd if row[0] else vdd
+    return states
+
+
+def loopback_table(states):
+    return truth_table(states, PROBES + ["v(p2c)"])
+
+
+def test_loopback_of_ideal_cell():
+    table = loopback_table(with_p2c([ideal(row) for row in ROW_ORDER]))
+    visits = truth_states(table, VDDIO, VDD)
+    assert [state["p2c"] for state in visits[(1, 0)]] == [0, 0]
+    assert [state["p2c"] for state in visits[(1, 1)]] == [1, 1]
+    assert wrong_rows(loopback_rows(visits)) == 0
+
+
+@pytest.mark.parametrize("row", [(1, 0), (1, 1)])
+@pytest.mark.parametrize("visit", [0, 1])
+def test_loopback_finds_one_wrong_visit(row, visit):
+    states = with_p2c([ideal(each) for each in ROW_ORDER])
+    index = [number for number, each in enumerate(ROW_ORDER) if each == row][visit]
+    states[index]["v(p2c)"] = VDD - states[index]["v(p2c)"]
+    visits = truth_states(loopback_table(states), VDDIO, VDD)
+    assert wrong_rows(loopback_rows(visits)) == 1
+
+
+def test_loopback_counts_inverted_p2c_in_both_rows():
+    states = with_p2c([ideal(row) for row in ROW_ORDER])
+    for row, state in zip(ROW_ORDER, states):
+        if row[0]:
+            state["v(p2c)"] = VDD - state["v(p2c)"]
+    visits = truth_states(loopback_table(states), VDDIO, VDD)
+    assert wrong_rows(loopback_rows(visits)) == 2
+
+
+@pytest.mark.parametrize(("fraction", "wrong"), [(0.9 + 1e-6, 0), (0.9 - 1e-6, 1)])
+def test_loopback_level_limit(fraction, wrong):
+    states = with_p2c([ideal(row) for row in ROW_ORDER])
+    states[ROW_ORDER.index((1, 1))]["v(p2c)"] = fraction * VDD
+    visits = truth_states(loopback_table(states), VDDIO, VDD)
+    assert wrong_rows(loopback_rows(visits)) == wrong
+
+
+def test_loopback_ignores_rows_with_oe_low():
+    states = with_p2c([ideal(row) for row in ROW_ORDER])
+    for row, state in zip(ROW_ORDER, states):
+        if not row[0]:
+            state["v(p2c)"] = 0.5 * VDD
+    visits = truth_states(loopback_table(states), VDDIO, VDD)
+    assert wrong_rows(loopback_rows(visits)) == 0
+
+
+def test_loopback_fails_without_p2c():
+    visits = truth_states(truth_table([ideal(row) for row in ROW_ORDER]), VDDIO)
+    with pytest.raises(MeasureError, match="no p2c reading"):
+        loopback_rows(visits)
+
+
+def test_loopback_fails_on_missing_row():
+    visits = truth_states(loopback_table(with_p2c([ideal(row) for row in ROW_ORDER])), VDDIO, VDD)
+    del visits[(1, 1)]
+    with pytest.raises(MeasureError, match="OE=1 Dout=1 was never visited"):
+        loopback_rows(visits)
+
+
+def test_p2c_needs_vdd():
+    table = loopback_table(with_p2c([ideal(row) for row in ROW_ORDER]))
+    with pytest.raises(MeasureError, match="no vdd"):
+        truth_states(table, VDDIO)
+
+
+# ---------------------------------------------------------------------------
 # power-down currents
 # ---------------------------------------------------------------------------
 TIMES = [0.0, RAMP_START - 1e-9, RAMP_START, 6e-6, 11e-6, 31e-6]
@@ -215,34 +294,101 @@ def test_powerdown_ignores_time_before_ramp():
 # ---------------------------------------------------------------------------
 # toggle and swing
 # ---------------------------------------------------------------------------
-@pytest.mark.parametrize(("low", "high", "result"), [
-    (0.1 * VDDIO,        0.9 * VDDIO,        True),
-    (0.1 * VDDIO + 1e-9, 0.9 * VDDIO,        False),
-    (0.1 * VDDIO,        0.9 * VDDIO - 1e-9, False),
-    (0.0,                VDDIO,              True),
+# A pad following c2p: up through 90 % at a quarter period after each c2p rise
+# and down through 10 % a quarter period after each fall, with levels as given.
+def pad_wave(highs, lows, period=PERIOD, vddio=VDDIO):
+    points = [(0.0, lows[0] * vddio)]
+    for cycle in range(CYCLES):
+        rise = TOGGLE_DELAY + cycle * period
+        points += [(rise + period / 8, lows[cycle] * vddio),
+                   (rise + 3 * period / 8, highs[cycle] * vddio),
+                   (rise + 5 * period / 8, highs[cycle] * vddio),
+                   (rise + 7 * period / 8, lows[cycle + 1] * vddio)]
+    points.append((TOGGLE_DELAY + (CYCLES + 0.25) * period, lows[-1] * vddio))
+    return sampled(**{"v(pad)": points})
+
+
+def test_full_swing_passes_every_cycle():
+    counts = cycle_swings(pad_wave([1.0] * CYCLES, [0.0] * (CYCLES + 1)), PERIOD, VDDIO)
+    assert counts == [(1, 1)] * JUDGED
+    assert swings_every_cycle(counts)
+
+
+# one full swing in three cycles: the pooled minimum and maximum of the
+# judged cycles still span 0 V to vddio
+def test_half_rate_pad_fails():
+    highs = [0.5, 0.5, 1.0, 0.5, 0.5]
+    lows = [0.0, 0.5, 0.5, 0.5, 0.0, 0.5]
+    table = pad_wave(highs, lows)
+    judged = window(table["time"], table["v(pad)"], *judged_span(PERIOD))
+    assert (min(judged), max(judged)) == pytest.approx((0.0, VDDIO))
+    assert not swings_every_cycle(cycle_swings(table, PERIOD, VDDIO))
+
+
+@pytest.mark.parametrize(("cycle", "high", "result"), [
+    (2, 0.9 + 1e-6, True),
+    (2, 0.9 - 1e-6, False),
+    (4, 0.9 - 1e-6, False),
 ])
-def test_reaches_limits(low, high, result):
-    assert reaches(low, high, VDDIO) is result
+def test_high_level_limit(cycle, high, result):
+    highs = [1.0] * CYCLES
+    highs[cycle] = high
+    counts = cycle_swings(pad_wave(highs, [0.0] * (CYCLES + 1)), PERIOD, VDDIO)
+    assert swings_every_cycle(counts) is result
 
 
-def reach_table(pads):
-    """Pad values at the judged span's ends, inside it and just ahead of it."""
+@pytest.mark.parametrize(("cycle", "low", "result"), [
+    (3, 0.1 - 1e-6, True),
+    (3, 0.1 + 1e-6, False),
+    (5, 0.1 + 1e-6, False),
+])
+def test_low_level_limit(cycle, low, result):
+    lows = [0.0] * (CYCLES + 1)
+    lows[cycle] = low
+    counts = cycle_swings(pad_wave([1.0] * CYCLES, lows), PERIOD, VDDIO)
+    assert swings_every_cycle(counts) is result
+
+
+def test_unjudged_cycles_do_not_count():
+    highs = [0.5, 0.5, 1.0, 1.0, 1.0]
+    lows = [0.5, 0.5, 0.0, 0.0, 0.0, 0.0]
+    counts = cycle_swings(pad_wave(highs, lows), PERIOD, VDDIO)
+    assert counts == [(1, 1)] * JUDGED
+
+
+def test_crossing_on_cycle_boundary_counts_once():
     start, stop = judged_span(PERIOD)
-    times = [0.0, start - 1e-12, start, start + PERIOD, stop - PERIOD, stop]
-    return {"time": times, "v(pad)": pads}
+    time = [0.0, start - PERIOD / 4, start + PERIOD, start + PERIOD * 1.25, stop + PERIOD / 4]
+    pad = [0.0, 0.0, 0.9 * VDDIO, VDDIO, VDDIO]
+    counts = cycle_swings({"time": time, "v(pad)": pad}, PERIOD, VDDIO)
+    assert [up for up, _ in counts] == [0, 1, 0]
 
 
-@pytest.mark.parametrize("pads", [
-    [1.6, 1.6, 0.2, 0.1, 3.1, 3.2],
-    [1.6, 1.6, 3.2, 3.1, 0.1, 0.2],
-])
-def test_reached_levels_both_orders(pads):
-    assert reached_levels(reach_table(pads), PERIOD) == (0.1, 3.2)
+def test_ringing_pad_fails():
+    table = pad_wave([1.0] * CYCLES, [0.0] * (CYCLES + 1))
+    start, _ = judged_span(PERIOD)
+    time, pad = table["time"], table["v(pad)"]
+    dip = start + PERIOD * 0.55
+    index = next(number for number, point in enumerate(time) if point > dip)
+    time.insert(index, dip)
+    pad.insert(index, 0.8 * VDDIO)
+    counts = cycle_swings({"time": time, "v(pad)": pad}, PERIOD, VDDIO)
+    assert counts[0] == (2, 1)
+    assert not swings_every_cycle(counts)
 
 
-def test_reached_levels_ignore_early_cycles():
-    table = reach_table([-0.5, 4.0, 0.3, 0.3, 3.0, 3.0])
-    assert reached_levels(table, PERIOD) == (0.3, 3.0)
+def test_cycle_swings_fail_on_short_table():
+    table = pad_wave([1.0] * CYCLES, [0.0] * (CYCLES + 1))
+    _, stop = judged_span(PERIOD)
+    keep = [number for number, point in enumerate(table["time"]) if point < stop - PERIOD / 2]
+    short = {name: [values[number] for number in keep] for name, values in table.items()}
+    with pytest.raises(MeasureError, match="not the judged cycles"):
+        cycle_swings(short, PERIOD, VDDIO)
+
+
+def test_swings_fail_on_wrong_cycle_count():
+    with pytest.raises(MeasureError, match="2 cycles"):
+        swings_every_cycle([(1, 1), (1, 1)])
 
 
 def toggle_table(lows, highs, vdd=VDD):
@@ -401,3 +547,135 @@ def test_trip_points_both_orders(rise, fall):
 def test_trip_points_fail_on_bad_sweep(p2c, message):
     with pytest.raises(MeasureError, match=message):
         trip_points(receiver_table(p2c), VDD)
+
+
+@pytest.mark.parametrize(("rise", "fall"), [(1.8, 1.4), (1.4, 1.8)])
+def test_hysteresis_is_rise_less_fall(rise, fall):
+    figures = receiver_figures(receiver_table(switching(rise, fall)), VDD)
+    assert figures["hysteresis_v"] == pytest.approx(rise - fall)
+
+
+@pytest.mark.parametrize("hysteresis", [0.3 - 1e-4, 0.3 + 1e-4])
+def test_hysteresis_near_its_row(hysteresis):
+    figures = receiver_figures(receiver_table(switching(1.5 + hysteresis, 1.5)), VDD)
+    assert figures["hysteresis_v"] == pytest.approx(hysteresis, abs=1e-6)
+
+
+def test_hysteresis_fails_without_p2c_edge():
+    with pytest.raises(MeasureError, match="rose 0 and fell 0"):
+        receiver_figures(receiver_table([(0.0, 0.0), (2 * SWEEP, 0.0)]), VDD)
+
+
+# ---------------------------------------------------------------------------
+# settled power-down currents
+# ---------------------------------------------------------------------------
+def ramp_currents(low=1e-11, high=2e-11):
+    return {"i_low_peak": 3e-6, "i_high_peak": 1e-6, "i_low_static": low, "i_high_static": high}
+
+
+def test_unsafe_start_asks_for_driver_on():
+    levels = dict(zip(("pu_ls", "pu_lsb", "pd_ls", "pd_lsb"), LATCH_STARTS["unsafe"]))
+    assert levels["pu_lsb"] == 1 and levels["pu_ls"] == 0
+    assert levels["pd_lsb"] == 0 and levels["pd_ls"] == 1
+    assert LATCH_STARTS["safe"] == tuple(1 - share for share in LATCH_STARTS["unsafe"])
+
+
+@pytest.mark.parametrize(("unsafe", "safe"), [(5e-6, 2e-6), (2e-6, 5e-6)])
+def test_static_takes_largest_settled_run(unsafe, safe):
+    runs = {"unsafe": {"i_low": 1e-12, "i_high": unsafe},
+            "safe": {"i_low": safe, "i_high": 1e-12}}
+    figures = powerdown_figures(ramp_currents(), runs)
+    assert figures["static_ua"] == pytest.approx(5.0)
+    assert figures["pad_ua"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize(("low", "high"), [(4e-6, 1e-6), (1e-6, 4e-6)])
+def test_static_counts_ramp_end(low, high):
+    runs = {start: {"i_low": 1e-12, "i_high": 1e-12} for start in LATCH_STARTS}
+    figures = powerdown_figures(ramp_currents(low, high), runs)
+    assert figures["static_ua"] == pytest.approx(4.0)
+
+
+def test_static_leaves_out_ramp_peak():
+    runs = {start: {"i_low": 1e-12, "i_high": 1e-12} for start in LATCH_STARTS}
+    figures = powerdown_figures(ramp_currents(), runs)
+    assert figures["static_ua"] == pytest.approx(2e-5)
+    assert figures["pad_ua"] == pytest.approx(3.0)
+
+
+def test_static_fails_without_a_start():
+    with pytest.raises(MeasureError, match="safe latch start"):
+        powerdown_figures(ramp_currents(), {"unsafe": {"i_low": 0.0, "i_high": 0.0}})
+
+
+def test_settled_currents_take_magnitude_at_end():
+    table = {"time": [0.0, 1e-6, 2e-6], "i_low": [5e-6, 1e-6, -3e-9], "i_high": [0, 0, 2e-9]}
+    assert settled_currents(table) == pytest.approx({"i_low": 3e-9, "i_high": 2e-9})
+
+
+def latch_table(levels, vddio=VDDIO):
+    return {probe: [levels[net] * vddio, levels[net] * vddio]
+            for probe, net in latch_probes().items()}
+
+
+def test_latch_probes_cover_both_copies_and_cells():
+    probes = latch_probes()
+    assert len(probes) == 16
+    assert probes["v(xhigh.pd_lsb_b)"] == "pd_lsb"
+
+
+@pytest.mark.parametrize(("offset", "held"), [(0.05 * VDDIO - 1e-6, True),
+                                              (0.05 * VDDIO + 1e-6, False)])
+def test_latch_held_limit(offset, held):
+    shares = dict(zip(("pu_ls", "pu_lsb", "pd_ls", "pd_lsb"), LATCH_STARTS["unsafe"]))
+    levels = {net: share * VDDIO for net, share in shares.items()}
+    table = latch_table(shares)
+    table["v(xlow.pd_lsb_a)"][0] += offset
+    if held:
+        latch_held(table, levels, VDDIO)
+    else:
+        with pytest.raises(MeasureError, match="pd_lsb_a"):
+            latch_held(table, levels, VDDIO)
+
+
+# ---------------------------------------------------------------------------
+# leakage
+# ---------------------------------------------------------------------------
+def state_currents(vdd=1e-9, iovdd=1e-6):
+    return {f"{state}_{supply}": (vdd if supply == "vdd" else iovdd)
+            for state in LEAKAGE_STATES for supply in ("vdd", "iovdd")}
+
+
+@pytest.mark.parametrize(("first", "second"), [("on_d1", "off_p1_d0"), ("off_p1_d0", "on_d1")])
+def test_leakage_takes_largest_state(first, second):
+    currents = state_currents()
+    currents[f"{first}_vdd"] = 3e-6
+    currents[f"{second}_vdd"] = 2e-6
+    currents[f"{second}_iovdd"] = -8e-6
+    figures = largest_currents(currents)
+    assert figures["vdd"] == (pytest.approx(3e-6), first)
+    assert figures["iovdd"] == (pytest.approx(8e-6), second)
+
+
+def test_leakage_fails_on_missing_state():
+    currents = state_currents()
+    del currents["off_p0_d1_iovdd"]
+    with pytest.raises(MeasureError, match="off_p0_d1_iovdd"):
+        largest_currents(currents)
+
+
+@pytest.mark.parametrize("output", [
+    "on_d0_vdd = 1e-9\non_d0_iovdd = oops\n",
+    "on_d0_vdd = 1e-9\n",
+])
+def test_leakage_output_garbled_or_short(output):
+    with pytest.raises(SpiceError):
+        leakage_figures(output)
+
+
+def test_leakage_figures_from_output():
+    lines = [f"{name} = {value!r}" for name, value in state_currents().items()]
+    lines[3] = "on_d1_iovdd = -2.5e-06"
+    figures = leakage_figures("\n".join(lines))
+    assert figures["iovdd_ua"] == pytest.approx(2.5)
+    assert figures["vdd_ua"] == pytest.approx(1e-3)

@@ -17,6 +17,7 @@ ROW_TIME      = 150e-9     # s a truth row is held; the 10 kOhm pull settles in 
 RAMP_START    = 1e-6       # s, iovdd ramp of the power-down bench
 RAMP_TIME     = 10e-6
 RAMP_HOLD     = 2e-6
+SETTLE_TIME   = 2e-6       # s, settled power-down runs from a set latch state
 DELAY_HOLD    = 10e-9      # s each c2p level is held in the delay bench
 CAP_RAMP      = 10e-9      # s, pad ramp of the capacitance bench
 CAP_SETTLE    = 15e-9      # s after each ramp, for the receiver's rppd tail
@@ -31,6 +32,12 @@ POINTS        = 400        # time steps a toggle period
 # A transient may take this many times its fewest steps (stop over the
 # largest step) before it counts as stalled and fails.
 STEP_FACTOR   = 20
+
+# level-shifter outputs set at the start of a settled power-down run, as
+# fractions of vddio; the unsafe start asks for PU low and PD high in both copies
+LATCH_NETS    = ("pu_ls", "pu_lsb", "pd_ls", "pd_lsb")
+LATCH_STARTS  = {"unsafe": (0, 1, 1, 0), "safe": (1, 0, 0, 1)}
+LATCH_CELLS   = ("xlow", "xhigh")
 
 # rows of the pre-driver truth table: (OE, Dout) -> (PU, PD, pad)
 TRUTH = {
@@ -89,8 +96,13 @@ def _steps(levels, hold, edge):
 # truth
 # ---------------------------------------------------------------------------
 
-def truth_states(table, vddio, row_time=ROW_TIME, order=ROW_ORDER):
-    """Probe states at the end of each visit of each row, keyed by row."""
+def truth_states(table, vddio, vdd=None, row_time=ROW_TIME, order=ROW_ORDER):
+    """Probe states at the end of each visit of each row, keyed by row.
+
+    p2c is read on the vdd domain where the table holds it and vdd is given.
+    """
+    if "v(p2c)" in table and vdd is None:
+        raise MeasureError("p2c was probed but no vdd was given to read it")
     time = table["time"]
     visits = {}
     for index, row in enumerate(order):
@@ -101,6 +113,8 @@ def truth_states(table, vddio, row_time=ROW_TIME, order=ROW_ORDER):
         else:
             pad_state = level(pad, vddio)
         state = {"pad": pad_state}
+        if "v(p2c)" in table:
+            state["p2c"] = level(value_at(time, table["v(p2c)"], sample), vdd)
         for copy in COPIES:
             for line in ("pu", "pd"):
                 state[f"{line}_{copy}"] = level(
@@ -125,6 +139,24 @@ def truth_rows(visits):
     return rows
 
 
+def loopback_rows(visits):
+    """One judged row a truth-table row with OE high: p2c must read back Dout."""
+    rows = []
+    for row in sorted(TRUTH):
+        oe, dout = row
+        if not oe:
+            continue
+        if row not in visits:
+            raise MeasureError(f"row OE={oe} Dout={dout} was never visited")
+        judged = {}
+        for number, state in enumerate(visits[row]):
+            if "p2c" not in state:
+                raise MeasureError(f"row OE={oe} Dout={dout} has no p2c reading")
+            judged[f"p2c/{number}"] = (dout, state["p2c"])
+        rows.append(judged)
+    return rows
+
+
 def truth(setting):
     oe = [row[0] * setting.vdd for row in ROW_ORDER]
     dout = [row[1] * setting.vdd for row in ROW_ORDER]
@@ -134,13 +166,15 @@ def truth(setting):
               "mid": setting.vddio / 2}
     folder = _folder(setting, "truth")
     run(bench_deck("inout_16ma_truth", setting, values), folder, "truth")
-    probes = ["v(pad)"] + [f"v(xdut.{line}_{copy})" for copy in COPIES for line in ("pu", "pd")]
+    probes = ["v(pad)", "v(p2c)"] + [f"v(xdut.{line}_{copy})" for copy in COPIES
+                                     for line in ("pu", "pd")]
     table = read_table(folder / "truth.txt", probes)
-    visits = truth_states(table, setting.vddio)
+    visits = truth_states(table, setting.vddio, setting.vdd)
     for row, states in visits.items():
         for state in states:
             print(f"# OE {row[0]} Dout {row[1]}: " + " ".join(f"{k} {v}" for k, v in state.items()))
-    return {"wrong_rows": wrong_rows(truth_rows(visits))}
+    return {"wrong_rows": wrong_rows(truth_rows(visits)),
+            "loopback_wrong_rows": wrong_rows(loopback_rows(visits))}
 
 
 # ---------------------------------------------------------------------------
@@ -158,6 +192,37 @@ def powerdown_currents(table):
     return figures
 
 
+def latch_probes():
+    """Probe of every level-shifter output of both cells, with its net."""
+    return {f"v({cell}.{net}_{copy})": net for cell in LATCH_CELLS for copy in COPIES
+            for net in LATCH_NETS}
+
+
+def latch_held(table, levels, vddio):
+    """Fail unless every level-shifter output starts within 5 % of vddio of its set level."""
+    for probe, net in latch_probes().items():
+        start = table[probe][0]
+        if abs(start - levels[net]) > 0.05 * vddio:
+            raise MeasureError(f"{probe} starts at {start:.3f} V, not at its set "
+                               f"{levels[net]:.3f} V")
+
+
+def settled_currents(table):
+    """Pad currents at the end of a settled run, in A."""
+    return {name: abs(table[name][-1]) for name in ("i_low", "i_high")}
+
+
+def powerdown_settled(setting, start):
+    levels = {net: share * setting.vddio for net, share in zip(LATCH_NETS, LATCH_STARTS[start])}
+    values = {**_transient(setting, SETTLE_TIME, 2e-9), **levels}
+    del values["vdd"]
+    folder = _folder(setting, f"powerdown_{start}")
+    run(bench_deck("inout_16ma_powerdown_settled", setting, values), folder, "settled")
+    table = read_table(folder / "settled.txt", ["i_low", "i_high"] + list(latch_probes()))
+    latch_held(table, levels, setting.vddio)
+    return settled_currents(table)
+
+
 def powerdown(setting):
     values = {**_transient(setting, RAMP_START + RAMP_TIME + RAMP_HOLD, 1e-9),
               "ramp_start": RAMP_START, "ramp_end": RAMP_START + RAMP_TIME}
@@ -167,9 +232,27 @@ def powerdown(setting):
     table = read_table(folder / "powerdown.txt", ("v(iovdd)", "i_low", "i_high"))
     if abs(table["v(iovdd)"][-1] - setting.vddio) > 1e-3:
         raise MeasureError("iovdd did not reach vddio")
-    currents = powerdown_currents(table)
+    runs = {start: powerdown_settled(setting, start) for start in LATCH_STARTS}
+    return powerdown_figures(powerdown_currents(table), runs)
+
+
+def powerdown_figures(ramp, runs):
+    """Figures in uA from the ramp's currents and the settled runs of each latch start.
+
+    The settled figure is the largest of the ramp's end and every settled run;
+    the pad figure is the largest current of all.
+    """
+    currents = dict(ramp)
+    settled = [ramp["i_low_static"], ramp["i_high_static"]]
+    for start in LATCH_STARTS:
+        if start not in runs:
+            raise MeasureError(f"no settled run from the {start} latch start")
+        for name in ("i_low", "i_high"):
+            currents[f"{name}_{start}"] = runs[start][name]
+            settled.append(runs[start][name])
     figures = {f"{name}_ua": value * 1e6 for name, value in currents.items()}
     figures["pad_ua"] = max(currents.values()) * 1e6
+    figures["static_ua"] = max(settled) * 1e6
     return figures
 
 
@@ -197,10 +280,26 @@ def judged_span(period):
     return TOGGLE_DELAY + (CYCLES - JUDGED) * period, TOGGLE_DELAY + CYCLES * period
 
 
-def reached_levels(table, period):
-    """Lowest and highest pad voltage over the judged cycles."""
-    pad = window(table["time"], table["v(pad)"], *judged_span(period))
-    return min(pad), max(pad)
+def cycle_swings(table, period, vddio):
+    """Pad crossings of 90 % of vddio rising and 10 % falling in each judged cycle.
+
+    Each cycle is one period from its c2p rise, and a crossing on the boundary
+    counts in the later cycle, so that every crossing counts once.
+    """
+    time, pad = table["time"], table["v(pad)"]
+    start, stop = judged_span(period)
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the table spans {time[0]:.4g} to {time[-1]:.4g} s, "
+                           f"not the judged cycles {start:.4g} to {stop:.4g} s")
+    ups = crossings(time, pad, 0.9 * vddio, 1)
+    downs = crossings(time, pad, 0.1 * vddio, -1)
+    counts = []
+    for cycle in range(JUDGED):
+        begin = start + cycle * period
+        end = begin + period
+        counts.append((sum(begin <= point < end for point in ups),
+                       sum(begin <= point < end for point in downs)))
+    return counts
 
 
 def held_levels(table, period, vdd):
@@ -232,8 +331,11 @@ def toggle_run(setting, frequency, name):
     return read_table(folder / "toggle.txt", ("v(c2p)", "v(pad)"))
 
 
-def reaches(low, high, vddio):
-    return low <= 0.1 * vddio and high >= 0.9 * vddio
+def swings_every_cycle(counts):
+    """True when each judged cycle rises through 90 % and falls through 10 % once."""
+    if len(counts) != JUDGED:
+        raise MeasureError(f"{len(counts)} cycles counted, not {JUDGED}")
+    return all(count == (1, 1) for count in counts)
 
 
 def swing(setting):
@@ -247,10 +349,11 @@ def toggle(setting):
 
     def passes(frequency):
         table = toggle_run(setting, frequency, f"toggle_{len(tried):02d}")
-        low, high = reached_levels(table, 1.0 / frequency)
+        counts = cycle_swings(table, 1.0 / frequency, setting.vddio)
         tried.append(frequency)
-        print(f"# {frequency / 1e6:9.3f} MHz: pad {low:.3f} V to {high:.3f} V")
-        return reaches(low, high, setting.vddio)
+        print(f"# {frequency / 1e6:9.3f} MHz: rising through 90 % / falling through 10 % "
+              "in each judged cycle " + " ".join(f"{up}/{down}" for up, down in counts))
+        return swings_every_cycle(counts)
 
     rate = highest_passing(passes, *TOGGLE_SPAN, TOGGLE_STEPS)
     return {"rate_mhz": rate / 1e6}
@@ -338,8 +441,55 @@ def receiver(setting):
     folder = _folder(setting, "receiver")
     run(bench_deck("inout_16ma_receiver", setting, values), folder, "receiver")
     table = read_table(folder / "receiver.txt", ("v(pad)", "v(p2c)"))
-    rise, fall = trip_points(table, setting.vdd)
-    return {"trip_rise_v": rise, "trip_fall_v": fall}
+    return receiver_figures(table, setting.vdd)
+
+
+def receiver_figures(table, vdd):
+    """Trip points and hysteresis, the rising less the falling trip point."""
+    rise, fall = trip_points(table, vdd)
+    return {"trip_rise_v": rise, "trip_fall_v": fall, "hysteresis_v": rise - fall}
+
+
+# ---------------------------------------------------------------------------
+# leakage
+# ---------------------------------------------------------------------------
+
+# DC states: driving cell with Dout low and high, disabled cell with the pad
+# at 0 V (p0) and at vddio (p1) and Dout low and high
+LEAKAGE_STATES = ("on_d0", "on_d1", "off_p0_d0", "off_p0_d1", "off_p1_d0", "off_p1_d1")
+SUPPLIES = ("vdd", "iovdd")
+
+
+def largest_currents(currents):
+    """Largest magnitude of each supply's current over the states, with its state."""
+    missing = [f"{state}_{supply}" for state in LEAKAGE_STATES for supply in SUPPLIES
+               if f"{state}_{supply}" not in currents]
+    if missing:
+        raise MeasureError("no current for " + ", ".join(missing))
+    figures = {}
+    for supply in SUPPLIES:
+        named = [(abs(currents[f"{state}_{supply}"]), state) for state in LEAKAGE_STATES]
+        value, state = max(named)
+        figures[supply] = (value, state)
+    return figures
+
+
+def leakage(setting):
+    values = {"vdd": setting.vdd, "vddio": setting.vddio}
+    output = run(bench_deck("inout_16ma_leakage", setting, values),
+                 _folder(setting, "leakage"), "leakage")
+    return leakage_figures(output)
+
+
+def leakage_figures(output):
+    """Figures in uA from the deck's printed currents: every state and each largest."""
+    names = [f"{state}_{supply}" for state in LEAKAGE_STATES for supply in SUPPLIES]
+    currents = printed(output, names)
+    figures = {f"{name}_ua": value * 1e6 for name, value in currents.items()}
+    for supply, (value, state) in largest_currents(currents).items():
+        print(f"# largest {supply} current in state {state}")
+        figures[f"{supply}_ua"] = value * 1e6
+    return figures
 
 
 BENCHES = {
@@ -351,4 +501,5 @@ BENCHES = {
     "inout_16ma_delay": delay,
     "inout_16ma_padcap": padcap,
     "inout_16ma_receiver": receiver,
+    "inout_16ma_leakage": leakage,
 }
