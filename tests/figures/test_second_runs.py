@@ -4,8 +4,9 @@
 
 import pytest
 
-from padring.bench.inout import VOUT_DROP, slew_ramp
-from padring.bench.measure import crossings, first_crossing, read_table
+from padring.bench.inout import LATCH_NETS, LATCH_STARTS, VOUT_DROP, slew_ramp
+from padring.bench.measure import crossings, first_crossing, read_table, value_at
+from padring.spice.runner import printed
 
 from .conftest import devices
 
@@ -90,6 +91,9 @@ def test_trip_points_against_dc_transfer(bench_run, corner, tmp_path):
           f" DC {found['up']:.3f} / {found['down']:.3f} V")
     assert bench.figure("trip_rise_v") == pytest.approx(found["up"], abs=0.03)
     assert bench.figure("trip_fall_v") == pytest.approx(found["down"], abs=0.03)
+    print(f"{corner}: hysteresis {bench.figure('hysteresis_v'):.3f} V, "
+          f"DC {found['up'] - found['down']:.3f} V")
+    assert bench.figure("hysteresis_v") == pytest.approx(found["up"] - found["down"], abs=0.05)
 
 
 # ---------------------------------------------------------------------------
@@ -167,3 +171,156 @@ def test_delay_against_single_edges(bench_run, corner, tmp_path):
           f"single edges {rise:.3f} / {fall:.3f} ns")
     assert bench.figure("rise_ns") == pytest.approx(rise, rel=0.02)
     assert bench.figure("fall_ns") == pytest.approx(fall, rel=0.02)
+
+
+# ---------------------------------------------------------------------------
+# loopback: p2c read in a transient of its own
+# ---------------------------------------------------------------------------
+
+LOOPBACK = """Vvdd   vdd   0 {vdd}
+Vvss   vss   0 0
+Viovdd iovdd 0 {vddio}
+Viovss iovss 0 0
+Ven    c2p_en 0 {vdd}
+Vdout  c2p    0 pwl({dout})
+Cpad   pad    0 5p
+Cp2c   p2c    0 10f
+Xdut c2p c2p_en iovdd iovss p2c pad vdd vss rhio_inout_16ma
+.control
+set wr_singlescale
+set wr_vecnames
+stop after 40000
+tran 0.1n {stop} 0 0.1n
+wrdata loopback.txt v(c2p) v(p2c)
+.endc
+.end
+"""
+LOOPBACK_LEVELS = (1, 0, 1, 0)
+LOOPBACK_HOLD = 100e-9
+
+
+# OE stays high while Dout changes every 100 ns into 5 pF, another load and
+# order than the truth bench's, and p2c is read 1 ns before each change
+def test_loopback_against_own_transient(bench_run, corner, tmp_path):
+    bench = bench_run("inout_16ma_truth", corner)
+    points = [(0.0, 0.0)]
+    for index, high in enumerate(LOOPBACK_LEVELS):
+        start = (index + 1) * LOOPBACK_HOLD
+        points += [(start, points[-1][1]), (start + slew_ramp(), high * bench.vdd)]
+    stop = (len(LOOPBACK_LEVELS) + 1) * LOOPBACK_HOLD
+    dout = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    bench.simulate(LOOPBACK.format(vdd=bench.vdd, vddio=bench.vddio, dout=dout, stop=stop),
+                   tmp_path, "loopback")
+    table = read_table(tmp_path / "loopback.txt", ("v(c2p)", "v(p2c)"))
+    wrong = []
+    for index, high in enumerate((0,) + LOOPBACK_LEVELS):
+        sample = (index + 1) * LOOPBACK_HOLD - 1e-9
+        p2c = value_at(table["time"], table["v(p2c)"], sample)
+        expected = high * bench.vdd
+        if abs(p2c - expected) > 0.1 * bench.vdd:
+            wrong.append((index, high, p2c))
+    # a row is a Dout level, wrong when any of its holds is
+    rows = {high for _, high, _ in wrong}
+    print(f"{corner}: loopback bench {bench.figure('loopback_wrong_rows'):.0f} wrong rows, "
+          f"own transient {len(rows)} (wrong holds {wrong})")
+    assert bench.figure("loopback_wrong_rows") == len(rows)
+
+
+# ---------------------------------------------------------------------------
+# leakage: supply currents settled after a power-up transient
+# ---------------------------------------------------------------------------
+
+POWER_UP = """Vvdd   vdd   0 pwl(0 0 {ramp} {vdd})
+Vvss   vss   0 0
+Viovdd iovdd 0 pwl(0 0 {ramp} {vddio})
+Viovss iovss 0 0
+Ven    c2p_en 0 pwl(0 0 {ramp} {oe})
+Vdout  c2p    0 pwl(0 0 {ramp} {dout})
+{pad}
+Xdut c2p c2p_en iovdd iovss p2c pad vdd vss rhio_inout_16ma
+.options method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+stop after 20000
+tran 5n {stop} 0 5n
+let i_vdd = -i(vvdd)
+let i_iovdd = -i(viovdd)
+wrdata settled.txt i_vdd i_iovdd
+.endc
+.end
+"""
+POWER_UP_RAMP = 100e-9
+POWER_UP_STOP = 20e-6
+
+
+def power_up_deck(state, vdd, vddio):
+    """A power-up deck of one leakage state: on_dD, or off_pP_dD with the pad held."""
+    words = state.split("_")
+    oe = words[0] == "on"
+    dout = int(words[-1][1])
+    if oe:
+        pad = "* pad unloaded"
+    else:
+        pad = f"Vpad pad 0 pwl(0 0 {POWER_UP_RAMP} {int(words[1][1]) * vddio})"
+    return POWER_UP.format(ramp=POWER_UP_RAMP, vdd=vdd, vddio=vddio, oe=oe * vdd,
+                           dout=dout * vdd, pad=pad, stop=POWER_UP_STOP)
+
+
+# The operating points of the bench start from nothing; here every supply and
+# input ramps up from 0 V and the currents are read 20 us later. The largest
+# state of each supply is run again.
+@pytest.mark.parametrize("supply", ["vdd", "iovdd"])
+def test_leakage_against_power_up(bench_run, corner, tmp_path, supply):
+    bench = bench_run("inout_16ma_leakage", corner)
+    states = {name[:-len(f"_{supply}_ua")]: value for name, value in bench.figures.items()
+              if name.endswith(f"_{supply}_ua") and name != f"{supply}_ua"}
+    assert len(states) == 6
+    state = max(states, key=lambda name: abs(states[name]))
+    bench.simulate(power_up_deck(state, bench.vdd, bench.vddio), tmp_path, "power_up")
+    table = read_table(tmp_path / "settled.txt", ("i_vdd", "i_iovdd"))
+    settled = abs(table[f"i_{supply}"][-1]) * 1e6
+    print(f"{corner}: {supply} leakage {bench.figure(f'{supply}_ua'):.6g} uA in state {state}, "
+          f"after power-up {settled:.6g} uA")
+    assert bench.figure(f"{supply}_ua") == pytest.approx(settled, rel=0.10)
+
+
+# ---------------------------------------------------------------------------
+# settled power-down current: operating point from the unsafe latch state
+# ---------------------------------------------------------------------------
+
+POWERED_DOWN = """Vvdd   vdd   0 0
+Vvss   vss   0 0
+Viovdd iovdd 0 {vddio}
+Viovss iovss 0 0
+Vlow   pad_low  0 0
+Vhigh  pad_high 0 {vddio}
+Xlow  vss vss iovdd iovss p2c_low  pad_low  vdd vss rhio_inout_16ma
+Xhigh vss vss iovdd iovss p2c_high pad_high vdd vss rhio_inout_16ma
+{nodeset}
+.control
+op
+let i_low = abs(i(vlow))
+let i_high = abs(i(vhigh))
+print i_low i_high
+.endc
+.end
+"""
+
+
+# The bench holds the level-shifter outputs for its operating point and lets
+# them go in a transient; here the operating point alone is solved from a
+# nodeset, which only starts the solver there.
+def test_settled_powerdown_against_operating_point(bench_run, corner, tmp_path):
+    bench = bench_run("inout_16ma_powerdown", corner)
+    shares = dict(zip(LATCH_NETS, LATCH_STARTS["unsafe"]))
+    nodes = [f"v(x{cell}.{net}_{copy})={shares[net] * bench.vddio}"
+             for cell in ("low", "high") for copy in ("a", "b") for net in LATCH_NETS]
+    deck = POWERED_DOWN.format(vddio=bench.vddio, nodeset=".nodeset " + " ".join(nodes))
+    output = bench.simulate(deck, tmp_path, "powered_down")
+    found = printed(output, ("i_low", "i_high"))
+    for name in ("i_low", "i_high"):
+        figure = bench.figure(f"{name}_unsafe_ua")
+        print(f"{corner}: {name} settled from the unsafe start {figure:.6g} uA, "
+              f"operating point {found[name] * 1e6:.6g} uA")
+        assert figure == pytest.approx(found[name] * 1e6, rel=0.10)
