@@ -974,3 +974,141 @@ The table below gives each finding with its planned fix and its cover.
        the pairs at ss only, and leaves the 10 pC range to a run outside CI
        (architecture, section 5).
      - None yet. The upset study, build-order step 5, not built yet.
+
+
+7 Findings of the bench repair
+==============================
+
+Two readings of the benches of build-order step 2 and a seeded draw of 40
+faults on the extracted ``rhio_inout_16ma`` (each fault one changed device
+or net, run through the eight benches at tt and judged as the sign-off
+judges them) found M1 to M5. The draw's figures and seed are its own and
+its decks are not kept in the project. The specification gained five rows
+for them (``inout_16ma_hysteresis``, ``inout_16ma_loopback``,
+``inout_16ma_powerdown_static``, ``inout_16ma_leakage_vdd`` and
+``inout_16ma_leakage_iovdd``). M6 came up while the leakage bench was
+built. M7 to M9 are faults of the same draw that no bench of the repair can
+see, and they stand in ``signoff/pending`` under ``library:draw``.
+
+The table below gives each finding with its fix and its cover.
+
+.. list-table:: Findings of the bench repair
+   :header-rows: 1
+   :widths: 5 35 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - M1
+     - The toggle bench took one minimum and one maximum over the three
+       judged cycles together, so a pad that follows only one ``c2p``
+       pulse in three passed (0.0 V to 3.3 V on a half-rate pad at
+       275 MHz). A unit test held the pooled reading in place.
+     - medium
+     - Each judged cycle, one period from its ``c2p`` rise, must hold
+       exactly one rise through 90 % of vddio and one fall through 10 %.
+       The toggle rates of the current build are unchanged (275.1 MHz at
+       tt, 169.2 MHz at ss).
+     - ``tests/test_bench_inout.py``, where a half-rate pad whose pooled
+       levels span 0 V to vddio must fail and a full swing must pass, with
+       cases just past each level. ``tests/figures/test_second_runs.py``
+       brackets the rate with single edges.
+   * - M2
+     - With the Schmitt trigger's lower NMOS gated by ``c2p_en``, the trip
+       points stayed inside their rows (1.257 V and 1.071 V, hysteresis
+       0.19 V instead of 0.56 V), and ``p2c`` read 0 V while the cell
+       drove the pad to 3.3 V. No bench read ``p2c`` while the cell drove.
+     - medium
+     - The receiver bench prints ``hysteresis_v``, held to at least 0.3 V,
+       and the truth bench reads ``p2c`` at the end of every visit with OE
+       high (``loopback_wrong_rows``, no row may be wrong).
+     - The rows ``inout_16ma_hysteresis`` and ``inout_16ma_loopback`` in
+       the sign-off at tt and ss. ``tests/figures/test_second_runs.py``
+       compares the hysteresis with the DC transfer curves and the loopback
+       count with a transient of its own. ``tests/figures/test_netlist_faults.py``
+       plants three faults of the Schmitt trigger in a copy of the extracted
+       netlist at tt. The feedback NMOS fed from ``c2p_en`` gives a
+       hysteresis of 0.208 V, the lower NMOS's source on ``c2p_en`` gives
+       one wrong loopback row, and its gate on ``c2p_en`` stops the receiver
+       bench without a figure. The draw's trip points of 1.257 V and
+       1.071 V were not reproduced by any of the three.
+   * - M3
+     - With copy A's power-down inverter unable to pull its node low, the
+       pad sourced 39 mA with ``vdd`` at 0 V and the pad at 0 V, settled,
+       but the only power-down row was pending for the ramp spike, so the
+       sign-off would have reported it as open. With copy B's PD path
+       without its power-down hold the bench passed, because the unpowered
+       level shifter happened to settle in the safe state.
+     - high
+     - The power-down bench prints the settled pad current as
+       ``static_ua``, its own row, and runs the settled case twice more
+       with the outputs of every level shifter of both copies set by
+       initial conditions, once to the state that asks for PU low and PD
+       high and once to the other. The outputs carry net labels in the
+       layout so that the extracted netlist names them, and the bench fails
+       unless each output starts at its set level.
+     - The row ``inout_16ma_powerdown_static`` in the sign-off at tt and
+       ss. ``tests/figures/test_second_runs.py`` compares the currents from
+       the unsafe start with an operating point solved from the same state.
+       ``tests/figures/test_netlist_faults.py`` plants both faults of the
+       case in a copy of the extracted netlist at tt, and the settled run
+       from the unsafe start draws 39,300 uA (copy A's inverter) and
+       28,300 uA (copy B's PD path) against the row's 1 uA.
+   * - M4
+     - No figure bounded the static supply currents. A fault that hangs
+       copy A's level shifter on copy B's core NOR drew static ``vdd``
+       current with OE and Dout high, and nothing measured it.
+     - medium
+     - The leakage bench (``inout_16ma_leakage``) takes operating points of
+       six states, OE high with Dout low and high and the pad unloaded, and
+       OE low with the pad at 0 V and at vddio and Dout low and high, and
+       prints the largest ``vdd`` and ``iovdd`` currents.
+     - The rows ``inout_16ma_leakage_vdd`` and ``inout_16ma_leakage_iovdd``
+       in the sign-off at tt and ss. ``tests/figures/test_second_runs.py``
+       compares each with the settled current of a power-up transient in
+       the state that gave it.
+   * - M5
+     - The datasheet said that the ss figures use worst-case capacitors,
+       but the extracted wiring capacitance is one nominal extraction used
+       at both corners, and its table named a run two layout changes old.
+     - low
+     - The datasheet says that only the kit's device models change with
+       the corner, and its whole table comes from the sign-off run it
+       names.
+     - ``doc/datasheet.rst``, section 1.3.
+   * - M6
+     - The largest DC ``iovdd`` current is 1.10 uA at tt and 0.60 uA at
+       ss in every state, against at most 0.16 nA and 1.7 nA for the kit's
+       cell. The two power-down pull-ups (0.3 um by 18 um, gate on ``vdd``)
+       stay on while ``vdd`` is up and work against their sense NMOS. With
+       both pull-ups turned off the driving state drew 61 pA at tt (a run
+       made while the bench was built, not kept in the project).
+     - low
+     - None here, because the figure meets its 10 uA row. The power-down
+       control is redrawn with the hardening (review E2), which is to
+       weigh this current against the control's recovery time.
+     - The row ``inout_16ma_leakage_iovdd``.
+   * - M7
+     - No figure times ``c2p_en`` falling to the pad released. A NOR input
+       on ``oen_b`` a quarter of its width changed no figure.
+     - medium
+     - None yet. The Liberty characterisation adds the three-state disable
+       arc.
+     - None yet. ``library:draw:disable_time`` stands in
+       ``signoff/pending``.
+   * - M8
+     - Removing the receiver's second grounded-gate clamp changed no
+       figure, because no bench stresses ``rx_in``.
+     - low
+     - None yet. The ESD bench of build-order step 4 stresses the pad.
+     - None yet. ``library:draw:receiver_clamp`` stands in
+       ``signoff/pending``.
+   * - M9
+     - Four faults that join the two pre-driver copies changed no figure
+       that is met, because both copies compute the same levels.
+     - medium
+     - None yet. The upset study strikes one copy and sees the join.
+     - None yet. ``library:draw:copy_joins`` stands in
+       ``signoff/pending``.

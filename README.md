@@ -18,7 +18,7 @@ The library is built and tested with two commands.
 | command | does |
 |---|---|
 | `make` | sets up `.venv` on `/usr/bin/python3.11` with the pinned packages of `requirements.txt`, then builds every cell into `build/` (GDS, CDL, LEF) |
-| `make test` | sets up and builds as above, runs the pytest tests, then the whole sign-off, `signoff run signoff/padring.toml`, then the tests of `tests/figures`, which compare the sign-off's bench figures with second simulations |
+| `make test` | sets up and builds as above, runs the pytest tests, then the whole sign-off, `signoff run signoff/padring.toml`, then the tests of `tests/figures`, which compare the sign-off's bench figures with second simulations and plant faults in copies of its extracted netlist |
 
 `make views` copies the rebuilt CDL and LEF over the committed ones in
 `cells/` and `lef/` after a change of the generator. `.ci/run` installs what
@@ -156,14 +156,25 @@ Run on the kit's I/O GDS itself, the check finds the kit's pad variants
 copy that drops one large plate (27 % of `sg13g2_IOPadIn`) would pass.
 `tests/test_product.py` runs the check on every built cell.
 
-The benches of `rhio_inout_16ma` (truth, power-down, drive, swing, toggle,
-delay, pad capacitance and receiver) run inside the sign-off on the netlist
-that `signoff extract` writes, at tt and ss, each as a `[[bench]]` command
+The benches of `rhio_inout_16ma` (truth with the `p2c` read-back,
+power-down, drive, swing, toggle, delay, pad capacitance, receiver and
+leakage) run inside the sign-off on the netlist that `signoff extract`
+writes, at tt and ss, each as a `[[bench]]` command
 (`python -m padring.bench NAME`). The decks are in `benches/`, the code
 that drives ngspice and reads its output in `padring/spice/` and
 `padring/bench/`. `doc/datasheet.rst` gives the figures beside the kit's
-cell. The sign-off's faults check plants `tests/faults/oe_dout_swap.patch`
-(OE and Dout swapped) and requires the truth row to fail.
+cell and the conditions of each bench. The gate lines and the outputs of
+the four level shifters carry net labels on their metal, so that the
+extracted netlist names them. The truth bench probes the gate lines, and
+the power-down bench starts the level shifters in a set state through
+initial conditions on their outputs. The sign-off's faults check plants
+`tests/faults/oe_dout_swap.patch` (OE and Dout swapped) and requires the
+truth row to fail. `tests/figures/test_netlist_faults.py` plants five
+faults of the Schmitt trigger and the power-down control, each described in
+a `tests/faults/netlist_*.txt` file, in copies of the extracted netlist and
+requires the hysteresis, loopback and settled power-down rows to fail on
+them. A net without a label is found there from the labelled nets around
+it, never by Magic's name for it.
 
 The receiver clamps `rx_in` to iovss with a gate-grounded thick-oxide
 NMOS, not with the kit's `dantenna`, because that model's transit time and
