@@ -80,9 +80,10 @@ same levels.
      - 0
      - 1
 
-With OE low, ``p2c`` follows the pad through the Schmitt trigger. While
-``vdd`` is absent and ``iovdd`` is up, the power-down control of each copy
-holds PU high and PD low, so the pad stays at high impedance.
+``p2c`` follows the pad through the Schmitt trigger in every state, so
+with OE high it reads back Dout. While ``vdd`` is absent and ``iovdd`` is
+up, the power-down control of each copy holds PU high and PD low, so the pad
+stays at high impedance whatever state the level shifters take.
 
 1.3 Figures
 -----------
@@ -90,13 +91,16 @@ holds PU high and PD low, so the pad stays at high impedance.
 The figures below were measured by the benches of ``padring/bench`` on the
 netlist that ``signoff extract`` writes (capacitance only, no wire
 resistance) in the sign-off run of ``.ci/run`` on a clean clone of commit
-``e37d59f``, the cell with Metal3 shapes on its core-side pins and the
-kit's core-side bands continued into its edges. The corners are tt (1.20 V, 3.30 V, 25 C) and ss (1.08 V,
-3.00 V, 125 C, worst-case resistors and capacitors). The kit's column gives
-``sg13g2_IOPadInOut16mA`` from the kit's Liberty files for the same corners
-(``sg13g2_io_typ_1p2V_3p3V_25C`` and ``sg13g2_io_slow_1p08V_3p0V_125C``) at
-the same point, where the Liberty gives that figure. A figure in bold misses
-its limit and stands in ``signoff/pending``.
+``dfd01ed``. The corners are tt (1.20 V, 3.30 V, 25 C) and ss (1.08 V,
+3.00 V, 125 C). At ss the kit's devices take its slow MOS models and its
+worst-case resistor and capacitor models, but the extracted wiring
+capacitance is one nominal extraction, used unchanged at both corners. The
+kit's column gives ``sg13g2_IOPadInOut16mA`` from the kit's Liberty files
+for the same corners (``sg13g2_io_typ_1p2V_3p3V_25C`` and
+``sg13g2_io_slow_1p08V_3p0V_125C``) at the same point, where the Liberty
+gives that figure. The kit's supply currents are its largest
+``leakage_power`` over the states it lists, divided by the supply voltage. A
+figure in bold misses its limit and stands in ``signoff/pending``.
 
 .. list-table:: Measured figures
    :header-rows: 1
@@ -109,6 +113,12 @@ its limit and stands in ``signoff/pending``.
      - kit tt
      - kit ss
    * - truth table, wrong rows
+     - 0
+     - 0
+     - 0
+     -
+     -
+   * - ``p2c`` against Dout with OE high, wrong rows
      - 0
      - 0
      - 0
@@ -152,8 +162,8 @@ its limit and stands in ``signoff/pending``.
      - 2.915
    * - c2p to pad, pad falling, 0.1 ns slew, 2 pF (ns)
      - 1.89 (tt), 3.61 (ss)
-     - 1.660
-     - 2.683
+     - 1.657
+     - 2.678
      - 1.515
      - 2.885
    * - pad capacitance, driver off (pF)
@@ -168,10 +178,10 @@ its limit and stands in ``signoff/pending``.
      - **1.24**
      -
      -
-   * - settled pad current, ``vdd`` at 0 V (uA)
-     -
+   * - settled pad current, ``vdd`` at 0 V, either level-shifter state (uA)
+     - at most 1
      - 0.00006
-     - 0.006
+     - 0.00633
      -
      -
    * - pad level at which ``p2c`` rises, OE low (V)
@@ -186,6 +196,24 @@ its limit and stands in ``signoff/pending``.
      - 1.094
      -
      -
+   * - hysteresis, OE low (V)
+     - at least 0.3
+     - 0.557
+     - 0.552
+     -
+     -
+   * - largest DC ``vdd`` current, any OE, Dout and pad state (uA)
+     - at most 1
+     - 0.0010
+     - 0.0064
+     - 0.0017
+     - 0.0104
+   * - largest DC ``iovdd`` current, any OE, Dout and pad state (uA)
+     - at most 10
+     - 1.100
+     - 0.605
+     - 0.00016
+     - 0.0017
 
 1.4 Conditions of the benches
 -----------------------------
@@ -204,7 +232,9 @@ Each figure is defined by its bench, as listed below.
        vddio / 2. PU and PD of both copies and the pad are read at the end
        of each visit, a level within 10 % of a rail counting as 0 or 1 and a
        pad within 10 % of vddio / 2 as Z. A row is wrong if any visit or any
-       copy differs from the table.
+       copy differs from the table. In the same run ``p2c`` is read at the
+       end of every visit with OE high, on the ``vdd`` domain, and a row is
+       wrong for the loopback figure if any visit differs from Dout.
    * - drive
      - Operating point with the pad held at 0.4 V (Dout low) and at
        vddio - 0.4 V (Dout high), OE high.
@@ -215,8 +245,10 @@ Each figure is defined by its bench, as listed below.
        a high half.
    * - toggle
      - The highest ``c2p`` rate, by ten steps of log bisection between
-       10 MHz and 1 GHz, at which the pad still passes 10 % and 90 % of
-       vddio in each of the last three of five cycles into 10 pF.
+       10 MHz and 1 GHz, at which the pad into 10 pF rises through 90 % of
+       vddio exactly once and falls through 10 % exactly once in each of the
+       last three of five cycles. A cycle runs for one period from its
+       ``c2p`` rise.
    * - delay
      - One rising and one falling ``c2p`` ramp of 0.125 ns (0.1 ns from
        10 % to 90 %), OE high, 2 pF, from ``c2p`` at vdd / 2 to the pad at
@@ -230,10 +262,20 @@ Each figure is defined by its bench, as listed below.
        0 V to vddio in 10 us. One pad is held at 0 V and another follows
        ``iovdd``. The largest current into either pad from the start of the
        ramp is reported, together with the settled currents 2 us after it.
+       The settled case is run twice more for 2 us with ``iovdd`` at vddio
+       from the start, once with the outputs of all four level shifters of
+       both copies set by initial conditions to the state that asks for PU
+       low and PD high, and once to the other state. The settled figure is
+       the largest pad current at the end of the ramp and of these runs.
    * - receiver
      - OE low. The pad is swept from 0 V to vddio in 2 us and back, and the
        pad level is read where ``p2c`` passes vdd / 2. ``p2c`` must switch
-       exactly once each way.
+       exactly once each way. The hysteresis is the rising less the falling trip point.
+   * - leakage
+     - Operating points of six states, each with its own supplies: OE high
+       with Dout low and high and the pad unloaded, and OE low with the pad
+       held at 0 V and at vddio and Dout low and high. The largest ``vdd``
+       and ``iovdd`` currents over the states are reported.
 
 1.5 Notes
 ---------
@@ -243,9 +285,17 @@ both corners, which leaves the rising delay 5 % over its limit at tt and
 0.6 % over at ss.
 
 The toggle rate is set by the pre-driver, not by the drive. Single edges
-into 10 pF would allow 438 MHz at tt and 270 MHz at ss, but at higher rates
-the pre-driver shortens each pulse, so the pad stops reaching 90 % of vddio
-sharply above the measured rate (``tests/figures/test_second_runs.py``).
+into 10 pF would allow 436.5 MHz at tt and 269.2 MHz at ss
+(``tests/figures/test_second_runs.py`` in the same run), but at higher
+rates the pre-driver shortens each pulse, so the pad stops reaching 90 % of
+vddio sharply above the measured rate.
+
+The ``iovdd`` current is set by the power-down control. Its two pull-ups
+(0.3 um by 18 um, gate on ``vdd``) stay on while ``vdd`` is up and work
+against the sense NMOS of their copy, about 0.55 uA each at tt. A run of
+the leakage bench's driving state at tt with both pull-ups turned off, made
+while the bench was built and not kept in the project, drew 61 pA from
+``iovdd``. The kit's cell draws at most 0.16 nA there.
 
 The power-down peak is a spike of one to two nanoseconds while ``iovdd``
 passes about 0.84 V. The currents settle under 0.01 uA, so no driver

@@ -1009,8 +1009,8 @@ The table below gives each finding with its fix and its cover.
      - medium
      - Each judged cycle, one period from its ``c2p`` rise, must hold
        exactly one rise through 90 % of vddio and one fall through 10 %.
-       The toggle rates of the current build are unchanged (275.1 MHz at
-       tt, 169.2 MHz at ss).
+       The toggle rates are unchanged by it (275.1 MHz at tt and
+       169.2 MHz at ss in the sign-off run named in the datasheet).
      - ``tests/test_bench_inout.py``, where a half-rate pad whose pooled
        levels span 0 V to vddio must fail and a full swing must pass, with
        cases just past each level. ``tests/figures/test_second_runs.py``
@@ -1029,7 +1029,8 @@ The table below gives each finding with its fix and its cover.
        compares the hysteresis with the DC transfer curves and the loopback
        count with a transient of its own. ``tests/figures/test_netlist_faults.py``
        plants three faults of the Schmitt trigger in a copy of the extracted
-       netlist at tt. The feedback NMOS fed from ``c2p_en`` gives a
+       netlist at tt. In its run on a clean clone of ``dfd01ed``, the
+       feedback NMOS fed from ``c2p_en`` gives a
        hysteresis of 0.208 V, the lower NMOS's source on ``c2p_en`` gives
        one wrong loopback row, and its gate on ``c2p_en`` stops the receiver
        bench without a figure. The draw's trip points of 1.257 V and
@@ -1053,9 +1054,10 @@ The table below gives each finding with its fix and its cover.
        ss. ``tests/figures/test_second_runs.py`` compares the currents from
        the unsafe start with an operating point solved from the same state.
        ``tests/figures/test_netlist_faults.py`` plants both faults of the
-       case in a copy of the extracted netlist at tt, and the settled run
-       from the unsafe start draws 39,300 uA (copy A's inverter) and
-       28,300 uA (copy B's PD path) against the row's 1 uA.
+       case in a copy of the extracted netlist at tt. In its run on a clean
+       clone of ``dfd01ed`` the settled run from the unsafe start draws
+       39,300 uA (copy A's inverter) and 28,300 uA (copy B's PD path)
+       against the row's 1 uA.
    * - M4
      - No figure bounded the static supply currents. A fault that hangs
        copy A's level shifter on copy B's core NOR drew static ``vdd``
@@ -1080,8 +1082,8 @@ The table below gives each finding with its fix and its cover.
      - ``doc/datasheet.rst``, section 1.3.
    * - M6
      - The largest DC ``iovdd`` current is 1.10 uA at tt and 0.60 uA at
-       ss in every state, against at most 0.16 nA and 1.7 nA for the kit's
-       cell. The two power-down pull-ups (0.3 um by 18 um, gate on ``vdd``)
+       ss in every state (the sign-off run named in the datasheet), against
+       at most 0.16 nA and 1.7 nA for the kit's cell in its Liberty files. The two power-down pull-ups (0.3 um by 18 um, gate on ``vdd``)
        stay on while ``vdd`` is up and work against their sense NMOS. With
        both pull-ups turned off the driving state drew 61 pA at tt (a run
        made while the bench was built, not kept in the project).
