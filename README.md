@@ -244,13 +244,13 @@ get one bond pad.
 
 ## 6 Run time
 
-One whole `.ci/run` on a clean clone of commit `fdc9b40`, with an empty
-HOME and the locked specification beside it, took 8 min 20 s on the 8-core
-development machine: venv set-up and build, 1002 tests in 5 min 28 s (among
-them the pre-driver and receiver schematic benches at tt and ss, the review
-decks, and four runs of the kit's KLayout deck, table by table: two on
-rows of library and kit cells and two on a small Metal1 layout, one of
-those with the planted crash), the whole sign-off in about 2 min with the benches of
-`rhio_inout_16ma` at both corners and the planted fault, and the 12 tests of
-`tests/figures` in 34 s.
-This is well inside the 60-minute budget.
+One whole `.ci/run` on a clean clone of commit `dfd01ed`, with an empty
+HOME and the locked specification beside it, took 8 min 57 s on the 8-core
+development machine. The 1044 tests took 4 min 58 s, among them the
+pre-driver and receiver schematic benches at tt and ss, the review decks,
+and four runs of the kit's KLayout deck, table by table (two on rows of
+library and kit cells and two on a small Metal1 layout, one of those with
+the planted crash). The venv set-up, the build and the whole sign-off, with
+the nine benches of `rhio_inout_16ma` at both corners and the planted
+fault, took 2 min 9 s together, and the 46 tests of `tests/figures` took
+1 min 50 s. This is well inside the 60-minute budget.
