@@ -172,8 +172,9 @@ initial conditions on their outputs. The sign-off's faults check plants
 truth row to fail. `tests/figures/test_netlist_faults.py` plants five
 faults of the Schmitt trigger and the power-down control, each described in
 a `tests/faults/netlist_*.txt` file, in copies of the extracted netlist and
-requires the hysteresis, loopback and settled power-down rows to fail on
-them. A net without a label is found there from the labelled nets around
+requires each to fail its row, the hysteresis, loopback or settled
+power-down figure past its limit, or the receiver bench stopped without a
+figure. A net without a label is found there from the labelled nets around
 it, never by Magic's name for it.
 
 The receiver clamps `rx_in` to iovss with a gate-grounded thick-oxide
