@@ -91,7 +91,9 @@ stays at high impedance whatever state the level shifters take.
 The figures below were measured by the benches of ``padring/bench`` on the
 netlist that ``signoff extract`` writes (capacitance only, no wire
 resistance) in the sign-off run of ``.ci/run`` on a clean clone of commit
-``dfd01ed``. The corners are tt (1.20 V, 3.30 V, 25 C) and ss (1.08 V,
+``9e644e1``, which gave every figure of the run on ``dfd01ed`` again to the
+digits shown; the commits after ``dfd01ed`` change only ``doc/`` and the
+README. The corners are tt (1.20 V, 3.30 V, 25 C) and ss (1.08 V,
 3.00 V, 125 C). At ss the kit's devices take its slow MOS models and its
 worst-case resistor and capacitor models, but the extracted wiring
 capacitance is one nominal extraction, used unchanged at both corners. The
