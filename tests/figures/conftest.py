@@ -13,6 +13,49 @@ ROOT = Path(__file__).resolve().parents[2]
 SPEC = ROOT / "build" / "signoff" / "padring" / "spec"
 CORNERS = ("tt", "ss")
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+PARAM = re.compile(r"(\w+)\s*=\s*(\S+)")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def number(text):
+    """A SPICE number such as 1.12u or 0.8."""
+    text = text.lower()
+    if text[-1:] in SCALE:
+        return float(text[:-1]) * SCALE[text[-1]]
+    return float(text)
+
+
+def header_values(header):
+    """vdd and vddio of a bench header's .param lines and its .temp, as numbers.
+
+    A .param line may hold one or more name=value pairs. A value missing,
+    given twice or not a number fails the test.
+    """
+    values = {}
+    for line in Path(header).read_text().splitlines():
+        words = line.split(None, 1)
+        if not words:
+            continue
+        if words[0].lower() == ".param":
+            pairs = PARAM.findall(words[1] if len(words) > 1 else "")
+            if not pairs:
+                pytest.fail(f"{header}: no name=value in {line!r}")
+        elif words[0].lower() == ".temp":
+            pairs = [("temp", words[1] if len(words) > 1 else "")]
+        else:
+            continue
+        for name, text in pairs:
+            name = name.lower()
+            if name in values:
+                pytest.fail(f"{header}: {name} is given twice")
+            try:
+                values[name] = number(text)
+            except ValueError:
+                pytest.fail(f"{header}: {name} = {text!r} is no number")
+    missing = [name for name in ("vdd", "vddio", "temp") if name not in values]
+    if missing:
+        pytest.fail(f"{header} sets no " + ", ".join(missing))
+    return values
 
 
 class Bench:
@@ -33,10 +76,8 @@ class Bench:
                 pytest.fail(f"{self.folder / name_} not found")
         self.header = self.folder / "header.spice"
         self.netlist = self.folder / "cells.spice"
-        values = dict(line.split()[1].split("=", 1) for line in self.header.read_text().splitlines()
-                      if line.startswith(".param "))
-        self.vdd = float(values["vdd"])
-        self.vddio = float(values["vddio"])
+        values = header_values(self.header)
+        self.vdd, self.vddio, self.temp = values["vdd"], values["vddio"], values["temp"]
 
     def figure(self, name):
         if name not in self.figures:

@@ -14,7 +14,7 @@ from padring.bench.measure import MeasureError
 from padring.spec import bound, rows
 from padring.spice.runner import Setting
 
-from .conftest import ROOT
+from .conftest import ROOT, number
 
 FAULTS = ROOT / "tests" / "faults"
 CELL   = "rhio_inout_16ma"
@@ -24,7 +24,6 @@ MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 KEEP   = "-"
 MOVE   = ">"
 NET    = re.compile(r"^\$?[A-Za-z_][A-Za-z0-9_]*$")
-SCALE  = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class FaultError(Exception):
@@ -48,10 +47,8 @@ class Rule:
 
 def size(text):
     """A SPICE length such as 1.12u, in m."""
-    scale = SCALE.get(text[-1:].lower(), 1.0)
-    body = text[:-1] if text[-1:].lower() in SCALE else text
     try:
-        value = float(body) * scale
+        value = number(text)
     except ValueError:
         raise FaultError(f"{text!r} is no length") from None
     if not math.isfinite(value) or value <= 0:
@@ -223,16 +220,8 @@ def faulted(bench, fault, folder):
     for device, terminal, old, new in made:
         print(f"{fault}: {device} {terminal} {old} -> {new}")
     return Setting(corner=CORNER, vdd=bench.vdd, vddio=bench.vddio,
-                   temp=temperature(bench.header), header=bench.header,
+                   temp=bench.temp, header=bench.header,
                    netlist=netlist, folder=folder)
-
-
-def temperature(header):
-    for line in Path(header).read_text().splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".temp":
-            return float(words[1])
-    pytest.fail(f"{header} sets no .temp")
 
 
 def judged(row, bench_run):

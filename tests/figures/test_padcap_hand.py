@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from .conftest import devices
+from .conftest import devices, number
 
 # The wires are more than half of the pad, so a driver half left out moves the sum by
 # only about 20 %. The tolerance is kept at 10 % to catch that.
@@ -19,16 +19,8 @@ EPSILON_SI = 11.8 * EPSILON0
 CHARGE = 1.6021918e-19
 BOLTZMANN = 1.3806505e-23
 KELVIN = 273.15
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 MOS = {"sg13_hv_nmos": "sg13g2_hv_nmos_psp", "sg13_hv_pmos": "sg13g2_hv_pmos_psp"}
 ENTRY = re.compile(r"(\w+)\s*=\s*('[^']*'|\S+)")
-
-
-def number(text):
-    text = text.lower()
-    if text[-1] in SCALE:
-        return float(text[:-1]) * SCALE[text[-1]]
-    return float(text)
 
 
 # ---------------------------------------------------------------------------
