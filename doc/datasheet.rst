@@ -294,10 +294,13 @@ vddio sharply above the measured rate.
 
 The ``iovdd`` current is set by the power-down control. Its two pull-ups
 (0.3 um by 18 um, gate on ``vdd``) stay on while ``vdd`` is up and work
-against the sense NMOS of their copy, about 0.55 uA each at tt. A run of
-the leakage bench's driving state at tt with both pull-ups turned off, made
-while the bench was built and not kept in the project, drew 61 pA from
-``iovdd``. The kit's cell draws at most 0.16 nA there.
+against the sense NMOS of their copy. The schematic bench
+(``python -m padring.schematic_bench`` on commit ``3999c7c``) gives each
+copy's control 0.550 uA at tt and 0.299 uA at ss with ``vdd`` up
+(``static_on_a`` and ``static_on_b``). The two together, 1.100 uA and
+0.598 uA, come within 1.1 % of the largest ``iovdd`` figures above, so the
+rest of the cell draws next to nothing from ``iovdd``. The kit's cell draws
+at most 0.16 nA there.
 
 The power-down peak is a spike of one to two nanoseconds while ``iovdd``
 passes about 0.84 V. The currents settle under 0.01 uA, so no driver

@@ -1083,10 +1083,12 @@ The table below gives each finding with its fix and its cover.
    * - M6
      - The largest DC ``iovdd`` current is 1.10 uA at tt and 0.60 uA at
        ss in every state (the sign-off run named in the datasheet), against
-       at most 0.16 nA and 1.7 nA for the kit's cell in its Liberty files. The two power-down pull-ups (0.3 um by 18 um, gate on ``vdd``)
-       stay on while ``vdd`` is up and work against their sense NMOS. With
-       both pull-ups turned off the driving state drew 61 pA at tt (a run
-       made while the bench was built, not kept in the project).
+       at most 0.16 nA and 1.7 nA for the kit's cell in its Liberty
+       files. The two power-down pull-ups (0.3 um by 18 um, gate on
+       ``vdd``) stay on while ``vdd`` is up and work against their sense
+       NMOS. The schematic bench gives each control 0.550 uA at tt and
+       0.299 uA at ss (``python -m padring.schematic_bench`` on commit
+       ``3999c7c``); twice that comes within 1.1 % of the figure.
      - low
      - None here, because the figure meets its 10 uA row. The power-down
        control is redrawn with the hardening (review E2), which is to

@@ -66,19 +66,19 @@ as the table below gives them (y in um).
 
 The ring-side gates are plain thick-oxide devices with the sizes of the
 c4m-flexcell thick-oxide gates, drawn in one gate matrix so that every
-ring-side net routes in one channel (`padring/matrix.py`). The device
-sizes come from `sizing/rhio_inout_16ma.toml`. `tests/test_sizing_benches.py`
+ring-side net routes in one channel (`padring/matrix.py`). The device sizes
+come from `sizing/rhio_inout_16ma.toml`. `tests/test_sizing_benches.py`
 compares every device of the committed CDL (type, W, L and terminals), copy
 by copy, with the schematic benches `benches/predriver_schematic.sp` and
 `benches/receiver_schematic.sp`, both ways. `tests/test_schematic_bench.py`
-runs both benches at tt and ss (`python -m padring.schematic_bench` runs them
-alone), with the limits of the specification's rows where a row exists (truth
-table, delay, power-down current, trip points) and the design limits of
-`padring/schematic_bench.py` elsewhere. At tt the schematic may take only
-79 % of each delay row, leaving the rest for the layout's wiring. `tests/test_sizebench.py` runs the
-finger deck `benches/sizing_finger.sp` at the drawn `[driver]` widths at ss
-and requires each finger to carry its share of the IOL and IOH rows at VOL
-0.4 V and VOH vddio - 0.4 V.
+runs both benches at tt and ss (`python -m padring.schematic_bench` runs
+them alone), with the limits of the specification's rows where a row exists
+(truth table, delay, power-down current, trip points) and the design limits
+of `padring/schematic_bench.py` elsewhere. At tt the schematic may take only
+79 % of each delay row, leaving the rest for the layout's wiring.
+`tests/test_sizebench.py` runs the finger deck `benches/sizing_finger.sp` at
+the drawn `[driver]` widths at ss and requires each finger to carry its
+share of the IOL and IOH rows at VOL 0.4 V and VOH vddio - 0.4 V.
 
 The generator measures the Activ of every PU and PD device and gate cell of
 both pre-driver copies on the finished layout and stops when a diffusion of
@@ -96,24 +96,24 @@ diffusion and Metal1 shape keeps at least 2.52 um from those edges and
 GatPoly 4.0 um, while the wells around the devices reach closer: the
 pre-driver matrix NWell to x 2.32 um (y 94.8 to 108 um, where the kit's
 cells draw no NWell at the edge) and the PMOS driver's outer pSD to 2.34 um.
-The kit's deck in the ring probe decides every seam. The substrate island fills the height of the kit's
-core-side bands, so the cell continues them only into that keep-out, as
-stubs that end one NWell space short of the island. Each NWell stub carries
-a tie on its supply, taken to a Metal3 rail inside the keep-out (the iovdd
-stub on a Metal2 strap down to y 118 um), so that a kit band or a narrow
-filler's band beside the cell is tied at its edge. The rails of each metal are separate pieces, as in
-the kit's fillers, and the ring above joins them (`joined` in
-`signoff/padring.toml`).
+The kit's deck in the ring probe decides every seam. The substrate island
+fills the height of the kit's core-side bands, so the cell continues them
+only into that keep-out, as stubs that end one NWell space short of the
+island. Each NWell stub carries a tie on its supply, taken to a Metal3 rail
+inside the keep-out (the iovdd stub on a Metal2 strap down to y 118 um), so
+that a kit band or a narrow filler's band beside the cell is tied at its
+edge. The rails of each metal are separate pieces, as in the kit's fillers,
+and the ring above joins them (`joined` in `signoff/padring.toml`).
 
 The fillers' pSD band under the core rails carries no ptap. Magic joins
 every ptap on the common substrate into one net, so a vss tap there would
 join vss to iovss in extraction.
 
 `tests/test_edges.py` holds the edges of every filler and of the
-bidirectional cell to the bands of the kit's fillers. `tests/test_ringprobe.py` abuts
-every cell between kit I/O cells of other kinds, each filler between
-`sg13g2_IOPadIOVss` and `sg13g2_Filler200` and between two
-`sg13g2_Filler200`, and the library cells to each other
+bidirectional cell to the bands of the kit's fillers.
+`tests/test_ringprobe.py` abuts every cell between kit I/O cells of other
+kinds, each filler between `sg13g2_IOPadIOVss` and `sg13g2_Filler200` and
+between two `sg13g2_Filler200`, and the library cells to each other
 (`padring/ringprobe.py`). It runs the kit's KLayout deck on the row with
 density and the extra rules left out, because density needs a filled chip,
 and it requires NW.b1 errors from fillers built with the planted fault
@@ -121,17 +121,17 @@ and it requires NW.b1 errors from fillers built with the planted fault
 runs table by table (`run_drc.py --table`), because with `--mp` the kit's
 runner deletes each table's report after merging them, and logs a crashed
 table without failing. The probe fails when a table's report is missing,
-when a table's log holds a Python traceback or "generated an exception",
-and when a table's exit code disagrees with its report. A copy of the deck
-with `tests/faults/drc_table_crash.patch` (the Metal1 table raises) must
-fail it on a row that holds an M1.b error. No count bounds a KLayout run,
-so a hung table would stop the probe without a verdict. It also
-traces the row's supply nets through metal, vias, contacts and NWell ties
-(`padring/nets.py`) and counts every pair of supplies on one net as a
-violation. Fillers built with `tests/faults/core_bands_on_vdd.patch` (the
-lower core-side band put on vdd) must show iovdd and vdd on one net. The
-sign-off's abutment check covers row cells only, and the ring block of
-build-order step 6 will cover a whole ring.
+when a table's log holds a Python traceback or "generated an exception", and
+when a table's exit code disagrees with its report. A copy of the deck with
+`tests/faults/drc_table_crash.patch` (the Metal1 table raises) must fail it
+on a row that holds an M1.b error. No count bounds a KLayout run, so a hung
+table would stop the probe without a verdict. It also traces the row's
+supply nets through metal, vias, contacts and NWell ties (`padring/nets.py`)
+and counts every pair of supplies on one net as a violation. Fillers built
+with `tests/faults/core_bands_on_vdd.patch` (the lower core-side band put on
+vdd) must show iovdd and vdd on one net. The sign-off's abutment check
+covers row cells only, and the ring block of build-order step 6 will cover a
+whole ring.
 
 The LEF of every cell obstructs Metal1, Metal2, Via1 and Via2 over the
 whole cell and Metal3 to TopMetal2 from the bottom edge up to the highest
@@ -149,12 +149,13 @@ against the kit's standard cells. `padring/original.py` compares every built
 cell with every cell of the kit's I/O library on Activ, GatPoly and Metal1
 under all eight orientations, aligned by each corner of the box around those
 layers and, where both cells have one, of the cell boundary. It reports the
-nearest kit cell and the fraction of the three layers' area that differs from
-it (XOR area over union area), and a cell under 0.15 fails as a near copy.
-Run on the kit's I/O GDS itself, the check finds the kit's pad variants
-0.015 to 0.06 apart and unrelated kit cells 0.34 or more. The fraction weighs shapes by area, so a
-copy that drops one large plate (27 % of `sg13g2_IOPadIn`) would pass.
-`tests/test_product.py` runs the check on every built cell.
+nearest kit cell and the fraction of the three layers' area that differs
+from it (XOR area over union area), and a cell under 0.15 fails as a near
+copy. Run on the kit's I/O GDS itself, the check finds the kit's pad
+variants 0.015 to 0.06 apart and unrelated kit cells 0.34 or more. The
+fraction weighs shapes by area, so a copy that drops one large plate (27 %
+of `sg13g2_IOPadIn`) would pass. `tests/test_product.py` runs the check on
+every built cell.
 
 The benches of `rhio_inout_16ma` (truth with the `p2c` read-back,
 power-down, drive, swing, toggle, delay, pad capacitance, receiver and
