@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * corner
 * ---------------------------------------------------------------------------
-* corner.inc is written next to this deck by padring.schematic_bench. It
+* corner.inc is written next to this deck by padring.bench.schematic. It
 * loads the kit's model sections and sets .temp, vdd_nom, vdd_low and vddio.
 .include corner.inc
 .csparam vdd_nom = {vdd_nom}
