@@ -37,7 +37,7 @@ The table below gives each finding with its fix and its cover.
        no thick-oxide device. The ring block's core is marked the same way
        (architecture, sections 4.2 and 6.3).
      - ``signoff extract`` and lvs of ``rhio_inout_16ma``, and
-       ``tests/test_marking.py``, which fails when either marking layer is
+       ``tests/checks/test_marking.py``, which fails when either marking layer is
        missing from a cell with thin-oxide devices.
    * - R2
      - A shorted RC resistor stops the clamp instead of making it conduct.
@@ -75,11 +75,11 @@ The table below gives each finding with its fix and its cover.
        and holds PU high and PD low until ``vdd`` is present. The two
        controls share no node (architecture, section 3.1).
      - The schematic bench ``benches/predriver_schematic.sp`` for the
-       circuit, run at tt and ss by ``tests/test_schematic_bench.py``
+       circuit, run at tt and ss by ``tests/bench/test_schematic.py``
        (test_deck_meets_its_limits: PU at ``iovdd`` and PD at 0 V with
        ``vdd`` at 0 V). The control of each copy is drawn in
        ``rhio_inout_16ma`` and matches its CDL in lvs, and
-       ``tests/test_sizing_benches.py`` holds the drawn devices of each copy
+       ``tests/bench/test_sizing_benches.py`` holds the drawn devices of each copy
        equal to the bench's, both ways. The power-down bench on the extracted cell
        (``inout_16ma_powerdown``): the pad currents settle under 0.01 uA at
        tt and ss, so no driver conducts with ``vdd`` absent, but a spike of
@@ -242,7 +242,7 @@ kit's cell as drawn.
      - 1
 
 The decks are in ``benches/review``, one per case and corner run, and
-``python -m padring.review`` runs them. ``tests/test_review_benches.py`` runs
+``python -m padring.bench.review`` runs them. ``tests/bench/test_review.py`` runs
 every deck and holds each figure quoted below that the deck measures to
 within 10 %. The mid-swing levels and the 1.0 pC strike charge are inputs of
 the decks, not measured.
@@ -358,7 +358,7 @@ that follows from it.
        have no supply to drive from (reasoned, not simulated).
      - ``case4_kit_powerup_ss.sp`` (the kit's cell, without a control).
        For the control, ``benches/predriver_schematic.sp`` at tt and ss in
-       ``tests/test_schematic_bench.py``, and the power-down bench on the
+       ``tests/bench/test_schematic.py``, and the power-down bench on the
        extracted cell (``inout_16ma_powerdown``) in the sign-off.
    * - 5
      - A strike that turns on half the PMOS driver lifts a pad driven low
@@ -430,7 +430,7 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
      - A thick-oxide inverter on ``vdd`` is placed between them. The kit's
        own receiver also uses a thick-oxide inverter on the core supply.
      - The receiver schematic bench ``benches/receiver_schematic.sp`` at tt
-       and ss in ``tests/test_schematic_bench.py`` (dn_over_up and
+       and ss in ``tests/bench/test_schematic.py`` (dn_over_up and
        dn_over_down, within 50 mV of ``vdd``), and the receiver bench on the
        extracted cell (``inout_16ma_receiver``) in the sign-off.
    * - C1
@@ -449,7 +449,7 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
        10 um fillers tie both bands to their Metal3 rails, and
        ``rhio_inout_16ma`` ties its NWell columns to the NMOS driver's outer
        ring.
-     - ``tests/test_ringprobe.py``, which abuts every cell between kit I/O
+     - ``tests/checks/test_ringprobe.py``, which abuts every cell between kit I/O
        cells and to each other and runs the kit's deck on the row. Its
        first run after the bands were drawn found six M1.f faults where
        the tap metal stopped 0.3 um short of the kit's wide tap metal,
@@ -467,7 +467,7 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
        the shifters flip down to ``vdd`` 0.75 V (tt) and 0.73 V (ss), and
        the control's threshold rose to 0.90 V and 0.81 V. These are the
        drawn sizes.
-     - ``tests/test_schematic_bench.py`` (test_deck_meets_its_limits): the
+     - ``tests/bench/test_schematic.py`` (test_deck_meets_its_limits): the
        truth table holds at all four rows 50 mV above the threshold at tt
        and ss (truth_rows_trip). No bench ramps ``vdd`` on the extracted
        cell yet.
@@ -479,7 +479,7 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
        ``iovss``, and the sense NMOS is 0.4 um by 3 um. Each control draws
        0.55 uA at tt and 0.30 uA at ss with ``vdd`` up. These are the drawn
        sizes.
-     - ``tests/test_schematic_bench.py`` at tt and ss (static_on, limit
+     - ``tests/bench/test_schematic.py`` at tt and ss (static_on, limit
        1 uA).
    * - C4
      - Each NMOS drain strap of ``rhio_inout_16ma`` is Metal2 0.5 um wide
@@ -489,7 +489,7 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
      - The pad-side drains are now 1.18 um wide (see C5), and each NMOS
        drain carries a Metal2 strap 1.2 um wide (2.4 mA at 2 mA/um) and
        each PMOS drain one 1.2 um wide (see D4).
-     - The widths are set in ``padring/inout.py``. No check measures the
+     - The widths are set in ``padring/cells/inout.py``. No check measures the
        current density.
    * - C5
      - The pad-side drains have one contact column 0.11 um from each gate
@@ -523,8 +523,13 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
        review.
      - The frame reader takes every rail from the kit's LEF layer by layer,
        the Metal4 notch and the TopMetal2 rails included, so the case does
-       not arise.
-     - The lef and drc checks of ``signoff run`` and ``tests/test_frame.py``.
+       not arise. Since the generator repair (section 8) every rail height
+       the bidirectional cell places against (drivers, drain bus, gate
+       matrix, power-down strip, vss tap and core row) is also read from
+       the frame, not typed.
+     - The lef and drc checks of ``signoff run``, ``tests/kit/test_frame.py``,
+       and ``tests/cells/test_inputs.py``, which lowers the iovdd rail in a
+       copy of the kit's LEF and requires the PMOS driver to follow.
    * - D1
      - The pre-driver matrix mirrored copy B, so the PD paths of the two
        copies faced each other. The final PD NMOS of A and B were 4.81 um
@@ -537,10 +542,10 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
        The generator measures every Activ shape of the PU and PD devices
        and gate cells of both copies, in the matrix and the core, and fails
        when a same-function pair comes closer than the pair-spacing row
-       (``padring/spacing.py``). The nearest pairs are 20.85 um (PU) and
+       (``padring/checks/spacing.py``). The nearest pairs are 20.85 um (PU) and
        21.68 um (PD) in the matrix, and 55.01 um (PU) and 10.21 um (PD) in
        the core.
-     - ``tests/test_spacing.py``, which also builds with
+     - ``tests/checks/test_spacing.py``, which also builds with
        ``tests/faults/core_pd_groups_close.patch`` (the PD groups at
        9.21 um) and requires the build to stop. The pair-spacing row of the
        upset study, build-order step 5, is not built yet.
@@ -549,7 +554,7 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
        takes three, so any simulation of the CDL stopped.
      - The CDL gives ``rppd`` its body, the common substrate. lvs passes
        with it.
-     - ``tests/test_product.py`` (test_cdl_gives_rppd_its_body).
+     - ``tests/checks/test_product.py`` (test_cdl_gives_rppd_its_body).
    * - D3
      - The pre-driver schematic bench loaded each copy with 188.8 um of
        PMOS and 49.6 um of NMOS gate, where the drawn driver gives 192.48 um
@@ -557,7 +562,7 @@ edge bands), made on its GDS, its CDL and Magic's extraction.
      - The bench's driver half now has the drawn widths. Its delays moved
        from 1.277 to 1.269 ns rising and stayed 1.098 ns falling at tt
        (``python -m padring.schematic_bench``).
-     - ``tests/test_sizing_benches.py`` (test_driver_half_is_the_benched_one,
+     - ``tests/bench/test_sizing_benches.py`` (test_driver_half_is_the_benched_one,
        which compares every driver device of each copy in the CDL with the
        bench's driver half).
    * - D4
@@ -756,8 +761,8 @@ fault found.
        of the kit's fillers, measured from the kit's GDS at build time. The
        core-side NWell bands are on vdd with an ntap strip each, tied to the
        Metal3 vdd rail in the 5 and 10 um fillers.
-     - ``tests/test_edges.py``, and the filler seams of
-       ``tests/test_ringprobe.py``, which pass on the built fillers and
+     - ``tests/kit/test_edges.py``, and the filler seams of
+       ``tests/checks/test_ringprobe.py``, which pass on the built fillers and
        find NW.b1 on fillers built with
        ``tests/faults/filler_core_bands.patch``.
    * - K2
@@ -769,15 +774,15 @@ fault found.
      - high
      - Metal1, Metal2, Via1 and Via2 are obstructed over the whole cell and
        Metal3 to TopMetal2 up to the highest rail of each, minus the pins.
-     - ``tests/test_lefcompare.py`` on every committed LEF, and
-       ``tests/test_lef.py``.
+     - ``tests/checks/test_lefcompare.py`` on every committed LEF, and
+       ``tests/views/test_lef.py``.
    * - K3
      - ``rhio_filler_1``'s obstructions reached 0.32 to 0.5 um past its
        1 um boundary, because its top-metal rails are drawn past both edges
        to reach TM1.a and TM2.a.
      - low
      - Obstructions are cut at the boundary.
-     - ``tests/test_lefcompare.py`` and ``tests/test_lef.py`` (a shape
+     - ``tests/checks/test_lefcompare.py`` and ``tests/views/test_lef.py`` (a shape
        0.005 um past the boundary).
    * - K4
      - ``c2p``, ``c2p_en`` and ``p2c`` had Metal2 pins only, where the
@@ -786,7 +791,7 @@ fault found.
      - medium
      - The Metal3 shapes of the kit's LEF are drawn as pins, joined to the
        Metal2 pins by one Via2 each.
-     - lvs and lef of the sign-off, ``tests/test_lefcompare.py`` (pin
+     - lvs and lef of the sign-off, ``tests/checks/test_lefcompare.py`` (pin
        layers and shapes), and ``tests/test_ring_example.py``.
    * - K5
      - ``rhio_inout_16ma`` does not continue the kit's two core-side NWell
@@ -802,7 +807,7 @@ fault found.
        row's NMOS diffusion.
      - ``test_inout_continues_every_band`` and
        ``test_inout_continues_or_clears_every_band`` in
-       ``tests/test_edges.py``, and the ring probe.
+       ``tests/kit/test_edges.py``, and the ring probe.
    * - K6
      - The fillers' pSD band under the core rails carries no ptap, where the
        kit's fillers tie it to vss, so the kit's vss substrate ties pause
@@ -811,14 +816,14 @@ fault found.
      - None. Magic joins every ptap on the common substrate into one net,
        so a vss ptap in a filler would join vss to iovss in extraction
        (architecture, section 4.2).
-     - ``tests/test_edges.py`` (the band is drawn).
+     - ``tests/kit/test_edges.py`` (the band is drawn).
    * - K7
      - The fillers' TopMetal2 is obstructed from the bottom edge, where the
        kit's fillers leave the first 8.5 um open.
      - low
      - None needed. That strip lies at the die edge, away from the core
        side where wires come in, and the kit's own pad cells obstruct it.
-     - ``tests/test_lefcompare.py``, which allows extra obstruction only
+     - ``tests/checks/test_lefcompare.py``, which allows extra obstruction only
        where the kit's cell is not open from its top edge.
    * - K8
      - The repair first put both core-side NWell bands on vdd, by their
@@ -842,8 +847,8 @@ fault found.
        nets the same way and counts every pair of supplies on one net.
      - ``test_built_row_keeps_four_supply_nets`` and
        ``test_net_trace_catches_the_planted_supply_short`` in
-       ``tests/test_ringprobe.py`` (planted fault
-       ``tests/faults/core_bands_on_vdd.patch``), ``tests/test_nets.py``.
+       ``tests/checks/test_ringprobe.py`` (planted fault
+       ``tests/faults/core_bands_on_vdd.patch``), ``tests/checks/test_nets.py``.
    * - K9
      - A run of only 1 and 2 um fillers between two ``rhio_inout_16ma``
        left the fillers' core-side NWell bands floating. With a 2 and a
@@ -855,7 +860,7 @@ fault found.
        at both edges (K5), so the fillers' bands are tied through the
        Metal1 strips at the seams.
      - ``test_narrow_fillers_between_library_pads_are_tied`` in
-       ``tests/test_ringprobe.py``.
+       ``tests/checks/test_ringprobe.py``.
    * - K10
      - ``rhio_filler_1`` draws its TopMetal1 rails 0.32 um past its
        boundary in the GDS, although its LEF now stops at the boundary.
@@ -864,7 +869,7 @@ fault found.
        cell is wide, and the kit's 1 um ``sg13g2_Filler200`` draws its
        TopMetal1 0.34 um past both edges. The rails of the neighbours
        overlap it exactly, and the kit's deck found nothing at any seam.
-     - ``tests/test_ringprobe.py`` (``rhio_filler_1`` beside kit cells and
+     - ``tests/checks/test_ringprobe.py`` (``rhio_filler_1`` beside kit cells and
        beside ``rhio_inout_16ma``).
    * - K11
      - The net trace of the ring probe saw only NWell ties and metal, and
@@ -878,7 +883,7 @@ fault found.
        are read on the label and pin purposes of every metal. The kit's 22
        pad cells, fillers and corner show no short under the wider trace,
        and the build before K8 still shows iovdd on vdd.
-     - ``tests/test_nets.py`` (diffusion, poly, a gate and a resistor body
+     - ``tests/checks/test_nets.py`` (diffusion, poly, a gate and a resistor body
        across the conductor, the pin purpose and Metal1 labels).
    * - K12
      - Stale text: the README and the keep-out's description said that
@@ -897,7 +902,7 @@ fault found.
        The reviewer's own run of that seam was clean.
      - low
      - The probe's row now holds the pair.
-     - ``tests/test_ringprobe.py``.
+     - ``tests/checks/test_ringprobe.py``.
 
 
 6 Review of the hardening change
@@ -1011,7 +1016,7 @@ The table below gives each finding with its fix and its cover.
        exactly one rise through 90 % of vddio and one fall through 10 %.
        The toggle rates are unchanged by it (275.1 MHz at tt and
        169.2 MHz at ss in the sign-off run named in the datasheet).
-     - ``tests/test_bench_inout.py``, where a half-rate pad whose pooled
+     - ``tests/bench/test_bench_inout.py``, where a half-rate pad whose pooled
        levels span 0 V to vddio must fail and a full swing must pass, with
        cases just past each level. ``tests/figures/test_second_runs.py``
        brackets the rate with single edges.

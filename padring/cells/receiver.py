@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from ..layout.canvas import Box, contacts, prims, snap
-from ..layout.matrix import Block
+from ..layout.matrix import Block, thick_well_reach
 
 # Schmitt trigger beside the NMOS driver under the lower iovss rail, the
 # down-shift inverter on vdd in the corridor right of the pre-driver
@@ -13,6 +13,7 @@ RX_LINE = 75.6           # rx_st up the right corridor
 RES_X = 66.0             # rppd under the PMOS drain strap nearest this x
 RES_Y = 49.0
 DIODE_LIFT = 0.31        # p+ diode above the Schmitt trigger's PMOS diffusion edge
+DIODE_WELL = 0.60        # NWell past the p+ diode, over NW.c
 DN_Y = 117.4
 DN_X = 72.6
 DN_VDD = 74.4
@@ -79,11 +80,12 @@ def draw_receiver(canvas, rx, down, core, pmos, nmos, rec, vss_tap):
     channel.draw(canvas)
 
     # p+ diode in the Schmitt trigger's well; the NMOS clamp sits below it
+    reach = thick_well_reach(canvas.rules)
     y_dp = y_p + DIODE_LIFT + rec["dp_l"] / 2
     canvas.place("rx_dp_diode", x_diode + rec["dp_w"] / 2, y_dp)
     canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=prims["NWell"],
-                             shape=Box(RX_X - 1.3, RX_Y - 0.7, x_diode + rec["dp_w"] + 0.6,
-                                       p_top + 0.7).rect())
+                             shape=Box(rx.ntap.x0 - reach, RX_Y - reach,
+                                       x_diode + rec["dp_w"] + DIODE_WELL, p_top + reach).rect())
     box = Box(x_diode, y_dp - rec["dp_l"] / 2, x_diode + rec["dp_w"], y_dp + rec["dp_l"] / 2)
     _diode_contacts(canvas, "rx_in", box, True)
 

@@ -93,13 +93,17 @@ def cross_sections(layout, cell, name="layout"):
     return sides
 
 
-def cell_bands(source, cell_name):
-    """Bands at both edges of one cell of a GDS file or layout."""
+def _cell(source, cell_name):
     layout, name = _layout(source)
     cell = layout.cell(cell_name)
     if cell is None:
         raise EdgeError(f"{name}: no cell {cell_name}")
-    return cross_sections(layout, cell, name)
+    return layout, cell, name
+
+
+def cell_bands(source, cell_name):
+    """Bands at both edges of one cell of a GDS file or layout."""
+    return cross_sections(*_cell(source, cell_name))
 
 
 def kit_bands(source=None):
@@ -188,10 +192,7 @@ def crowding(source, cell_name, band, distance):
     A band that a cell does not continue must find its layer clear by the
     keep-out, or the kit's overhang on that side reaches the cell's shapes.
     """
-    layout, name = _layout(source)
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise EdgeError(f"{name}: no cell {cell_name}")
+    layout, cell, name = _cell(source, cell_name)
     if band.layer not in BAND_LAYERS:
         raise EdgeError(f"{band.layer} is not a band layer")
     frame = _boundary(layout, cell, name)
@@ -333,11 +334,7 @@ def edge_strips(layout, cell, name="layout"):
 
 def cell_strips(source, cell_name):
     """Metal1 strips at both edges of one cell of a GDS file or layout."""
-    layout, name = _layout(source)
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise EdgeError(f"{name}: no cell {cell_name}")
-    return edge_strips(layout, cell, name)
+    return edge_strips(*_cell(source, cell_name))
 
 
 def tie_profile(layout, below, name="layout"):

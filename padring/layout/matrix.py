@@ -12,6 +12,17 @@ TAP = 1.0                # tap strip height
 TAP_GAP = 0.80           # tap strip to device diffusion, room for the pSD edge
 GATE_REACH = 0.90        # diffusion edge to the channel, room for the gate contacts
 PAD_HEIGHT = 0.36        # Metal1 landing of a gate contact and its Via1, over M1.d
+WELL_SLACK = 0.08        # NWell past ties and p+ diffusion, over NW.c1 and NW.e1
+OXIDE_SLACK = 0.03       # ThickGateOx past the taps, over TGO.a
+
+
+def thick_well_reach(rules):
+    """NWell past a tie or p+ diffusion inside ThickGateOx."""
+    return max(rules["NW.c1"], rules["NW.e1"]) + WELL_SLACK
+
+
+def oxide_reach(rules):
+    return rules["TGO.a"] + OXIDE_SLACK
 
 
 @dataclass
@@ -167,6 +178,7 @@ class Matrix:
             raise ValueError(f"{self.name}: channel needs more tracks than its bands leave")
 
         # tap strips, wells and oxide
+        reach, oxide = thick_well_reach(canvas.rules), oxide_reach(canvas.rules)
         p_span = Box(min(places[b.name] for b in p_blocks) - 0.6, y_ntap,
                      max(places[b.name] + b.row.width() for b in p_blocks) + 0.6, y_ntap + TAP)
         self.ntap = p_span
@@ -176,18 +188,18 @@ class Matrix:
                          max(places[b.name] + b.row.width() for b in n_blocks) + 0.6, y_ptap + TAP)
             self.ptap = n_span
             _tap(canvas, self.substrate, n_span, ptap=True)
-            canvas.shape("ThickGateOx", Box(n_span.x0 - 0.3, y_n - 0.9, n_span.x1 + 0.3,
-                                            y_ptap + TAP + 0.3))
+            canvas.shape("ThickGateOx", Box(n_span.x0 - oxide, channel_y1, n_span.x1 + oxide,
+                                            y_ptap + TAP + oxide))
             self.box = Box(min(p_span.x0, n_span.x0), y_ntap, max(p_span.x1, n_span.x1),
                            y_ptap + TAP)
         else:
             self.box = Box(p_span.x0, y_ntap, p_span.x1, channel_y1)
-        well = Box(p_span.x0 - 0.7, y_ntap - 0.7, p_span.x1 + 0.7, p_top + 0.7)
+        well = Box(p_span.x0 - reach, y_ntap - reach, p_span.x1 + reach, p_top + reach)
         canvas.layouter.add_wire(net=canvas.nets[self.nwell], wire=prims["NWell"],
                                  shape=well.rect())
         canvas.shape("pSD", Box(p_span.x0 + 0.3, y_p - 0.45, p_span.x1 - 0.3, p_top + 0.7))
-        canvas.shape("ThickGateOx", Box(p_span.x0 - 0.3, y_ntap - 0.3, p_span.x1 + 0.3,
-                                        p_top + 0.9))
+        canvas.shape("ThickGateOx", Box(p_span.x0 - oxide, y_ntap - oxide, p_span.x1 + oxide,
+                                        channel_y0))
         return self.channel
 
     @staticmethod
@@ -205,7 +217,7 @@ def _tap(canvas, net, box, ptap):
         canvas.shape("pSD", box.grown(canvas.rules["pSD.c"]))
     else:
         canvas.layouter.add_wire(net=canvas.nets[net], wire=prims["NWell"],
-                                 shape=box.grown(0.7).rect())
+                                 shape=box.grown(thick_well_reach(canvas.rules)).rect())
     params = {"bottom_implant": (prims["pSD"],)} if ptap else {}
     inner = box.grown(-0.2, 0)
     canvas.layouter.add_wire(

@@ -51,6 +51,12 @@ def changed_rules(project, target):
     return target
 
 
+def drop_row(project, name):
+    table = project / "rules" / "sg13g2_rules.csv"
+    table.write_text("".join(line for line in table.read_text().splitlines(keepends=True)
+                             if not line.startswith(f"{name},")))
+
+
 def changed_sizing(project, target):
     key, old, new = RING_WIDTH
     shutil.copytree(project / "sizing", target)
@@ -215,9 +221,7 @@ def test_planted_literal_stops_the_rule_reaching_the_layout(tmp_path):
 
 def test_missing_row_or_key_fails(tmp_path):
     project = copy_project(tmp_path / "copy")
-    table = project / "rules" / "sg13g2_rules.csv"
-    table.write_text("".join(line for line in table.read_text().splitlines(keepends=True)
-                             if not line.startswith("Gat.c,")))
+    drop_row(project, "Gat.c")
     with pytest.raises(AssertionError, match="no single row Gat.c"):
         changed_rules(project, tmp_path / "rules.csv")
     sizing = project / "sizing" / f"{CELL}.toml"
@@ -228,9 +232,7 @@ def test_missing_row_or_key_fails(tmp_path):
 
 def test_build_without_the_row_fails(tmp_path):
     project = copy_project(tmp_path / "copy")
-    table = project / "rules" / "sg13g2_rules.csv"
-    table.write_text("".join(line for line in table.read_text().splitlines(keepends=True)
-                             if not line.startswith("Gat.c,")))
+    drop_row(project, "Gat.c")
     with pytest.raises(AssertionError, match="no rule Gat.c"):
         build(project, tmp_path / "out")
 

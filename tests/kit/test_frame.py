@@ -161,3 +161,25 @@ def test_missing_macro():
 
 def test_frame_error_is_a_value_error():
     assert issubclass(FrameError, ValueError)
+
+
+# ---------------------------------------------------------------------------
+# rails by position
+# ---------------------------------------------------------------------------
+
+def test_rail_above_and_below(kit):
+    assert kit.rail_above("iovss", "Metal3", 119.0).y0 == 126.0
+    assert kit.rail_above("iovss", "Metal3", 126.0).y0 == 126.0
+    assert kit.rail_above("vdd", "Metal3", 158.0).y0 == 160.0
+    assert kit.rail_below("iovss", "Metal3", 66.0).y1 == 60.0
+    assert kit.rail_below("iovss", "Metal3", 60.0).y1 == 60.0
+    assert kit.rail_below("iovss", "Metal3", 59.995).y1 == 32.5
+
+
+def test_no_rail_above_or_below_fails(kit):
+    with pytest.raises(FrameError, match="no Metal3 rail of iovss above"):
+        kit.rail_above("iovss", "Metal3", 126.005)
+    with pytest.raises(FrameError, match="no Metal3 rail of vdd below"):
+        kit.rail_below("vdd", "Metal3", 177.995)
+    with pytest.raises(FrameError):
+        kit.rail_above("pad", "Metal3", 0.0)

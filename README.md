@@ -33,7 +33,7 @@ installs itself.
 |---|---|
 | `signoff` | the project's sign-off: DRC in the kit's deck, LVS and extraction with Magic and netgen, LEF, committed views, specification rows and planted faults |
 | ngspice 45 | sizing, schematic and review benches and, through `signoff`, every bench of the extracted cells, all through one runner (`padring/spice/runner.py`) |
-| KLayout, Magic, netgen | called by `signoff`; the kit's KLayout deck also runs in `tests/test_ringprobe.py` |
+| KLayout, Magic, netgen | called by `signoff`; the kit's KLayout deck also runs in `tests/checks/test_ringprobe.py` |
 | OpenROAD | the ring example of section 4 and its test |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | frame (the kit's I/O LEF), models, rule values, comparisons |
 
@@ -47,7 +47,7 @@ The table below gives the cells built so far.
 
 | cell | size (um) | contents |
 |---|---|---|
-| `rhio_filler_1`, `_2`, `_5`, `_10` | N x 180 | rails on Metal3 to TopMetal2 and every NWell and pSD band that crosses the edges of the kit's fillers, read from the kit's GDS at build time (`padring/edges.py`): the iovdd NWell band with ntap strips and the iovss pSD bands with ptap strips on the ring side, and under the core rails two NWell bands with an ntap strip each and one pSD band; each NWell band is on the supply that the kit's cells tie it to (iovdd for the ring-side band and the lower core-side band, vdd for the upper one), and the 5 and 10 um fillers tie every strip to a Metal3 rail of that supply |
+| `rhio_filler_1`, `_2`, `_5`, `_10` | N x 180 | rails on Metal3 to TopMetal2 and every NWell and pSD band that crosses the edges of the kit's fillers, read from the kit's GDS at build time (`padring/kit/measured.py`): the iovdd NWell band with ntap strips and the iovss pSD bands with ptap strips on the ring side, one strip in the middle of each Metal1 tie strip of the kit's fillers, and under the core rails two NWell bands with an ntap strip each and one pSD band; each NWell band is on the supply that the kit's cells tie it to (iovdd for the ring-side band and the lower core-side band, vdd for the upper one), and the 5 and 10 um fillers tie every strip to a Metal3 rail of that supply |
 | `rhio_inout_16ma` | 80 x 180 | the whole circuit of the bidirectional cell: split output driver (8 NMOS and 8 PMOS fingers, each in its double guard ring, pad-side drains drawn as the kit draws them), pre-driver of copies A and B (level shifters, power-down control, override gates, buffers), receiver (rppd, a gate-grounded NMOS clamp to iovss and a p+ diode to iovdd, Schmitt trigger, down-shift inverter), core-side decode and `p2c` buffer on the vss island, the kit's edge bands (the core-side ones as tied stubs inside the keep-out); `c2p`, `c2p_en` and `p2c` on Metal2 with a Metal3 shape at the top edge, as the kit's cells have them |
 
 The layout of `rhio_inout_16ma` is placed in bands from the pad upward,
@@ -66,27 +66,28 @@ as the table below gives them (y in um).
 
 The ring-side gates are plain thick-oxide devices with the sizes of the
 c4m-flexcell thick-oxide gates, drawn in one gate matrix so that every
-ring-side net routes in one channel (`padring/matrix.py`). The device sizes
-come from `sizing/rhio_inout_16ma.toml`. `tests/test_sizing_benches.py`
-compares every device of the committed CDL (type, W, L and terminals), copy
-by copy, with the schematic benches `benches/predriver_schematic.sp` and
-`benches/receiver_schematic.sp`, both ways. `tests/test_schematic_bench.py`
-runs both benches at tt and ss (`python -m padring.schematic_bench` runs
-them alone), with the limits of the specification's rows where a row exists
-(truth table, delay, power-down current, trip points) and the design limits
-of `padring/schematic_bench.py` elsewhere. At tt the schematic may take only
-79 % of each delay row, leaving the rest for the layout's wiring.
-`tests/test_sizebench.py` runs the finger deck `benches/sizing_finger.sp` at
-the drawn `[driver]` widths at ss and requires each finger to carry its
-share of the IOL and IOH rows at VOL 0.4 V and VOH vddio - 0.4 V.
+ring-side net routes in one channel (`padring/layout/matrix.py`). The device
+sizes come from `sizing/rhio_inout_16ma.toml`.
+`tests/bench/test_sizing_benches.py` compares every device of the committed
+CDL (type, W, L and terminals), copy by copy, with the schematic benches
+`benches/predriver_schematic.sp` and `benches/receiver_schematic.sp`, both
+ways. `tests/bench/test_schematic.py` runs both benches at tt and ss
+(`python -m padring.bench.schematic` runs them alone), with the limits of
+the specification's rows where a row exists (truth table, delay, power-down
+current, trip points) and the design limits of `padring/bench/schematic.py`
+elsewhere. At tt the schematic may take only 79 % of each delay row, leaving
+the rest for the layout's wiring. `tests/bench/test_finger.py` runs the
+finger deck `benches/sizing_finger.sp` at the drawn `[driver]` widths at ss
+and requires each finger to carry its share of the IOL and IOH rows at VOL
+0.4 V and VOH vddio - 0.4 V.
 
 The generator measures the Activ of every PU and PD device and gate cell of
 both pre-driver copies on the finished layout and stops when a diffusion of
 copy A lies closer to one of copy B on the same function than the
-pair-spacing row (10 um, `padring/spacing.py`). On the build of commit
+pair-spacing row (10 um, `padring/checks/spacing.py`). On the build of commit
 `fdc9b40` the nearest pairs are 20.85 um (PU) and 21.68 um (PD) in the gate
 matrix, and 55.01 um (PU) and 10.21 um (PD) among the core-side gates, and
-`tests/test_spacing.py` holds these figures.
+`tests/checks/test_spacing.py` holds these figures.
 
 Apart from the edge bands and the ties of the core-side stubs described
 below, the generator places every device inside a keep-out of 2.42 um from
@@ -109,14 +110,14 @@ The fillers' pSD band under the core rails carries no ptap. Magic joins
 every ptap on the common substrate into one net, so a vss tap there would
 join vss to iovss in extraction.
 
-`tests/test_edges.py` holds the edges of every filler and of the
+`tests/kit/test_edges.py` holds the edges of every filler and of the
 bidirectional cell to the bands of the kit's fillers.
-`tests/test_ringprobe.py` abuts every cell between kit I/O cells of other
-kinds, each filler between `sg13g2_IOPadIOVss` and `sg13g2_Filler200` and
-between two `sg13g2_Filler200`, and the library cells to each other
-(`padring/ringprobe.py`). It runs the kit's KLayout deck on the row with
-density and the extra rules left out, because density needs a filled chip,
-and it requires NW.b1 errors from fillers built with the planted fault
+`tests/checks/test_ringprobe.py` abuts every cell between kit I/O cells of
+other kinds, each filler between `sg13g2_IOPadIOVss` and `sg13g2_Filler200`
+and between two `sg13g2_Filler200`, and the library cells to each other
+(`padring/checks/ringprobe.py`). It runs the kit's KLayout deck on the row
+with density and the extra rules left out, because density needs a filled
+chip, and it requires NW.b1 errors from fillers built with the planted fault
 `tests/faults/filler_core_bands.patch` (core-side bands left out). The deck
 runs table by table (`run_drc.py --table`), because with `--mp` the kit's
 runner deletes each table's report after merging them, and logs a crashed
@@ -126,17 +127,17 @@ when a table's exit code disagrees with its report. A copy of the deck with
 `tests/faults/drc_table_crash.patch` (the Metal1 table raises) must fail it
 on a row that holds an M1.b error. No count bounds a KLayout run, so a hung
 table would stop the probe without a verdict. It also traces the row's
-supply nets through metal, vias, contacts and NWell ties (`padring/nets.py`)
-and counts every pair of supplies on one net as a violation. Fillers built
-with `tests/faults/core_bands_on_vdd.patch` (the lower core-side band put on
-vdd) must show iovdd and vdd on one net. The sign-off's abutment check
-covers row cells only, and the ring block of build-order step 6 will cover a
-whole ring.
+supply nets through metal, vias, contacts and NWell ties
+(`padring/checks/nets.py`) and counts every pair of supplies on one net as a
+violation. Fillers built with `tests/faults/core_bands_on_vdd.patch` (the
+lower core-side band put on vdd) must show iovdd and vdd on one net. The
+sign-off's abutment check covers row cells only, and the ring block of
+build-order step 6 will cover a whole ring.
 
 The LEF of every cell obstructs Metal1, Metal2, Via1 and Via2 over the
 whole cell and Metal3 to TopMetal2 from the bottom edge up to the highest
 rail of that metal, all minus the pins and never past the boundary, as the
-kit's pad cells and fillers do. `tests/test_lefcompare.py` compares each
+kit's pad cells and fillers do. `tests/checks/test_lefcompare.py` compares each
 LEF with the kit's cell of the same kind (`sg13g2_IOPadInOut16mA`, or the
 kit filler of the same width) and fails on a different class, size, site,
 pin, pin direction, use, layer or shape, on a layer left more open than the
@@ -145,17 +146,17 @@ edge. The fillers' TopMetal2 is obstructed from the bottom edge, where the
 kit's fillers leave the first 8.5 um open.
 
 The sign-off's `original` check compares only cells with devices and only
-against the kit's standard cells. `padring/original.py` compares every built
-cell with every cell of the kit's I/O library on Activ, GatPoly and Metal1
-under all eight orientations, aligned by each corner of the box around those
-layers and, where both cells have one, of the cell boundary. It reports the
-nearest kit cell and the fraction of the three layers' area that differs
-from it (XOR area over union area), and a cell under 0.15 fails as a near
-copy. Run on the kit's I/O GDS itself, the check finds the kit's pad
+against the kit's standard cells. `padring/checks/original.py` compares
+every built cell with every cell of the kit's I/O library on Activ, GatPoly
+and Metal1 under all eight orientations, aligned by each corner of the box
+around those layers and, where both cells have one, of the cell boundary. It
+reports the nearest kit cell and the fraction of the three layers' area that
+differs from it (XOR area over union area), and a cell under 0.15 fails as a
+near copy. Run on the kit's I/O GDS itself, the check finds the kit's pad
 variants 0.015 to 0.06 apart and unrelated kit cells 0.34 or more. The
 fraction weighs shapes by area, so a copy that drops one large plate (27 %
-of `sg13g2_IOPadIn`) would pass. `tests/test_product.py` runs the check on
-every built cell.
+of `sg13g2_IOPadIn`) would pass. `tests/checks/test_product.py` runs the
+check on every built cell.
 
 The benches of `rhio_inout_16ma` (truth with the `p2c` read-back,
 power-down, drive, swing, toggle, delay, pad capacitance, receiver and
@@ -215,32 +216,76 @@ get one bond pad.
 
 ## 5 Layout
 
-- `padring/` holds the generator: frame reader, rule table, sizing reader,
-  drawing canvas, cell generators, views and the project's own checks.
+The generator is the package `padring/`, in the folders of the table below.
+A cell's generator and its inputs are found from `padring/build.py`, whose
+table `CELLS` names each family's sizing file, LEF class, specification
+builder and generator.
+
+| folder | contents |
+|---|---|
+| `padring/kit/` | the kit's inputs: frame reader of the kit's I/O LEF (`frame.py`), rule table (`rules.py`), bands, tie strips and overhang measured from the kit's GDS (`measured.py`), and the one table of GDS layer numbers (`layers.py`) |
+| `padring/layout/` | drawing helpers: canvas (`canvas.py`), MOS row, gate matrix, routing channel, guard ring, and the pad frame's rails, pad strip and keep-out (`padframe.py`) |
+| `padring/cells/` | one module per cell family with its specification object (`filler.py`, `inout.py`), the blocks they share (`driver.py`, `predriver.py`, `receiver.py`, `core.py`) and the sizing reader |
+| `padring/views/` | GDS and CDL (`export.py`) and LEF (`lef.py`) writers |
+| `padring/spice/` | the one ngspice runner with its failure policy |
+| `padring/bench/` | the benches of the cells and their measurements, the schematic benches, the finger sizing bench and the review decks' runner |
+| `padring/checks/` | the project's own checks: marking, originality, pair spacing, LEF comparison, ring probe and its net trace |
+| `padring/spec.py` | reader of the locked specification's rows |
+
+Each generator takes one frozen specification object (`FillerSpec`,
+`InoutSpec`), built from its sizing file, the frame and the rule table.
+The generator draws every rule value from the rule table by name, every
+rail height from the frame and every guard-ring size from the sizing file.
+The other numbers in `padring/layout/` and `padring/cells/` are floorplan
+and margin choices (placements, clearances above a rule), named at the
+head of each module. The fillers place one ring-side tap strip, 1 um high,
+in the middle of each Metal1 tie strip of the kit's fillers, read from the
+kit's GDS at build time. `python -m padring.build` takes `--rules`,
+`--sizing` and `--lef` to build from changed copies of the inputs, and
+`--cell` to build one cell.
+
+`tests/cells/test_inputs.py` rebuilds `rhio_inout_16ma` with Gat.c moved
+from 0.18 to 0.30 um in a copy of the rule table, with the guard ring
+width moved from 1.0 to 1.2 um in a copy of the sizing file, and with the
+lower iovdd rail moved from 66.0 to 66.5 um in a copy of the kit's LEF. It
+requires the GatPoly to grow by the driver stripes' summed length times
+0.12 um, all four guard rings to come out 1.2 um wide, and the PMOS
+driver's rings to rise by 0.5 um. With the planted fault
+`tests/faults/literal_gate_reach.patch` (0.18 typed back for Gat.c) the
+first check must fail. `tests/kit/test_edges.py` measures the bands and the
+Metal1 tie strips at the edges of the kit's fillers and requires every
+cell's edge to continue each band and to meet each tie strip without a
+partial overlap or a gap under M1.b. `tests/kit/test_layers.py` holds the
+layer table to the kit's layer properties.
+
+The other folders hold the inputs, views and records.
+
 - `rules/sg13g2_rules.csv` holds the kit rule values the generator uses and
-  the hardening rules HR.1 to HR.3.
-- `sizing/` holds one sizing file per cell.
+  the hardening rules HR.1 to HR.3. `tests/kit/test_rules.py` holds every
+  kit value to the kit's DRC values and, where PDKMaster has it, to
+  PDKMaster's technology.
+- `sizing/` holds one sizing file per cell family.
 - `cells/` and `lef/` hold the committed CDL and LEF views, which the
   sign-off's `rebuilt` check holds equal to the rebuilt ones.
-- `padring/spice/` holds the ngspice runner with its failure policy, and
-  `padring/bench/` the benches of the cells and their measurements. Every
-  deck runs through that runner, one thread and one folder a run, with the
-  kit's compiled models and model folders from `$PDK_ROOT` (a missing
-  `PDK_ROOT` fails). It refuses a deck whose transient or sweep has no
-  `stop after` count before it, and it fails a run on any ngspice error, on
-  a warning that voids a result (a failed gmin or source stepping that no
-  later method completes, a time step too small, a singular matrix), on a
-  stopped analysis, on output that is not text and on a log that never
-  reaches the end of its control section.
-- `padring/spec.py` reads the rows of the locked specification, so that a
-  bench or a check takes a limit from its row, never as a literal.
+- Every deck runs through the runner of `padring/spice/`, one thread and
+  one folder a run, with the kit's compiled models and model folders from
+  `$PDK_ROOT` (a missing `PDK_ROOT` fails). It refuses a deck whose
+  transient or sweep has no `stop after` count before it, and it fails a
+  run on any ngspice error, on a warning that voids a result (a failed gmin
+  or source stepping that no later method completes, a time step too
+  small, a singular matrix), on a stopped analysis, on output that is not
+  text and on a log that never reaches the end of its control section.
+- Benches and checks take a limit from its row of the locked
+  specification, never as a literal.
 - `benches/` holds the ngspice decks.
 - `examples/ring/` holds the OpenROAD ring example.
 - `signoff/` holds the sign-off configuration, the locked specification and
   the pending list.
-- `tests/figures/` compares the sign-off's bench figures with second
-  simulations and hand calculations, and `tests/faults/` holds the planted
-  faults.
+- `tests/` mirrors the package folders (`tests/kit/`, `tests/layout/`,
+  `tests/cells/`, `tests/views/`, `tests/spice/`, `tests/bench/`,
+  `tests/checks/`). `tests/figures/` compares the sign-off's bench figures
+  with second simulations and hand calculations, `tests/cases/` holds the
+  inputs written here and `tests/faults/` the planted faults.
 - `doc/design_review.rst` holds the review table and `doc/datasheet.rst`
   the measured figures.
 
