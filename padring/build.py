@@ -62,8 +62,7 @@ def build(out, kit, sizing_dir=SIZING, only=None):
         if only and spec.name not in only:
             continue
         canvas = generator(spec)
-        width = getattr(spec, "width", kit.frame.pitch)
-        gds = write_gds(canvas, out / "gds" / f"{canvas.name}.gds", width, kit.frame.height,
+        gds = write_gds(canvas, out / "gds" / f"{canvas.name}.gds", spec.width, kit.frame.height,
                         islands=getattr(canvas, "islands", ()))
         write_cdl(canvas, out / "cells" / f"{canvas.name}.cdl",
                   subcircuits=getattr(canvas, "subcircuits", ()))

@@ -120,7 +120,7 @@ class Core:
         self.ties.append(Box(x_buf - tie, row_y, x_buf, row_y + height))
         self.ties.append(Box(x_buf + buf.layout.boundary.right, row_y,
                              x_buf + buf.layout.boundary.right + tie, row_y + height))
-        side = canvas.rules["V1.a"] / 2 + canvas.rules["V1.c"]
+        side, _ = canvas.via_reach("Metal1")
         canvas.via("p2c", "Metal1", Box(p2c.cx - side, row_y + q.y1 - 0.4,
                                         p2c.cx + side, row_y + q.y1 - 0.11))
         i = _pin_box(buf, "i")
@@ -139,7 +139,7 @@ class Core:
         if net == "vdd":
             y_rail = self.row_y + self.height - 0.56
             canvas.via_at("vdd", "Metal1", x, y_rail)
-            half, end = canvas.rules["Mn.a"] / 2, canvas.rules["V1.a"] / 2 + canvas.rules["V1.c1"]
+            half, end = canvas.rules["Mn.a"] / 2, canvas.rules["V1.a"] / 2 + canvas.rules["M2.c1"]
             canvas.wire("vdd", "Metal2", Box(x - half, edge - end, x + half, y_rail + end))
         else:
             self.upper.add(net, x, edge, via=False)

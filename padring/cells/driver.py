@@ -4,7 +4,7 @@
 
 from ..layout.canvas import Box, prims
 from ..layout.guard import guard_ring, well_reach
-from ..layout.mosrow import MosRow
+from ..layout.mosrow import BUS_HEIGHT, MosRow
 
 INNER_GAP_X = 1.2        # diffusion to inner ring
 INNER_GAP_Y = 1.8        # room for the poly gate buses
@@ -38,6 +38,10 @@ class Driver:
         self.row.create(canvas)
 
     def size(self):
+        bus = self.rules["Gat.c"] + self.rules["Gat.b"] + BUS_HEIGHT + self.rules["Gat.d"]
+        if bus > INNER_GAP_Y + 1e-9:
+            raise ValueError(f"{self.kind} driver: the gate bus needs {bus:.3f} um to the "
+                             f"inner ring, {INNER_GAP_Y} um is left")
         inner_w = self.row.width() + 2 * INNER_GAP_X
         inner_h = self.row.w + 2 * INNER_GAP_Y
         margin = 2 * (self.guard.width * 2 + self.guard.space)

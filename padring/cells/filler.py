@@ -8,8 +8,8 @@ from ..kit.frame import Frame
 from ..kit.measured import Band
 from ..kit.rules import Rules
 from ..layout.canvas import Box, Canvas, contacts, prims, snap, snap_down
-from ..layout.padframe import (SUPPLIES, TAP_INSET, core_side, draw_rails, rail_over,
-                               ring_bands, tie_to_rail)
+from ..layout.padframe import (SUPPLIES, TAP_INSET, core_side, core_tie, draw_rails,
+                               rail_over, ring_bands, tie_to_rail)
 
 # A filler continues every well and implant band of the kit's fillers to its
 # boundary, where the kit's overhang merges with them, and ties the NWell
@@ -96,7 +96,7 @@ def build_filler(spec):
         contacts(canvas, "iovss", box, ptap=True)
 
     # core-side NWell bands, each with a tie along its middle on the kit's net
-    core_taps = [(_core_tap(band, rules), band.net) for band in bands
+    core_taps = [(core_tie(band, rules), band.net) for band in bands
                  if band.layer == "NWell" and core_side(band, frame)]
     for (y0, y1), net in core_taps:
         inset = min(TAP_INSET, snap_down((width - rules["Act.d"] / (y1 - y0)) / 2))
@@ -111,20 +111,6 @@ def build_filler(spec):
 
     canvas.boundary(Box(0, 0, width, frame.height))
     return canvas
-
-
-def _core_tap(band, rules):
-    """Tie diffusion along the middle of a core-side NWell band.
-
-    The kit encloses these ties by the thick-oxide value NW.e1, so the tie
-    lines up with the kit's own at every seam.
-    """
-    y0, y1 = band.y0 + rules["NW.e1"], band.y1 - rules["NW.e1"]
-    least = rules["Cnt.a"] + 2 * rules["Cnt.c"]
-    if y1 - y0 < least - 1e-9:
-        raise ValueError(f"NWell band {band.y0} to {band.y1} um leaves {y1 - y0:.3f} um "
-                         f"for its tie, under the {least:.2f} um a contact needs")
-    return round(y0, 3), round(y1, 3)
 
 
 def _tie(canvas, spec):

@@ -13,8 +13,8 @@ from ..kit.rules import RuleError, Rules
 from ..layout.canvas import Box, Canvas, contacts, prims, snap
 from ..layout.channel import StubOrderError
 from ..layout.matrix import Matrix
-from ..layout.padframe import (TAP_INSET, core_side, draw_pad_strip, draw_rails, keepout,
-                               ring_bands, tie_to_rail)
+from ..layout.padframe import (TAP_INSET, core_side, core_tie, draw_pad_strip, draw_rails,
+                               keepout, ring_bands, tie_to_rail)
 from .core import Core
 from .driver import Driver
 from .predriver import blocks, control_blocks, path
@@ -26,7 +26,7 @@ LINE_PITCH = 0.80
 LINES_TOP = 100.0
 MATRIX_RIGHT = 69.6      # clear of the gate lines
 CONTROL_PLACES = {"a_pull": 4.0, "a_cap": 24.5, "b_pull": 34.0, "b_cap": 54.5}
-IOVDD_RISER = (2.62, 2.92)
+IOVDD_RISER = (0.20, 0.50)  # Metal2 column of iovdd up the left edge, inside the keep-out
 EDGE_TAP_WIDTH = 0.56    # ring-side tie at each edge, as wide as the kit's narrowest filler's
 STUB_TIE = 0.60          # Metal2 column of a core-side stub's tie
 RISER_CLEAR = 0.55
@@ -112,6 +112,10 @@ class InoutSpec:
     predriver: Mapping
     receiver: Mapping
 
+    @property
+    def width(self):
+        return self.frame.pitch
+
 
 def inout_spec(name, sizing, frame, rules, bands):
     guard = Guard(sizing["guard"]["ring_width"], sizing["guard"]["ring_space"])
@@ -136,7 +140,7 @@ def build_inout(spec):
     frame, rules, bands, floor = spec.frame, spec.rules, spec.bands, spec.floorplan
     driver = spec.driver
     canvas = Canvas(spec.name, PORTS, rules)
-    width, height = frame.pitch, frame.height
+    width, height = spec.width, frame.height
     margin = keepout(rules)
 
     nmos = Driver("nmos", driver["nmos_fingers"], driver["nmos_finger_w"] / 2,
@@ -212,12 +216,12 @@ def build_inout(spec):
                                           min(lower.x1, upper.x1), min(lower.y1, upper.y1)))
     core.place(canvas, frame)
     ups = _predriver(canvas, matrix, core, lines, margin, floor)
-    _control(canvas, control, matrix, core, ups, floor)
+    _control(canvas, control, matrix, core, ups, floor, margin)
     draw_receiver(canvas, rx, down, core, pmos, nmos, rec, floor.vss_tap)
     canvas.islands = [core.route(canvas, frame, margin)]
     canvas.subcircuits = _subcircuits(canvas)
 
-    _ring_taps(canvas, nmos, pmos, floor)
+    _ring_taps(canvas, nmos, pmos, floor, spec.guard.width)
     _edge_bands(canvas, nmos, *ring_bands(bands, frame), width)
     _core_stubs(canvas, frame, rules, bands, width, margin)
 
@@ -311,7 +315,7 @@ RISER_GAP = 0.50
 RISER_PITCH = 0.45
 
 
-def _control(canvas, control, matrix, core, ups, floor):
+def _control(canvas, control, matrix, core, ups, floor, margin):
     """Pull-ups and capacitors above the pre-driver matrix, on their own channel."""
     extra = [(net, x, floor.control_y - 0.5, False) for net, x in ups]
     extra += [("vdd", x, core.handover, False) for net, x in core.risers if net == "vdd"]
@@ -340,7 +344,7 @@ def _control(canvas, control, matrix, core, ups, floor):
 
     # iovdd from the matrix's ntap strip up the left edge
     low, high = matrix.ntap, control.ntap
-    x0, x1 = IOVDD_RISER
+    x0, x1 = (margin + offset for offset in IOVDD_RISER)
     canvas.wire("iovdd", "Metal1", Box(x0 - 0.1, low.y0, low.x0 + 0.5, low.y1))
     canvas.wire("iovdd", "Metal1", Box(x0 - 0.1, high.y0, high.x0 + 0.5, high.y1))
     canvas.wire("iovdd", "Metal2", Box(x0, low.y0 + 0.1, x1, high.y1 - 0.1))
@@ -379,11 +383,11 @@ def _places(matrix, left, nudge):
     return places, risers
 
 
-def _ring_taps(canvas, nmos, pmos, floor):
+def _ring_taps(canvas, nmos, pmos, floor, ring_width):
     # inner rings sit under their own rail
     for drv in (nmos, pmos):
         ring = drv.inner_ring
-        side = Box(ring.x0 + 1.5, ring.y1 - 1.0, ring.x1 - 1.5, ring.y1)
+        side = Box(ring.x0 + 1.5, ring.y1 - ring_width, ring.x1 - 1.5, ring.y1)
         canvas.wire(drv.rail, "Metal2", side)
         canvas.via(drv.rail, "Metal1", side.grown(-0.1))
         canvas.via(drv.rail, "Metal2", side.grown(-0.1))
@@ -391,11 +395,11 @@ def _ring_taps(canvas, nmos, pmos, floor):
     # NMOS outer ring out to the right and up to iovdd
     ring = nmos.outer_ring
     x = snap(ring.x1 + 2.0)
-    canvas.wire("iovdd", "Metal1", Box(ring.x1 - 0.5, ring.y0, x + 0.6, ring.y0 + 1.0))
+    canvas.wire("iovdd", "Metal1", Box(ring.x1 - 0.5, ring.y0, x + 0.6, ring.y0 + ring_width))
     rail = floor.iovdd_low
     strap = Box(x, ring.y0 + 0.1, x + 0.6, rail + 1.5)
     canvas.wire("iovdd", "Metal2", strap)
-    canvas.via("iovdd", "Metal1", Box(strap.x0, ring.y0 + 0.1, strap.x1, ring.y0 + 0.9))
+    canvas.via("iovdd", "Metal1", Box(strap.x0, ring.y0 + 0.1, strap.x1, ring.y0 + ring_width - 0.1))
     canvas.via("iovdd", "Metal2", Box(strap.x0, rail + 0.2, strap.x1, rail + 1.4))
 
     # PMOS outer ring down to iovss along its left side
@@ -456,7 +460,7 @@ def _core_stubs(canvas, frame, rules, bands, width, margin):
                 continue
             canvas.layouter.add_wire(net=canvas.nets[band.net], wire=prims["NWell"],
                                      shape=box.rect())
-            y0, y1 = band.y0 + rules["NW.e1"], band.y1 - rules["NW.e1"]
+            y0, y1 = core_tie(band, rules)
             if x0 == 0.0:
                 tap = Box(TAP_INSET, y0, x1 - rules["NW.e1"], y1)
                 strip = Box(0.0, y0, tap.x1, y1)

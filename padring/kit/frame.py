@@ -7,6 +7,7 @@ import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
+from types import MappingProxyType
 from typing import Mapping
 
 from .layers import METALS
@@ -467,5 +468,5 @@ def read_frame(lef_path=None, reference=REFERENCE):
         corner_size=(corner.width, corner.height),
         rail_rects=_ordered(rails),
         pad=tuple(sorted(pad, key=lambda rect: METALS.index(rect.layer))),
-        pins=pins,
+        pins=MappingProxyType(pins),
     )

@@ -8,6 +8,7 @@ import re
 from collections.abc import Mapping
 from dataclasses import dataclass
 from pathlib import Path
+from types import MappingProxyType
 
 RULES_PATH = Path(__file__).resolve().parents[2] / "rules" / "sg13g2_rules.csv"
 COLUMNS = ("name", "value", "unit", "section", "about")
@@ -105,7 +106,7 @@ class Rules(Mapping):
     """Rule values by name; a name the table lacks is an error, never a default."""
 
     def __init__(self, values, source="rule table"):
-        self._values = dict(values)
+        self._values = MappingProxyType(dict(values))
         self.source = source
 
     def __getitem__(self, name):

@@ -16,8 +16,8 @@ tech = kit.tech
 prims = tech.primitives
 
 GRID = 0.005
-# cut, side and end enclosure of each via by the metal below
-_VIA_RULES = (("V1.a", "V1.c", "V1.c1"),)
+# cut width, and side and end enclosures by the metals below and above
+_VIA_RULES = (("V1.a", ("V1.c", "M2.c"), ("V1.c1", "M2.c1")),)
 ARRAY_SPACE = {"Via1": "V1.b1", "Via2": "Vn.b1", "Via3": "Vn.b1", "Via4": "Vn.b1"}
 
 library = _library.Library(name="readout_padring", tech=tech)
@@ -144,12 +144,17 @@ class Canvas:
             bottom_width=snap_down(box.width), bottom_height=snap_down(box.height),
             top_width=snap_down(box.width), top_height=snap_down(box.height), **params)
 
+    def via_reach(self, lower):
+        """Half width and half length of a single via's metal, from its centre."""
+        cut, sides, ends = _VIA_RULES[METALS.index(lower)]
+        half = self.rules[cut] / 2
+        return (half + max(self.rules[name] for name in sides),
+                half + max(self.rules[name] for name in ends))
+
     def via_at(self, net, lower, x, y):
         """One via from metal lower up at (x, y), enclosed on the sides and at the ends."""
-        cut, side, end = _VIA_RULES[METALS.index(lower)]
-        half = self.rules[cut] / 2
-        return self.via(net, lower, Box(x - half - self.rules[side], y - half - self.rules[end],
-                                        x + half + self.rules[side], y + half + self.rules[end]))
+        side, end = self.via_reach(lower)
+        return self.via(net, lower, Box(x - side, y - end, x + side, y + end))
 
     def shape(self, layer, box, net=None):
         """A bare shape on a layer that carries no net of its own (implant, oxide)."""

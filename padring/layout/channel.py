@@ -108,7 +108,7 @@ class Channel:
         if self.tracks is None:
             self.assign()
         self.check()
-        end = self.rules["V1.a"] / 2 + self.rules["V1.c1"]
+        end = self.rules["V1.a"] / 2 + self.rules["M2.c1"]
         for net, stubs in self.stubs.items():
             y_track = self.track_y(net)
             left, right = self.span(net)

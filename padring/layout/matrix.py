@@ -4,8 +4,8 @@
 
 from dataclasses import dataclass, field
 
-from .channel import Channel
 from .canvas import Box, prims, snap, snap_down
+from .channel import TRACK_PITCH, Channel
 from .mosrow import MosRow
 
 TAP = 1.0                # tap strip height
@@ -14,6 +14,7 @@ GATE_REACH = 0.90        # diffusion edge to the channel, room for the gate cont
 PAD_HEIGHT = 0.36        # Metal1 landing of a gate contact and its Via1, over M1.d
 WELL_SLACK = 0.08        # NWell past ties and p+ diffusion, over NW.c1 and NW.e1
 OXIDE_SLACK = 0.03       # ThickGateOx past the taps, over TGO.a
+IMPLANT_SLACK = 0.05     # pSD below the PMOS diffusion, over pSD.i1
 
 
 def thick_well_reach(rules):
@@ -105,7 +106,7 @@ class Matrix:
         y_p = y_ntap + TAP + TAP_GAP
         p_top = y_p + max(b.w for b in self.blocks if b.pmos)
         channel_y0 = p_top + GATE_REACH
-        channel_y1 = channel_y0 + tracks * 0.5
+        channel_y1 = channel_y0 + tracks * TRACK_PITCH
         y_n = channel_y1 + GATE_REACH
         n_top = y_n + max((b.w for b in self.blocks if not b.pmos), default=0.0)
         return y_p, p_top, channel_y0, channel_y1, y_n, n_top, n_top + TAP_GAP
@@ -197,7 +198,8 @@ class Matrix:
         well = Box(p_span.x0 - reach, y_ntap - reach, p_span.x1 + reach, p_top + reach)
         canvas.layouter.add_wire(net=canvas.nets[self.nwell], wire=prims["NWell"],
                                  shape=well.rect())
-        canvas.shape("pSD", Box(p_span.x0 + 0.3, y_p - 0.45, p_span.x1 - 0.3, p_top + 0.7))
+        implant = canvas.rules["pSD.i1"] + IMPLANT_SLACK
+        canvas.shape("pSD", Box(p_span.x0 + 0.3, y_p - implant, p_span.x1 - 0.3, p_top + 0.7))
         canvas.shape("ThickGateOx", Box(p_span.x0 - oxide, y_ntap - oxide, p_span.x1 + oxide,
                                         channel_y0))
         return self.channel

@@ -34,6 +34,20 @@ def core_side(band, frame):
     return low <= band.y0 and band.y1 <= high
 
 
+def core_tie(band, rules):
+    """Tie diffusion along the middle of a core-side NWell band.
+
+    The kit encloses these ties by the thick-oxide value NW.e1, so the tie
+    lines up with the kit's own at every seam.
+    """
+    y0, y1 = band.y0 + rules["NW.e1"], band.y1 - rules["NW.e1"]
+    least = rules["Cnt.a"] + 2 * rules["Cnt.c"]
+    if y1 - y0 < least - 1e-9:
+        raise ValueError(f"NWell band {band.y0} to {band.y1} um leaves {y1 - y0:.3f} um "
+                         f"for its tie, under the {least:.2f} um a contact needs")
+    return round(y0, 3), round(y1, 3)
+
+
 def ring_bands(bands, frame):
     """The ring-side iovdd NWell band and the span of the ring-side pSD bands."""
     ring = [band for band in bands if not core_side(band, frame)]

@@ -89,3 +89,26 @@ def test_a_rule_the_table_lacks_is_an_error():
     assert rules["Gat.c"] == 0.18
     with pytest.raises(RuleError, match="small table: no rule Gat.b"):
         rules["Gat.b"]
+
+
+@pytest.mark.parametrize("extension, fails", [(1.15, False), (1.155, True)])
+def test_gate_bus_must_clear_the_inner_ring(frame, rules, sizing, extension, fails):
+    from padring.cells.driver import Driver
+    changed = Rules({**rules, "Gat.c": extension}, "changed table")
+    spec = inout_spec("rhio_inout_16ma", sizing, frame, changed, BANDS)
+    driver = Driver("nmos", 2, 6.43, 0.45, "pd_a", "pd_b", "iovss", 1.2, spec.guard, changed)
+    if fails:
+        with pytest.raises(ValueError, match="gate bus needs 1.805 um"):
+            driver.size()
+    else:
+        assert driver.size()[1] > 0
+
+
+def test_frame_and_rules_inside_a_spec_are_read_only(frame, rules, sizing):
+    spec = inout_spec("rhio_inout_16ma", sizing, frame, rules, BANDS)
+    with pytest.raises(TypeError):
+        spec.frame.pins["c2p"] = ()
+    with pytest.raises(TypeError):
+        spec.rules._values["Gat.c"] = 0.30
+    with pytest.raises(TypeError):
+        spec.predriver["gate_l"] = 0.5

@@ -4,6 +4,7 @@
 
 import json
 import os
+import re
 from pathlib import Path
 
 import klayout.db as kdb
@@ -68,7 +69,11 @@ def test_hardening_rows(table):
 # ---------------------------------------------------------------------------
 
 DECK_VALUES = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
-NOT_IN_DECK = {"LU.c1", "LU.d1"}
+DECK_RULES = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc")
+NOT_IN_DECK = {"LU.c1", "LU.d1", "M2.c", "M2.c1"}
+
+# rules the deck's values file lacks, read from the message the deck reports them with
+IN_DECK_TEXT = ("M2.c", "M2.c1")
 
 
 def test_table_matches_kit_drc_deck(table):
@@ -81,6 +86,28 @@ def test_table_matches_kit_drc_deck(table):
             assert key not in deck, name
         else:
             assert deck[key] == pytest.approx(table[name].value, abs=1e-9), name
+
+
+def deck_text_value(text, name):
+    found = re.findall(rf'output\("{re.escape(name)}", "[^"]*= ([0-9.]+)', text)
+    if len(found) != 1:
+        raise AssertionError(f"{name}: {len(found)} reports in the deck, one expected")
+    return float(found[0])
+
+
+@pytest.mark.parametrize("name", IN_DECK_TEXT)
+def test_table_matches_kit_deck_text(name, table):
+    text = (Path(os.environ["PDK_ROOT"]) / DECK_RULES).read_text()
+    assert deck_text_value(text, name) == pytest.approx(table[name].value, abs=1e-9)
+
+
+def test_deck_text_missing_or_repeated_fails():
+    line = 'x.output("M2.c", "Min. Metal2 enclosure of Via1 = 0.005")\n'
+    assert deck_text_value(line, "M2.c") == 0.005
+    with pytest.raises(AssertionError, match="0 reports"):
+        deck_text_value(line, "M2.c1")
+    with pytest.raises(AssertionError, match="2 reports"):
+        deck_text_value(line * 2, "M2.c")
 
 
 # ---------------------------------------------------------------------------
