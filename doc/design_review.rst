@@ -1121,3 +1121,220 @@ The table below gives each finding with its fix and its cover.
      - None yet. The upset study strikes one copy and sees the join.
      - None yet. ``library:draw:copy_joins`` stands in
        ``signoff/pending``.
+
+8 Findings of the generator repair
+==================================
+
+The repair of the generator's inputs (rule table, sizing files and frame)
+and the package's folders had a review of its own. A reviewer who saw only
+the issue and the changed design rebuilt the cells from changed copies of
+the inputs, ran the kit's KLayout deck on rows of library and kit cells,
+and compared the views with a build of the commit before the change. N1 to
+N5 are the faults the issue named, N6 to N8 came up during the repair, and
+N9 to N19 are the review's. Every rebuild of the repair was compared shape
+by shape with a build of the commit before it. The committed CDL and LEF
+views stayed byte-equal, and the GDS changed only where N4 and N6 say.
+
+The table below gives each finding with its fix and its cover.
+
+.. list-table:: Findings of the generator repair
+   :header-rows: 1
+   :widths: 5 35 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - N1
+     - Rebuilt with Gat.c and pSD.c at 0.30 um, Cnt.f at 0.20 um, NW.e1
+       at 0.90 um and HR.1 at 2.00 um in a copy of the rule table, every
+       layer of ``rhio_inout_16ma`` and ``rhio_filler_10`` came out
+       identical. The MOS row, the channel and the guard rings used typed
+       values (stripe width, gate bus reach, pSD by 0.18 um and NWell by
+       0.31 um).
+     - medium
+     - The canvas carries the rule table, and the layout helpers take
+       every rule value from it by name. A name the table lacks stops the
+       build. Values that PDKMaster also applies to the devices it places
+       (Gat.c at the device end caps, the contact rules) come from its
+       technology there, and the table is held equal to it.
+     - ``tests/cells/test_inputs.py`` (NW.c from 0.31 to 0.40 um must move
+       the NWell of both ntap guard rings by 0.09 um; the planted fault
+       ``tests/faults/literal_ring_well.patch`` types 0.31 back and must
+       fail it; a table without NW.c must stop the build).
+       ``tests/kit/test_rules.py`` holds the table to the kit's DRC values
+       and to PDKMaster.
+   * - N2
+     - The ``[guard]`` ring width and space of the sizing file were never
+       read. The drivers used a typed 1.0 um for both.
+     - medium
+     - ``InoutSpec`` carries the guard ring from the sizing file, the
+       drivers and their rail taps draw it, and a width under HR.1 stops
+       the specification.
+     - ``tests/cells/test_inputs.py`` (ring width 1.0 to 1.2 um must give
+       four rings 1.2 um wide, 1.0 um apart), ``tests/cells/test_specs.py``
+       (0.995 um fails, 1.0 um passes).
+   * - N3
+     - The bidirectional cell placed its drivers, drain bus, gate matrix,
+       power-down strip, vss tap and core row at rail heights typed from
+       the kit's LEF (66.0, 67.5, 58.0, 60.70 to 65.30, 95.5, 131.0,
+       140.6 and 155.30 um).
+     - medium
+     - ``Floorplan`` takes each height from a named rail of the frame
+       with a stated offset, and the core row from the Metal3 vdd rail.
+     - ``tests/cells/test_inputs.py`` (the lower iovdd rail moved from
+       66.0 to 66.5 um in a copy of the kit's LEF must lift the PMOS
+       driver's rings by 0.5 um), ``tests/cells/test_specs.py`` (the kit's
+       heights).
+   * - N4
+     - The fillers' tap strips stood at heights typed from the kit's GDS
+       (ntaps at 19 and 47 um, ptaps at 77, 105 and 129.5 um), and no test
+       held them to the kit.
+     - low
+     - The build measures the Metal1 tie strips at the edges of the kit's
+       fillers and places one 1 um tap strip in the middle of each. The
+       ptaps moved to 76.78, 102.09 and 127.395 um.
+     - ``tests/kit/test_edges.py`` (the kit's strips, and every cell's
+       edge Metal1 against them), ``tests/cells/test_specs.py``, and the
+       filler seams of ``tests/checks/test_ringprobe.py``.
+   * - N5
+     - The GDS layer pair of the cell boundary was defined in four
+       modules, and other layer numbers in six.
+     - low
+     - One layer table, ``padring/kit/layers.py``.
+     - ``tests/kit/test_layers.py``, which holds every entry to the kit's
+       layer properties.
+   * - N6
+     - The bidirectional cell's ring-side NWell and pSD stubs reached a
+       typed 1.62 um into the cell at each edge.
+     - low
+     - The stubs reach the tie's edge plus NW.e1, the kit's own tie
+       enclosure, 1.48 um. The ties span the kit's tie strips of their
+       band and must keep NW.e and pSD.c1 inside it.
+     - ``tests/kit/test_edges.py`` (bands continued, seams),
+       ``tests/cells/test_specs.py`` (a strip 0.005 um too close to the
+       band's edge fails), and the ring probe.
+   * - N7
+     - The fillers' core-side Metal1 tie strips (148.35 to 148.65 and
+       166.85 to 167.15 um) are 0.07 um longer at each end than the kit's
+       (148.42 to 148.58 and 166.92 to 167.08 um), so a check that each
+       strip lies inside a kit strip fails on the built fillers.
+     - low
+     - None needed. The library's strip holds the kit's whole, so the two
+       merge with no notch. The seam check accepts a strip that lies
+       inside a kit strip or holds every kit strip it meets, and keeps
+       M1.b from the others.
+     - ``tests/kit/test_edges.py`` (test_seam_faults, with cases just
+       under M1.b from either neighbour, and the built cells).
+   * - N8
+     - Nothing checked that a driver's poly gate bus, drawn Gat.c plus
+       Gat.b past the diffusion, clears the inner guard ring within the
+       1.8 um left for it.
+     - low
+     - The driver stops the build when Gat.c, Gat.b, the bus and Gat.d
+       need more than that room.
+     - ``tests/cells/test_specs.py`` (Gat.c at 1.15 um passes, 1.155 um
+       fails).
+   * - N9
+     - The gate matrix takes its height from the upper iovdd rail and the
+       power-down strip from the upper iovss rail. With the iovss rail
+       lowered from 126.0 to 124.5 um, or the iovdd rail raised from 93.5
+       to 95.0 um, in a copy of the kit's LEF, the build passed and the
+       power-down NWell overlapped the matrix's ptap strip by 0.10 um
+       (5.224 um2). The kit's deck found NW.f1 twice.
+     - medium
+     - The build stops when the power-down NWell keeps less than NW.f1
+       from the matrix's ptap strip.
+     - ``tests/cells/test_inputs.py`` (both rail moves must stop the
+       build at -0.100 um).
+   * - N10
+     - With 4 (or 2) fingers a side the build passed, and the four gate
+       lines fell inside the gate matrix on one Metal2 polygon with its
+       iovdd strap. The kit's deck found M2.b and M2.e. The matrix's right
+       limit was typed for 8 fingers.
+     - medium
+     - The matrix and the power-down devices end a stated 1.34 um left of
+       the first gate line, so other finger counts stop the build (4
+       fingers: no order of the channel's stubs; 7 fingers: copies A and
+       B overlap). The floorplan of ``rhio_inout_16ma`` holds 8 fingers
+       only, and the output ladder needs its own floorplan on the same
+       ``InoutSpec``.
+     - ``tests/cells/test_inputs.py`` (4 and 7 fingers must stop the
+       build).
+   * - N11
+     - The first test of the rule table changed Gat.c and required the
+       gate buses to move. It passed although 178 end caps that PDKMaster
+       draws kept 0.18 um, so it passed on a layout that did not meet the
+       new value.
+     - medium
+     - The test now changes NW.c, which only the generator draws, and
+       the rules that PDKMaster shares are named as PDKMaster's (N1).
+     - ``tests/cells/test_inputs.py``.
+   * - N12
+     - Rebuilt with TGO.a at 0.35 um, the gate matrix did not change. Its
+       ThickGateOx, its NWell around the ntap strips and the PMOS band
+       (0.70 um) and its pSD edge (0.45 um) were typed.
+     - medium
+     - Each is the rule (TGO.a, the larger of NW.c1 and NW.e1, pSD.i1)
+       plus a named slack (0.03, 0.08 and 0.05 um), and the channel's
+       height counts in the track pitch.
+     - Not covered by a test of its own. The rebuild of the repair gave
+       the same GDS.
+   * - N13
+     - With pSD.c at 0.25 um, the bidirectional cell's edge ptap ran 65.07
+       to 140.10 um and overlapped the kit's strips 65.00 to 89.56 and
+       115.62 to 140.17 um in part.
+     - low
+     - The edge ties span the kit's tie strips of their band (N6).
+     - ``tests/kit/test_edges.py`` and ``tests/cells/test_specs.py``.
+   * - N14
+     - With NW.e1 at 0.75 um, the bidirectional cell's build stopped inside
+       PDKMaster ("rows (0) and columns (2) need to be integers greater
+       than zero"), where the filler gives a clear message.
+     - low
+     - One core tie check for fillers and stubs
+       (``padring/layout/padframe.py``).
+     - Not covered by a test of its own.
+   * - N15
+     - The channel's stub ends and the single vias took the Metal1 via
+       rules for their Metal2 (V1.c1). Rebuilt with V1.c1 at 0.08 um,
+       2.77 um2 of Metal2 changed.
+     - low
+     - Rows M2.c and M2.c1. A via's metal takes the larger enclosure of
+       the two metals, and Metal2 ends take M2.c1.
+     - ``tests/kit/test_rules.py``, which reads M2.c and M2.c1 from the
+       kit deck's messages because its values file lacks them.
+   * - N16
+     - The iovdd riser at the left edge stood at typed x 2.62 to 2.92 um,
+       so with NW.b1 at 2.0 um (keep-out 2.62 um) its metal came inside
+       the keep-out. The matrix NWell (x 2.32 um) and the PMOS driver's
+       outer pSD (2.34 um) lie inside the keep-out in the kit's frame, as
+       the README says.
+     - low
+     - The riser stands at the keep-out plus 0.20 to 0.50 um. The wells
+       inside the keep-out stay, and the ring probe decides every seam.
+     - None for the keep-out. Only band crowding is tested.
+   * - N17
+     - The specification objects were frozen, but the frame's pin table
+       and the rule values inside them could be changed, and every
+       specification shared the frame's.
+     - low
+     - Both are read-only mappings. The specifications hold mappings, so
+       they cannot be hashed, and nothing needs them to be.
+     - ``tests/cells/test_specs.py``.
+   * - N18
+     - The seam check of ``tests/kit/test_edges.py`` compares heights
+       only, so a strip of the other supply inside a kit strip passes it.
+     - low
+     - None. The ring probe's net trace counts every pair of supplies on
+       one net across the row.
+     - ``tests/checks/test_ringprobe.py``.
+   * - N19
+     - The numbers left in ``padring/layout/`` and ``padring/cells/`` are
+       floorplan and margin choices, and only reading tells one from a
+       rule value in disguise.
+     - low
+     - None. Each is named at the head of its module, and the rule
+       behind a margin is named beside it.
+     - Reading only.

@@ -28,7 +28,7 @@ def fillers(name, sizing, kit):
 
 
 def inouts(name, sizing, kit):
-    return [inout_spec(name, sizing, kit.frame, kit.rules, kit.bands)]
+    return [inout_spec(name, sizing, kit.frame, kit.rules, kit.bands, kit.ties)]
 
 
 # every cell family: sizing file, LEF class, specifications and generator

@@ -4,8 +4,8 @@
 
 from c4m.pdk import ihpsg13g2 as kit
 
-from ..layout.channel import Channel
 from ..layout.canvas import Box, snap
+from ..layout.channel import Channel
 
 VDD_REACH = 0.61         # row's vdd rail into the Metal3 vdd rail, room for a Via2
 ISLAND_MARGIN = 2.0

@@ -8,11 +8,11 @@ from typing import Mapping
 
 from ..checks.spacing import FUNCTIONS, check_spacing, least_spacing, owned
 from ..kit.frame import Frame
-from ..kit.measured import Band
+from ..kit.measured import Band, Strip
 from ..kit.rules import RuleError, Rules
 from ..layout.canvas import Box, Canvas, contacts, prims, snap
 from ..layout.channel import StubOrderError
-from ..layout.matrix import Matrix
+from ..layout.matrix import Matrix, thick_well_reach
 from ..layout.padframe import (TAP_INSET, core_side, core_tie, draw_pad_strip, draw_rails,
                                keepout, ring_bands, tie_to_rail)
 from .core import Core
@@ -24,7 +24,7 @@ PORTS = ("c2p", "c2p_en", "iovdd", "iovss", "p2c", "pad", "vdd", "vss")
 LINE = 0.40              # Metal2 gate line width
 LINE_PITCH = 0.80
 LINES_TOP = 100.0
-MATRIX_RIGHT = 69.6      # clear of the gate lines
+LINES_CLEAR = 1.34       # pre-driver matrix and power-down devices left of the gate lines
 CONTROL_PLACES = {"a_pull": 4.0, "a_cap": 24.5, "b_pull": 34.0, "b_cap": 54.5}
 IOVDD_RISER = (0.20, 0.50)  # Metal2 column of iovdd up the left edge, inside the keep-out
 EDGE_TAP_WIDTH = 0.56    # ring-side tie at each edge, as wide as the kit's narrowest filler's
@@ -106,6 +106,7 @@ class InoutSpec:
     frame: Frame
     rules: Rules
     bands: tuple[Band, ...]
+    ties: tuple[Strip, ...]
     floorplan: Floorplan
     driver: Mapping
     guard: Guard
@@ -117,13 +118,13 @@ class InoutSpec:
         return self.frame.pitch
 
 
-def inout_spec(name, sizing, frame, rules, bands):
+def inout_spec(name, sizing, frame, rules, bands, ties):
     guard = Guard(sizing["guard"]["ring_width"], sizing["guard"]["ring_space"])
     if guard.width < rules["HR.1"]:
         raise RuleError(f"{name}: guard ring width {guard.width:g} um is under HR.1, "
                         f"{rules['HR.1']:g} um")
     return InoutSpec(
-        name=name, frame=frame, rules=rules, bands=tuple(bands),
+        name=name, frame=frame, rules=rules, bands=tuple(bands), ties=tuple(ties),
         floorplan=Floorplan.of(frame),
         driver=MappingProxyType(dict(sizing["driver"])),
         guard=guard,
@@ -215,14 +216,15 @@ def build_inout(spec):
             canvas.via(pin, "Metal2", Box(max(lower.x0, upper.x0), max(lower.y0, upper.y0),
                                           min(lower.x1, upper.x1), min(lower.y1, upper.y1)))
     core.place(canvas, frame)
-    ups = _predriver(canvas, matrix, core, lines, margin, floor)
-    _control(canvas, control, matrix, core, ups, floor, margin)
+    right = snap(lines["pu_a"] - LINE / 2 - LINES_CLEAR)
+    ups = _predriver(canvas, matrix, core, lines, margin, floor, right)
+    _control(canvas, control, matrix, core, ups, floor, margin, right)
     draw_receiver(canvas, rx, down, core, pmos, nmos, rec, floor.vss_tap)
     canvas.islands = [core.route(canvas, frame, margin)]
     canvas.subcircuits = _subcircuits(canvas)
 
     _ring_taps(canvas, nmos, pmos, floor, spec.guard.width)
-    _edge_bands(canvas, nmos, *ring_bands(bands, frame), width)
+    _edge_bands(canvas, nmos, *ring_bands(bands, frame), width, spec.ties)
     _core_stubs(canvas, frame, rules, bands, width, margin)
 
     canvas.boundary(Box(0, 0, width, height))
@@ -245,7 +247,7 @@ def _diffusions(canvas, matrix, core):
     return owned(shapes, owners)
 
 
-def _predriver(canvas, matrix, core, lines, margin, floor):
+def _predriver(canvas, matrix, core, lines, margin, floor, right):
     """Both pre-driver copies in one matrix, copy A on the left, B on the right, each
     with its PU path left of its PD path, so that same-function paths are far apart.
 
@@ -253,14 +255,14 @@ def _predriver(canvas, matrix, core, lines, margin, floor):
     of the first NMOS block that takes it.
     """
     gate_lines = [(net, lines[net], LINES_TOP, False) for net in ("pu_a", "pu_b", "pd_a", "pd_b")]
-    places, risers, extra = _order(canvas, matrix, snap(margin + 1.2), gate_lines, core.handover,
-                                   floor.control_y)
+    places, risers, extra = _order(canvas, matrix, snap(margin + 1.2), right, gate_lines,
+                                   core.handover, floor.control_y)
     for kind in ("n", "p"):
         ends = {copy: [(places[b.name], places[b.name] + b.row.width()) for b in matrix.blocks
                        if b.kind == kind and b.name.startswith(copy)] for copy in ("a", "b")}
         if max(e for _, e in ends["a"]) + 1.0 > min(s for s, _ in ends["b"]):
             raise ValueError(f"copies A and B overlap in the {kind} band")
-        if max(e for _, e in ends["b"]) > MATRIX_RIGHT + 0.01:
+        if max(e for _, e in ends["b"]) > right + 0.01:
             raise ValueError(f"{kind} band past the gate lines")
     ups = [(net, x) for net, x in risers if net.startswith("pdn_s")]
     for net, x in risers:
@@ -292,11 +294,11 @@ def _predriver(canvas, matrix, core, lines, margin, floor):
     return ups
 
 
-def _order(canvas, matrix, left, gate_lines, handover, control_y):
+def _order(canvas, matrix, left, right, gate_lines, handover, control_y):
     """Places, risers and outside stubs at the first NMOS nudge whose stubs can be
     ordered on the channel's tracks."""
     for attempt in range(NUDGES):
-        places, risers = _places(matrix, left, 0.1 * attempt)
+        places, risers = _places(matrix, left, right, 0.1 * attempt)
         extra = gate_lines + [(net, x, control_y if net.startswith("pdn_s") else handover,
                                False) for net, x in risers]
         try:
@@ -315,8 +317,13 @@ RISER_GAP = 0.50
 RISER_PITCH = 0.45
 
 
-def _control(canvas, control, matrix, core, ups, floor, margin):
+def _control(canvas, control, matrix, core, ups, floor, margin, right):
     """Pull-ups and capacitors above the pre-driver matrix, on their own channel."""
+    # the two bands take their heights from different rails
+    space = floor.control_y - thick_well_reach(canvas.rules) - matrix.ptap.y1
+    if space < canvas.rules["NW.f1"] - 1e-9:
+        raise ValueError(f"power-down NWell {space:.3f} um above the pre-driver ptap strip, "
+                         f"under NW.f1 {canvas.rules['NW.f1']:.2f} um")
     extra = [(net, x, floor.control_y - 0.5, False) for net, x in ups]
     extra += [("vdd", x, core.handover, False) for net, x in core.risers if net == "vdd"]
     # each block moves right until its stubs keep clear of every riser
@@ -334,7 +341,7 @@ def _control(canvas, control, matrix, core, ups, floor, margin):
             x = snap(x + 0.1)
         places[block.name] = x
         end = x + block.row.width()
-    if end > MATRIX_RIGHT:
+    if end > right:
         raise ValueError(f"power-down devices end at {end:.2f} um, past the gate lines")
     channel = control.draw(canvas, floor.control_y, places, extra)
     for net, x in core.risers:
@@ -352,7 +359,7 @@ def _control(canvas, control, matrix, core, ups, floor, margin):
     canvas.via("iovdd", "Metal1", Box(x0 - 0.05, high.y0 + 0.2, x1 + 0.05, high.y1 - 0.2))
 
 
-def _places(matrix, left, nudge):
+def _places(matrix, left, right, nudge):
     """Left edges of the blocks and the riser x positions.
 
     Copy A packs from left and copy B against the right edge; NMOS blocks
@@ -374,7 +381,7 @@ def _places(matrix, left, nudge):
                 for net in nets:
                     wanted.discard(net)
             shift = nudge if kind == "n" else 0.0
-            x0 = left + shift if copy == "a" else MATRIX_RIGHT - width - shift
+            x0 = left + shift if copy == "a" else right - width - shift
             for block, offset, nets in layout:
                 places[block.name] = snap(x0 + offset)
                 start = x0 + offset - RISER_GAP / 2 - RISER_PITCH * (len(nets) - 1)
@@ -411,23 +418,41 @@ def _ring_taps(canvas, nmos, pmos, floor, ring_width):
     canvas.via("iovss", "Metal2", Box(strap.x0, rail - 1.9, strap.x1, rail - 0.2))
 
 
-def _edge_bands(canvas, nmos, nwell, implant, width):
+def edge_ties(nwell, implant, ties, rules):
+    """Heights of the ntap and ptap at each edge: each spans the kit's tie
+    strips in its band, so that its Metal1 holds them whole at the seam."""
+    spans = []
+    for band, enclosure in ((nwell, "NW.e"), (implant, "pSD.c1")):
+        inside = [strip for strip in ties if band.y0 <= strip.y0 and strip.y1 <= band.y1]
+        if not inside:
+            raise ValueError(f"no kit tie strip in the {band.layer} band {band.y0} to {band.y1} um")
+        y0, y1 = min(strip.y0 for strip in inside), max(strip.y1 for strip in inside)
+        if min(y0 - band.y0, band.y1 - y1) < rules[enclosure] - 1e-9:
+            raise ValueError(f"edge tie {y0} to {y1} um is enclosed by its {band.layer} band "
+                             f"{band.y0} to {band.y1} um by less than {enclosure}")
+        spans.append((y0, y1))
+    return spans
+
+
+def _edge_bands(canvas, nmos, nwell, implant, width, ties):
     """Continue the kit's iovdd NWell band and iovss pSD band through both edges."""
     # The bands stop at the boundary, where the kit's overhang merges with
-    # them; Metal1 runs to the boundary to join the kit's wide tap metal.
+    # them; Metal1 runs to the boundary to join the kit's wide tap metal. The
+    # bands reach past the ties by the kit's own tie enclosure, NW.e1.
     rules = canvas.rules
     tap = TAP_INSET + EDGE_TAP_WIDTH
-    reach = tap + max(rules["NW.e1"], rules["pSD.c"])
+    reach = tap + rules["NW.e1"]
+    (n_y0, n_y1), (p_y0, p_y1) = edge_ties(nwell, implant, ties, rules)
     for x0, x1, edge0, edge1 in ((TAP_INSET, tap, 0.0, reach),
                                  (width - tap, width - TAP_INSET, width - reach, width)):
-        ntap = Box(x0, nwell.y0 + rules["NW.e1"], x1, nwell.y1 - rules["NW.e1"])
+        ntap = Box(x0, n_y0, x1, n_y1)
         canvas.layouter.add_wire(net=canvas.nets["iovdd"], wire=prims["NWell"],
                                  shape=Box(edge0, nwell.y0, edge1, nwell.y1).rect())
         canvas.wire("iovdd", "Activ", ntap)
         canvas.wire("iovdd", "Metal1", Box(edge0 if edge0 == 0.0 else ntap.x0, ntap.y0,
                                            ntap.x1 if edge0 == 0.0 else width, ntap.y1))
         contacts(canvas, "iovdd", ntap)
-        ptap = Box(x0, implant.y0 + rules["pSD.c"], x1, implant.y1 - rules["pSD.c"])
+        ptap = Box(x0, p_y0, x1, p_y1)
         canvas.shape("pSD", Box(edge0, implant.y0, edge1, implant.y1))
         canvas.wire("iovss", "Activ", ptap)
         canvas.wire("iovss", "Metal1", Box(edge0 if edge0 == 0.0 else ptap.x0, ptap.y0,
@@ -436,9 +461,8 @@ def _edge_bands(canvas, nmos, nwell, implant, width):
 
     # NWell columns tied to the NMOS outer ring on Metal1
     ring = nmos.outer_ring
-    y0 = nwell.y0 + rules["NW.e1"]
-    canvas.wire("iovdd", "Metal1", Box(0.0, y0, ring.x0 + 0.5, y0 + 1.0))
-    canvas.wire("iovdd", "Metal1", Box(ring.x1 - 0.5, y0, width, y0 + 1.0))
+    canvas.wire("iovdd", "Metal1", Box(0.0, n_y0, ring.x0 + 0.5, n_y0 + 1.0))
+    canvas.wire("iovdd", "Metal1", Box(ring.x1 - 0.5, n_y0, width, n_y0 + 1.0))
 
 
 def _core_stubs(canvas, frame, rules, bands, width, margin):

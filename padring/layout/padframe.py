@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 
 from ..kit.layers import METALS
-from .canvas import Box
 from ..kit.measured import Band
+from .canvas import Box
 
 SUPPLIES = ("iovdd", "iovss", "vdd", "vss")
 TAP_INSET = 0.30         # tie diffusion clear of the left and right edges

@@ -7,8 +7,8 @@ import subprocess
 
 import pytest
 
-from padring.bench import schematic as bench
 from padring import spec
+from padring.bench import schematic as bench
 from padring.spice.runner import SpiceError
 
 NAMES = ("trip_rise", "trip_fall")

@@ -6,7 +6,6 @@ import os
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,8 +19,11 @@ ROOT = Path(__file__).resolve().parents[2]
 CELL = "rhio_inout_16ma"
 FOLDERS = ("padring", "rules", "signoff", "sizing")
 
-# one value of each input, changed in a copy
-GATE_EXTENSION = ("Gat.c", "0.18", "0.30")
+# One value of each input, changed in a copy. The rule is one that only the
+# generator draws: rules that PDKMaster also applies to the devices it places
+# (Gat.c, the contact rules) come from its technology there, and the rule
+# table is held equal to it in tests/kit/test_rules.py.
+WELL_ENCLOSURE = ("NW.c", "0.31", "0.40")
 RING_WIDTH = ("ring_width", "1.0", "1.2")
 IOVDD_RAIL = ("RECT 0.000 66.000 80.000 91.500", "RECT 0.000 66.500 80.000 91.500")
 REFERENCE = "sg13g2_IOPadInOut16mA"
@@ -42,7 +44,7 @@ def copy_project(target, patch=None):
 
 
 def changed_rules(project, target):
-    name, old, new = GATE_EXTENSION
+    name, old, new = WELL_ENCLOSURE
     lines = (project / "rules" / "sg13g2_rules.csv").read_text().splitlines(keepends=True)
     found = [index for index, line in enumerate(lines) if line.startswith(f"{name},{old},")]
     assert len(found) == 1, f"no single row {name} at {old} in the rule table"
@@ -70,13 +72,13 @@ def changed_sizing(project, target):
     return target
 
 
-def changed_lef(target):
-    old, new = IOVDD_RAIL
+def changed_lef(target, rail=IOVDD_RAIL):
+    old, new = rail
     text = kit_lef().read_text()
     start = text.index(f"MACRO {REFERENCE}\n")
     end = text.index(f"END {REFERENCE}", start)
     block = text[start:end]
-    assert block.count(old) == 4, "the iovdd rail is not on Metal3 to TopMetal1 as expected"
+    assert block.count(old) == 4, f"{old} is not on Metal3 to TopMetal1 as expected"
     target.write_text(text[:start] + block.replace(old, new) + text[end:])
     return target
 
@@ -115,11 +117,6 @@ def _region(path, layer):
     return db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS[layer]))).merged(), layout.dbu
 
 
-def poly_area(path):
-    region, dbu = _region(path, "GatPoly")
-    return region.area() * dbu * dbu
-
-
 def rings(path):
     """Every closed Activ ring, lowest first: (outer box, hole box) in um."""
     region, dbu = _region(path, "Activ")
@@ -141,24 +138,36 @@ def ring_width(ring):
     return sides.pop()
 
 
-def gate_stripes(project):
-    """Length-weighted count of the gate stripes that reach a poly bus (um)."""
-    driver = tomllib.loads((project / "sizing" / f"{CELL}.toml").read_text())["driver"]
-    return (2 * driver["nmos_fingers"] * driver["nmos_l"]
-            + 2 * driver["pmos_fingers"] * driver["pmos_rows"] * driver["pmos_l"])
+def well_reach(path, ring):
+    """NWell past the outer edge of a ring on each side (um), from the smallest
+    NWell shape that holds the ring."""
+    region, dbu = _region(path, "NWell")
+    outer = ring[0]
+    holding = [box for box in (polygon.bbox().to_dtype(dbu) for polygon in region.each())
+               if (box & outer) == outer]
+    assert holding, "no NWell holds the ring"
+    well = min(holding, key=lambda box: box.area())
+    sides = {round(outer.left - well.left, 3), round(well.right - outer.right, 3),
+             round(outer.bottom - well.bottom, 3), round(well.top - outer.top, 3)}
+    assert len(sides) == 1, f"NWell past the ring by unequal amounts {sorted(sides)}"
+    return sides.pop()
 
 
 # ---------------------------------------------------------------------------
 # checks
 # ---------------------------------------------------------------------------
 
-def check_rule(project, built):
-    """Every driver gate stripe runs Gat.c further to its bus."""
-    _, old, new = GATE_EXTENSION
-    grown = poly_area(built["rule"]) - poly_area(built["base"])
-    expected = gate_stripes(project) * (float(new) - float(old))
-    assert grown == pytest.approx(expected, abs=1e-3), \
-        f"GatPoly grew by {grown:.4f} um2, {expected:.4f} um2 expected"
+def check_rule(built):
+    """The NWell of both ntap guard rings reaches NW.c past them."""
+    _, old, new = WELL_ENCLOSURE
+    base, changed = rings(built["base"]), rings(built["rule"])
+    assert len(base) == len(changed) == 4, (len(base), len(changed))
+
+    # NMOS outer ring and PMOS inner ring, the two ntap rings
+    for index in (0, 3):
+        found = (well_reach(built["base"], base[index]), well_reach(built["rule"], changed[index]))
+        assert found == (float(old), float(new)), \
+            f"ring {index}: NWell past it by {found[0]} and {found[1]} um, {old} and {new} expected"
 
 
 def check_sizing(built):
@@ -196,8 +205,8 @@ def built(tmp_path_factory):
     return builds(ROOT, tmp_path_factory.mktemp("inputs"))
 
 
-def test_rule_value_reaches_the_gate_buses(built):
-    check_rule(ROOT, built)
+def test_rule_value_reaches_the_guard_ring_wells(built):
+    check_rule(built)
 
 
 def test_sizing_value_reaches_the_guard_rings(built):
@@ -209,20 +218,47 @@ def test_frame_value_reaches_the_pmos_driver(built):
 
 
 def test_planted_literal_stops_the_rule_reaching_the_layout(tmp_path):
-    project = copy_project(tmp_path / "copy", "literal_gate_reach.patch")
+    project = copy_project(tmp_path / "copy", "literal_ring_well.patch")
     work = tmp_path / "work"
     work.mkdir()
     built = {"base": build(project, work / "base"),
              "rule": build(project, work / "rule",
                            "--rules", str(changed_rules(project, work / "rules.csv")))}
-    with pytest.raises(AssertionError, match="GatPoly grew by 0.0000"):
-        check_rule(project, built)
+    with pytest.raises(AssertionError, match="by 0.31 and 0.31 um, 0.31 and 0.40 expected"):
+        check_rule(built)
+
+
+# rail moves that bring the power-down band and the pre-driver matrix together
+CROWDING = {
+    "iovss": ("RECT 0.000 126.000 80.000 134.000", "RECT 0.000 124.500 80.000 134.000"),
+    "iovdd": ("RECT 0.000 93.500 80.000 119.000", "RECT 0.000 95.000 80.000 119.000"),
+}
+
+
+@pytest.mark.parametrize("net", sorted(CROWDING))
+def test_rail_move_that_crowds_the_power_down_band_stops_the_build(net, tmp_path):
+    lef = changed_lef(tmp_path / "io.lef", CROWDING[net])
+    with pytest.raises(AssertionError, match=r"power-down NWell -0.100 um .* under NW.f1 0.62"):
+        build(ROOT, tmp_path / "out", "--lef", str(lef))
+
+
+@pytest.mark.parametrize("fingers", [4, 7])
+def test_other_finger_counts_stop_the_build(fingers, tmp_path):
+    sizing = shutil.copytree(ROOT / "sizing", tmp_path / "sizing")
+    path = sizing / f"{CELL}.toml"
+    text = path.read_text()
+    for key in ("nmos_fingers", "pmos_fingers"):
+        assert f"{key}  = 8" in text
+        text = text.replace(f"{key}  = 8", f"{key}  = {fingers}")
+    path.write_text(text)
+    with pytest.raises(AssertionError, match="ValueError|StubOrderError"):
+        build(ROOT, tmp_path / "out", "--sizing", str(sizing))
 
 
 def test_missing_row_or_key_fails(tmp_path):
     project = copy_project(tmp_path / "copy")
-    drop_row(project, "Gat.c")
-    with pytest.raises(AssertionError, match="no single row Gat.c"):
+    drop_row(project, "NW.c")
+    with pytest.raises(AssertionError, match="no single row NW.c"):
         changed_rules(project, tmp_path / "rules.csv")
     sizing = project / "sizing" / f"{CELL}.toml"
     sizing.write_text(sizing.read_text().replace("ring_width    = 1.0", "ring_width    = 1.5"))
@@ -232,9 +268,17 @@ def test_missing_row_or_key_fails(tmp_path):
 
 def test_build_without_the_row_fails(tmp_path):
     project = copy_project(tmp_path / "copy")
-    drop_row(project, "Gat.c")
-    with pytest.raises(AssertionError, match="no rule Gat.c"):
+    drop_row(project, "NW.c")
+    with pytest.raises(AssertionError, match="no rule NW.c"):
         build(project, tmp_path / "out")
+
+
+def test_rule_check_of_a_wrong_reach_fails(built):
+    # the base build offered as the changed one, in both orders
+    with pytest.raises(AssertionError, match="0.31 and 0.31 um"):
+        check_rule({"base": built["base"], "rule": built["base"]})
+    with pytest.raises(AssertionError, match="0.4 and 0.31 um"):
+        check_rule({"base": built["rule"], "rule": built["base"]})
 
 
 def test_ring_of_unequal_sides_fails():

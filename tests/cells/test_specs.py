@@ -48,7 +48,7 @@ def test_floorplan_follows_the_kit_rails(frame):
 
 
 def test_inout_spec_is_frozen(frame, rules, sizing):
-    spec = inout_spec("rhio_inout_16ma", sizing, frame, rules, BANDS)
+    spec = inout_spec("rhio_inout_16ma", sizing, frame, rules, BANDS, TIES)
     with pytest.raises(dataclasses.FrozenInstanceError):
         spec.name = "other"
     with pytest.raises(TypeError):
@@ -61,9 +61,10 @@ def test_guard_ring_under_hr1_fails(frame, rules, sizing, width, fails):
     changed = {**sizing, "guard": {**sizing["guard"], "ring_width": width}}
     if fails:
         with pytest.raises(RuleError, match="under HR.1"):
-            inout_spec("rhio_inout_16ma", changed, frame, rules, BANDS)
+            inout_spec("rhio_inout_16ma", changed, frame, rules, BANDS, TIES)
     else:
-        assert inout_spec("rhio_inout_16ma", changed, frame, rules, BANDS).guard.width == width
+        spec = inout_spec("rhio_inout_16ma", changed, frame, rules, BANDS, TIES)
+        assert spec.guard.width == width
 
 
 def test_filler_taps_centred_in_the_kit_strips(frame, rules):
@@ -95,7 +96,7 @@ def test_a_rule_the_table_lacks_is_an_error():
 def test_gate_bus_must_clear_the_inner_ring(frame, rules, sizing, extension, fails):
     from padring.cells.driver import Driver
     changed = Rules({**rules, "Gat.c": extension}, "changed table")
-    spec = inout_spec("rhio_inout_16ma", sizing, frame, changed, BANDS)
+    spec = inout_spec("rhio_inout_16ma", sizing, frame, changed, BANDS, TIES)
     driver = Driver("nmos", 2, 6.43, 0.45, "pd_a", "pd_b", "iovss", 1.2, spec.guard, changed)
     if fails:
         with pytest.raises(ValueError, match="gate bus needs 1.805 um"):
@@ -105,10 +106,29 @@ def test_gate_bus_must_clear_the_inner_ring(frame, rules, sizing, extension, fai
 
 
 def test_frame_and_rules_inside_a_spec_are_read_only(frame, rules, sizing):
-    spec = inout_spec("rhio_inout_16ma", sizing, frame, rules, BANDS)
+    spec = inout_spec("rhio_inout_16ma", sizing, frame, rules, BANDS, TIES)
     with pytest.raises(TypeError):
         spec.frame.pins["c2p"] = ()
     with pytest.raises(TypeError):
         spec.rules._values["Gat.c"] = 0.30
     with pytest.raises(TypeError):
         spec.predriver["gate_l"] = 0.5
+
+
+def test_edge_ties_span_the_kit_strips_of_each_band(rules):
+    from padring.cells.inout import edge_ties
+    assert edge_ties(BANDS[0], Band("pSD", 64.82, 140.35), TIES, rules) == [(6.0, 61.0),
+                                                                           (65.0, 140.17)]
+
+
+@pytest.mark.parametrize("ties, message", [
+    (TIES[2:], "no kit tie strip in the NWell band"),
+    (TIES[:2], "no kit tie strip in the pSD band"),
+    ((Strip(5.615, 33.0),) + TIES[1:], "by less than NW.e"),
+    (TIES[:2] + (Strip(64.845, 89.56),) + TIES[3:], "by less than pSD.c1"),
+])
+def test_edge_ties_need_a_strip_and_its_enclosure(rules, ties, message):
+    from padring.cells.inout import edge_ties
+    with pytest.raises(ValueError, match=message):
+        edge_ties(BANDS[0], Band("pSD", 64.82, 140.35), ties, rules)
+    edge_ties(BANDS[0], Band("pSD", 64.82, 140.35), (Strip(5.62, 33.0),) + TIES[1:], rules)

@@ -12,8 +12,8 @@ import klayout.db as db
 import pytest
 
 from padring.checks import ringprobe
-from padring.kit import measured
 from padring.checks.nets import Nets
+from padring.kit import measured
 
 ROOT = Path(__file__).resolve().parents[2]
 

@@ -11,12 +11,13 @@ import klayout.db as db
 import pytest
 
 from padring.build import ROOT
-from padring.layout.canvas import Box
-from padring.kit.measured import kit_bands
-from padring.kit.frame import read_frame
 from padring.cells.inout import build_inout, inout_spec
-from padring.kit.rules import read_rules
 from padring.cells.sizing import read_sizing
+from padring.kit.frame import read_frame
+from padring.kit.measured import kit_bands, kit_ties
+from padring.kit.rules import read_rules
+from padring.layout.canvas import Box
+from padring.layout.padframe import core_span
 from padring.checks.spacing import (Diffusion, SpacingError, check_spacing, distance, least_spacing,
                              nearest, owned)
 
@@ -153,8 +154,10 @@ def test_an_owner_without_diffusion_fails():
 @pytest.fixture(scope="module")
 def cell():
     sizing = read_sizing(ROOT / "sizing" / "rhio_inout_16ma.toml")
-    return build_inout(inout_spec("rhio_inout_16ma_spacing", sizing, read_frame(),
-                                  read_rules(ROOT / "rules" / "sg13g2_rules.csv"), kit_bands()))
+    frame = read_frame()
+    return build_inout(inout_spec("rhio_inout_16ma_spacing", sizing, frame,
+                                  read_rules(ROOT / "rules" / "sg13g2_rules.csv"), kit_bands(),
+                                  kit_ties(core_span(frame)[0])))
 
 
 def _part(cell, prefix, function):

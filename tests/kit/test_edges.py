@@ -9,8 +9,8 @@ import pytest
 
 from padring.kit import measured
 from padring.kit.frame import read_frame
-from padring.layout.padframe import core_side, core_span, keepout
 from padring.kit.rules import read_rules
+from padring.layout.padframe import core_side, core_span, keepout
 
 ROOT = Path(__file__).resolve().parents[2]
 FILLERS = ("rhio_filler_1", "rhio_filler_2", "rhio_filler_5", "rhio_filler_10")

@@ -112,8 +112,8 @@ def _too_late():
 
 def test_the_loop_moves_on_from_an_unordered_channel():
     matrix = _Matrix(3, _cycle)
-    places, risers, extra = inout._order(None, matrix, 1.0, [("pu_a", 70.0, 100.0, False)], 143.3,
-                                           131.0)
+    places, risers, extra = inout._order(None, matrix, 1.0, 69.6, [("pu_a", 70.0, 100.0, False)],
+                                         143.3, 131.0)
     assert matrix.calls == 4
     assert (places, risers, extra) == ({}, [], [("pu_a", 70.0, 100.0, False)])
 
@@ -121,7 +121,7 @@ def test_the_loop_moves_on_from_an_unordered_channel():
 def test_the_loop_gives_up_after_every_nudge():
     matrix = _Matrix(inout.NUDGES, _cycle)
     with pytest.raises(StubOrderError, match="no order"):
-        inout._order(None, matrix, 1.0, [], 143.3, 131.0)
+        inout._order(None, matrix, 1.0, 69.6, [], 143.3, 131.0)
     assert matrix.calls == inout.NUDGES
 
 
@@ -129,6 +129,6 @@ def test_the_loop_gives_up_after_every_nudge():
 def test_the_loop_passes_other_channel_errors_on(fault, message):
     matrix = _Matrix(1, fault)
     with pytest.raises(ValueError, match=message) as error:
-        inout._order(None, matrix, 1.0, [], 143.3, 131.0)
+        inout._order(None, matrix, 1.0, 69.6, [], 143.3, 131.0)
     assert not isinstance(error.value, StubOrderError)
     assert matrix.calls == 1

@@ -233,30 +233,38 @@ builder and generator.
 | `padring/spec.py` | reader of the locked specification's rows |
 
 Each generator takes one frozen specification object (`FillerSpec`,
-`InoutSpec`), built from its sizing file, the frame and the rule table.
-The generator draws every rule value from the rule table by name, every
-rail height from the frame and every guard-ring size from the sizing file.
-The other numbers in `padring/layout/` and `padring/cells/` are floorplan
-and margin choices (placements, clearances above a rule), named at the
-head of each module. The fillers place one ring-side tap strip, 1 um high,
-in the middle of each Metal1 tie strip of the kit's fillers, read from the
-kit's GDS at build time. `python -m padring.build` takes `--rules`,
-`--sizing` and `--lef` to build from changed copies of the inputs, and
-`--cell` to build one cell.
+`InoutSpec`), built from its sizing file, the frame, the rule table and
+the kit's measured bands and tie strips. The generator draws every rule
+value from the rule table by name, every rail height from the frame and
+every guard-ring size from the sizing file. Values that PDKMaster also
+applies to the devices it places (Gat.c at the device end caps, the
+contact rules) come from PDKMaster's technology there, and
+`tests/kit/test_rules.py` holds the table equal to it. The other numbers
+in `padring/layout/` and `padring/cells/` are floorplan and margin
+choices, named at the head of each module, and a margin over a rule is
+written as the rule plus a named slack. The fillers place one ring-side
+tap strip, 1 um high, in the middle of each Metal1 tie strip of the kit's
+fillers, and the bidirectional cell's edge ties span those strips, all
+read from the kit's GDS at build time. The floorplan of `rhio_inout_16ma`
+holds 8 fingers a side, and other finger counts stop the build.
+`python -m padring.build` takes `--rules`, `--sizing` and `--lef` to build
+from changed copies of the inputs, and `--cell` to build one cell.
 
-`tests/cells/test_inputs.py` rebuilds `rhio_inout_16ma` with Gat.c moved
-from 0.18 to 0.30 um in a copy of the rule table, with the guard ring
+`tests/cells/test_inputs.py` rebuilds `rhio_inout_16ma` with NW.c moved
+from 0.31 to 0.40 um in a copy of the rule table, with the guard ring
 width moved from 1.0 to 1.2 um in a copy of the sizing file, and with the
 lower iovdd rail moved from 66.0 to 66.5 um in a copy of the kit's LEF. It
-requires the GatPoly to grow by the driver stripes' summed length times
-0.12 um, all four guard rings to come out 1.2 um wide, and the PMOS
-driver's rings to rise by 0.5 um. With the planted fault
-`tests/faults/literal_gate_reach.patch` (0.18 typed back for Gat.c) the
-first check must fail. `tests/kit/test_edges.py` measures the bands and the
-Metal1 tie strips at the edges of the kit's fillers and requires every
-cell's edge to continue each band and to meet each tie strip without a
-partial overlap or a gap under M1.b. `tests/kit/test_layers.py` holds the
-layer table to the kit's layer properties.
+requires the NWell of both ntap guard rings to reach 0.40 um past them,
+all four guard rings to come out 1.2 um wide, and the PMOS driver's rings
+to rise by 0.5 um. With the planted fault
+`tests/faults/literal_ring_well.patch` (0.31 typed back for NW.c) the
+first check must fail. Rail moves that bring the power-down strip within
+NW.f1 of the gate matrix must stop the build. `tests/kit/test_edges.py`
+measures the bands and the Metal1 tie strips at the edges of the kit's
+fillers and requires every cell's edge to continue each band and to meet
+each tie strip without a partial overlap or a gap under M1.b.
+`tests/kit/test_layers.py` holds the layer table to the kit's layer
+properties.
 
 The other folders hold the inputs, views and records.
 
