@@ -43,17 +43,18 @@ class Band:
 # measurement
 # ---------------------------------------------------------------------------
 
-def _layout(source):
+def _layout(source, error=None):
+    error = error or EdgeError
     if isinstance(source, db.Layout):
         return source, "layout"
     path = Path(source)
     if not path.is_file():
-        raise EdgeError(f"{path}: GDS file not found")
+        raise error(f"{path}: GDS file not found")
     layout = db.Layout()
     try:
         layout.read(str(path))
-    except RuntimeError as error:
-        raise EdgeError(f"{path}: cannot read GDS ({error})") from None
+    except RuntimeError as problem:
+        raise error(f"{path}: cannot read GDS ({problem})") from None
     return layout, str(path)
 
 
@@ -233,20 +234,7 @@ def measure_overhang(source=None):
     source is a GDS path or a klayout.db.Layout, the kit I/O GDS by default.
     Only cells that carry a boundary shape of their own are measured.
     """
-    import klayout.db as kdb
-
-    if isinstance(source, kdb.Layout):
-        layout, name = source, "layout"
-    else:
-        path = Path(source) if source is not None else kit_gds()
-        name = str(path)
-        if not path.is_file():
-            raise RuleError(f"{path}: GDS file not found")
-        layout = kdb.Layout()
-        try:
-            layout.read(str(path))
-        except RuntimeError as error:
-            raise RuleError(f"{path}: cannot read GDS ({error})") from None
+    layout, name = _layout(source if source is not None else kit_gds(), RuleError)
 
     boundary = layout.find_layer(*BOUNDARY)
     layers = {label: layout.find_layer(*LAYERS[label]) for label in OVERHANG_LAYERS}
@@ -256,11 +244,11 @@ def measure_overhang(source=None):
         if boundary is None or cell.shapes(boundary).is_empty():
             continue
         measured += 1
-        frame = kdb.Region(cell.shapes(boundary)).bbox()
+        frame = db.Region(cell.shapes(boundary)).bbox()
         for label, index in layers.items():
             if index is None:
                 continue
-            region = kdb.Region(cell.begin_shapes_rec(index))
+            region = db.Region(cell.begin_shapes_rec(index))
             if region.is_empty():
                 continue
             box = region.bbox()
