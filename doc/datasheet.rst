@@ -91,9 +91,10 @@ stays at high impedance whatever state the level shifters take.
 The figures below were measured by the benches of ``padring/bench`` on the
 netlist that ``signoff extract`` writes (capacitance only, no wire
 resistance) in the sign-off run of ``.ci/run`` on a clean clone of commit
-``9e644e1``, which gave every figure of the run on ``dfd01ed`` again to the
-digits shown; the commits after ``dfd01ed`` change only ``doc/`` and the
-README. The corners are tt (1.20 V, 3.30 V, 25 C) and ss (1.08 V,
+``4da240c``. That run gave every figure of the runs on ``dfd01ed`` and
+``9e644e1`` again to the digits shown, after the generator repair between
+them had moved the fillers' tap strips and shortened the bidirectional
+cell's ring-side edge stubs from 1.62 to 1.48 um. The corners are tt (1.20 V, 3.30 V, 25 C) and ss (1.08 V,
 3.00 V, 125 C). At ss the kit's devices take its slow MOS models and its
 worst-case resistor and capacitor models, but the extracted wiring
 capacitance is one nominal extraction, used unchanged at both corners. The

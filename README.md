@@ -299,13 +299,14 @@ The other folders hold the inputs, views and records.
 
 ## 6 Run time
 
-One whole `.ci/run` on a clean clone of commit `dfd01ed`, with an empty
-HOME and the locked specification beside it, took 8 min 57 s on the 8-core
-development machine. The 1044 tests took 4 min 58 s, among them the
+One whole `.ci/run` on a clean clone of commit `4da240c`, with an empty
+HOME and the locked specification beside it, took 11 min 52 s on the
+8-core development machine. The 1131 tests took 7 min 19 s, among them the
 pre-driver and receiver schematic benches at tt and ss, the review decks,
-and four runs of the kit's KLayout deck, table by table (two on rows of
+the eleven builds of `rhio_inout_16ma` in `tests/cells/test_inputs.py`, and
+four runs of the kit's KLayout deck, table by table (two on rows of
 library and kit cells and two on a small Metal1 layout, one of those with
 the planted crash). The venv set-up, the build and the whole sign-off, with
 the nine benches of `rhio_inout_16ma` at both corners and the planted
-fault, took 2 min 9 s together, and the 46 tests of `tests/figures` took
-1 min 50 s. This is well inside the 60-minute budget.
+fault, took about 2 min 30 s together, and the 59 tests of `tests/figures`
+took 2 min 3 s. This is well inside the 60-minute budget.
