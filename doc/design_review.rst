@@ -1132,7 +1132,7 @@ the inputs, ran the kit's KLayout deck on rows of library and kit cells,
 and compared the views with a build of the commit before the change. N1 to
 N5 are the faults the issue named, N6 to N8 came up during the repair, and
 N9 to N19 are the review's. Every rebuild of the repair was compared shape
-by shape with a build of the commit before it. The committed CDL and LEF
+by shape with the build made before its step. The committed CDL and LEF
 views stayed byte-equal, and the GDS changed only where N4 and N6 say.
 
 The table below gives each finding with its fix and its cover.

@@ -11,7 +11,7 @@ from .cells.filler import build_filler, filler_spec
 from .cells.inout import build_inout, inout_spec
 from .cells.sizing import read_sizing
 from .kit.frame import read_frame
-from .kit.measured import kit_bands, kit_ties
+from .kit.measured import kit_bands, kit_layout, kit_ties
 from .kit.rules import read_rules
 from .layout.padframe import core_span
 from .views.export import write_cdl, write_gds
@@ -44,8 +44,9 @@ class Kit:
     def __init__(self, rules_path=RULES, lef_path=None):
         self.frame = read_frame(lef_path)
         self.rules = read_rules(rules_path)
-        self.bands = kit_bands()
-        self.ties = kit_ties(core_span(self.frame)[0])
+        layout = kit_layout()
+        self.bands = kit_bands(layout)
+        self.ties = kit_ties(core_span(self.frame)[0], layout)
 
 
 def specs(kit, sizing_dir=SIZING):

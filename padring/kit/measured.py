@@ -67,19 +67,22 @@ def _boundary(layout, cell, name):
     return box
 
 
+def _edge_cuts(frame):
+    """The left and right edge lines, one database unit inside the boundary."""
+    return {
+        "left":  db.Box(frame.left, frame.bottom, frame.left + 1, frame.top),
+        "right": db.Box(frame.right - 1, frame.bottom, frame.right, frame.top),
+    }
+
+
 def cross_sections(layout, cell, name="layout"):
     """Bands of every band layer along the left and right edge lines of a cell.
 
     Each edge is cut one database unit inside the boundary, so a shape that
     ends exactly on the edge is not counted.
     """
-    frame = _boundary(layout, cell, name)
-    cuts = {
-        "left":  db.Box(frame.left, frame.bottom, frame.left + 1, frame.top),
-        "right": db.Box(frame.right - 1, frame.bottom, frame.right, frame.top),
-    }
     sides = {}
-    for side, cut in cuts.items():
+    for side, cut in _edge_cuts(_boundary(layout, cell, name)).items():
         bands = []
         for layer, number in BAND_LAYERS.items():
             index = layout.find_layer(*number)
@@ -228,6 +231,11 @@ def kit_gds():
     return Path(root) / KIT_GDS
 
 
+def kit_layout():
+    """The kit's I/O GDS, read once for every measurement of a build."""
+    return _layout(kit_gds())[0]
+
+
 def measure_overhang(source=None):
     """Greatest extension of a well or implant beyond the boundary of any cell.
 
@@ -269,10 +277,9 @@ def measure_overhang(source=None):
 
 @dataclass(frozen=True)
 class Strip:
-    """A Metal1 strip through a cell edge, with the Activ spans under it there."""
+    """A Metal1 strip through a cell edge."""
     y0: float
     y1: float
-    active: tuple = field(default=(), compare=False)
 
     def holds(self, other):
         return self.y0 <= other.y0 and other.y1 <= self.y1
@@ -292,32 +299,10 @@ def _heights(strips):
     return ", ".join(f"{strip.y0}-{strip.y1}" for strip in strips) or "none"
 
 
-def _common(groups):
-    spans = list(groups[0])
-    for group in groups[1:]:
-        spans = [(max(low, start), min(high, end)) for low, high in spans for start, end in group
-                 if max(low, start) < min(high, end)]
-    return tuple(sorted(spans))
-
-
 def edge_strips(layout, cell, name="layout"):
-    """Metal1 strips along the left and right edge lines of a cell, each with
-    the Activ spans that overlap it on the same line.
-
-    The edges are cut one database unit inside the boundary, as for the bands.
-    """
-    frame = _boundary(layout, cell, name)
-    cuts = {
-        "left":  db.Box(frame.left, frame.bottom, frame.left + 1, frame.top),
-        "right": db.Box(frame.right - 1, frame.bottom, frame.right, frame.top),
-    }
-    sides = {}
-    for side, cut in cuts.items():
-        active = _spans(layout, cell, "Activ", cut)
-        sides[side] = tuple(
-            Strip(y0, y1, tuple(span for span in active if span[0] < y1 and y0 < span[1]))
-            for y0, y1 in _spans(layout, cell, "Metal1", cut))
-    return sides
+    """Metal1 strips along the left and right edge lines of a cell."""
+    return {side: tuple(Strip(y0, y1) for y0, y1 in _spans(layout, cell, "Metal1", cut))
+            for side, cut in _edge_cuts(_boundary(layout, cell, name)).items()}
 
 
 def cell_strips(source, cell_name):
@@ -331,9 +316,7 @@ def tie_profile(layout, below, name="layout"):
     A strip is on the ring side when it starts below `below` (um). Every kit
     filler must show the same ring-side strips at both edges, or the kit is in
     error. Of the strips above, only those that every filler shows at both
-    edges are kept. The Activ of a strip is the part that every filler draws
-    under it at both edges, so it is empty wherever one filler draws none
-    (sg13g2_Filler200 keeps its Activ off its edges).
+    edges are kept.
     """
     fillers = sorted((cell for cell in layout.each_cell() if cell.name.startswith(KIT_FILLER)),
                      key=lambda cell: cell.name)
@@ -356,13 +339,7 @@ def tie_profile(layout, below, name="layout"):
                         f"at their edges")
 
     # strips shared by every edge
-    profile = []
-    for strip in reference:
-        matches = [next((own for own in strips if own == strip), None) for _, strips in edges]
-        if all(match is not None for match in matches):
-            profile.append(Strip(strip.y0, strip.y1,
-                                 _common([match.active for match in matches])))
-    return tuple(profile)
+    return tuple(strip for strip in reference if all(strip in strips for _, strips in edges))
 
 
 def kit_strips(below, source=None):

@@ -17,7 +17,7 @@ prims = tech.primitives
 
 GRID = 0.005
 # cut width, and side and end enclosures by the metals below and above
-_VIA_RULES = (("V1.a", ("V1.c", "M2.c"), ("V1.c1", "M2.c1")),)
+_VIA_RULES = {"Metal1": ("V1.a", ("V1.c", "M2.c"), ("V1.c1", "M2.c1"))}
 ARRAY_SPACE = {"Via1": "V1.b1", "Via2": "Vn.b1", "Via3": "Vn.b1", "Via4": "Vn.b1"}
 
 library = _library.Library(name="readout_padring", tech=tech)
@@ -146,7 +146,7 @@ class Canvas:
 
     def via_reach(self, lower):
         """Half width and half length of a single via's metal, from its centre."""
-        cut, sides, ends = _VIA_RULES[METALS.index(lower)]
+        cut, sides, ends = _VIA_RULES[lower]
         half = self.rules[cut] / 2
         return (half + max(self.rules[name] for name in sides),
                 half + max(self.rules[name] for name in ends))

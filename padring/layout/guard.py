@@ -2,7 +2,7 @@
 # guard.py: closed tap rings around a device row
 # ---------------------------------------------------------------------------
 
-from .canvas import Box, prims, snap, snap_down
+from .canvas import Box, contacts, prims
 
 CONTACT_INSET = 0.20     # contact array to the ring's edges
 
@@ -43,7 +43,6 @@ def guard_ring(canvas, net, kind, inner, width):
         for side in sides:
             canvas.layouter.add_wire(net=canvas.nets[net], wire=prims["NWell"],
                                      shape=side.grown(well_reach(rules)).rect())
-    implant = {"bottom_implant": (prims["pSD"],)} if kind == "ptap" else {}
     corner = width + CONTACT_INSET
     for index, side in enumerate(sides):
         if index < 2:
@@ -53,10 +52,5 @@ def guard_ring(canvas, net, kind, inner, width):
             region = side.grown(-CONTACT_INSET)
         if region.width < rules["Cnt.a"] or region.height < rules["Cnt.a"]:
             continue
-        canvas.layouter.add_wire(
-            net=canvas.nets[net], wire=prims["Cont"], bottom=prims["Activ"],
-            x=snap(region.cx), y=snap(region.cy),
-            bottom_width=snap_down(region.width), bottom_height=snap_down(region.height),
-            top_width=snap_down(region.width), top_height=snap_down(region.height),
-            **implant)
+        contacts(canvas, net, region, ptap=kind == "ptap")
     return outer

@@ -242,8 +242,11 @@ def test_rail_move_that_crowds_the_power_down_band_stops_the_build(net, tmp_path
         build(ROOT, tmp_path / "out", "--lef", str(lef))
 
 
-@pytest.mark.parametrize("fingers", [4, 7])
-def test_other_finger_counts_stop_the_build(fingers, tmp_path):
+@pytest.mark.parametrize("fingers, message", [
+    (4, "StubOrderError: no order of the pre channel's stubs"),
+    (7, "ValueError: copies A and B overlap"),
+])
+def test_other_finger_counts_stop_the_build(fingers, message, tmp_path):
     sizing = shutil.copytree(ROOT / "sizing", tmp_path / "sizing")
     path = sizing / f"{CELL}.toml"
     text = path.read_text()
@@ -251,7 +254,7 @@ def test_other_finger_counts_stop_the_build(fingers, tmp_path):
         assert f"{key}  = 8" in text
         text = text.replace(f"{key}  = 8", f"{key}  = {fingers}")
     path.write_text(text)
-    with pytest.raises(AssertionError, match="ValueError|StubOrderError"):
+    with pytest.raises(AssertionError, match=message):
         build(ROOT, tmp_path / "out", "--sizing", str(sizing))
 
 

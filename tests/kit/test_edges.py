@@ -15,7 +15,7 @@ from padring.layout.padframe import core_side, core_span, keepout
 ROOT = Path(__file__).resolve().parents[2]
 FILLERS = ("rhio_filler_1", "rhio_filler_2", "rhio_filler_5", "rhio_filler_10")
 NWELL, PSD, BOUNDARY = (31, 0), (14, 0), (189, 4)
-METAL1, ACTIV = (8, 0), (1, 0)
+METAL1 = (8, 0)
 
 # Metal1 strips at the edges of the kit's fillers
 RING_TIES = ((6.0, 33.0), (34.0, 61.0), (65.0, 89.56), (90.56, 114.62), (115.62, 140.17))
@@ -42,9 +42,8 @@ def _filler(width, top=61.62):
     return [(NWELL, -0.5, 5.38, width + 0.5, top), (PSD, -0.18, 64.82, width + 0.18, 140.35)]
 
 
-def _ties(width, strips=RING_TIES + CORE_STRIPS, active=()):
-    return ([(METAL1, 0, y0, width, y1) for y0, y1 in strips]
-            + [(ACTIV, 0, y0, width, y1) for y0, y1 in active])
+def _ties(width, strips=RING_TIES + CORE_STRIPS):
+    return [(METAL1, 0, y0, width, y1) for y0, y1 in strips]
 
 
 def _heights(strips):
@@ -123,12 +122,9 @@ def test_crowding_just_inside_and_just_outside_the_distance():
 # tie strips
 # ---------------------------------------------------------------------------
 
-def test_tie_profile_keeps_the_activ_every_filler_shares():
-    layout = _layout(("sg13g2_Filler200", 1, _ties(1, active=((6.0, 33.0), (148.35, 148.65)))),
-                     ("sg13g2_Filler400", 2, _ties(2, active=((6.0, 20.0),))))
-    profile = measured.tie_profile(layout, 140.0)
-    assert _heights(profile) == list(RING_TIES + CORE_STRIPS)
-    assert [strip.active for strip in profile] == [((6.0, 20.0),)] + [()] * 7
+def test_tie_profile_of_agreeing_fillers():
+    layout = _layout(("sg13g2_Filler200", 1, _ties(1)), ("sg13g2_Filler400", 2, _ties(2)))
+    assert _heights(measured.tie_profile(layout, 140.0)) == list(RING_TIES + CORE_STRIPS)
 
 
 def test_tie_strips_that_differ_fail_in_either_order():
@@ -223,17 +219,18 @@ def strips(frame):
 def test_kit_tie_strips(frame, strips):
     assert _heights(measured.kit_ties(core_span(frame)[0])) == list(RING_TIES)
     assert _heights(strips) == list(RING_TIES + CORE_STRIPS)
-    assert all(strip.active == () for strip in strips)
 
 
-def seam_faults(own, kit, space):
+def seam_faults(own, kit, space, ties=()):
     """Metal1 strips at a cell edge that would meet the kit's own badly at a seam.
 
     Each strip must lie inside one kit strip or hold every kit strip it
     overlaps, so that the two merge without a notch, and keep the Metal1
-    space from every kit strip it does not overlap.
+    space from every kit strip it does not overlap. Every kit tie strip of
+    ties must meet a strip of the cell, so an edge without tap metal fails.
     """
-    faults = []
+    faults = [(tie, "not met") for tie in ties
+              if not any(tie.y0 < strip.y1 and strip.y0 < tie.y1 for strip in own)]
     for strip in own:
         touched = [other for other in kit if other.y0 < strip.y1 and strip.y0 < other.y1]
         inside = any(other.holds(strip) for other in touched)
@@ -259,11 +256,21 @@ def test_seam_faults(own, faults):
     assert len(seam_faults([measured.Strip(*own)], kit, 0.18)) == faults
 
 
-# Read the GDS without _built, so that a missing build fails here with
-# EdgeError instead of passing.
+@pytest.mark.parametrize("own, faults", [
+    (((10.0, 11.0), (40.0, 41.0)), 0),
+    (((10.0, 11.0),), 1),
+    (((40.0, 41.0),), 1),
+    ((), 2),
+])
+def test_seam_faults_of_an_unmet_tie(own, faults):
+    kit = (measured.Strip(6.0, 33.0), measured.Strip(34.0, 61.0))
+    found = seam_faults([measured.Strip(*strip) for strip in own], kit, 0.18, ties=kit)
+    assert len(found) == faults
+
+
 @pytest.mark.parametrize("name", FILLERS + ("rhio_inout_16ma",))
-def test_metal1_meets_kit_strips(name, strips):
+def test_metal1_meets_kit_strips(name, frame, strips):
     space = read_rules(ROOT / "rules" / "sg13g2_rules.csv")["M1.b"]
-    path = ROOT / "build" / "gds" / f"{name}.gds"
-    for side, own in measured.cell_strips(path, name).items():
-        assert seam_faults(own, strips, space) == [], side
+    ties = [strip for strip in strips if strip.y0 < core_span(frame)[0]]
+    for side, own in measured.cell_strips(_built(name), name).items():
+        assert seam_faults(own, strips, space, ties) == [], side

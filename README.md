@@ -261,8 +261,9 @@ to rise by 0.5 um. With the planted fault
 first check must fail. Rail moves that bring the power-down strip within
 NW.f1 of the gate matrix must stop the build. `tests/kit/test_edges.py`
 measures the bands and the Metal1 tie strips at the edges of the kit's
-fillers and requires every cell's edge to continue each band and to meet
-each tie strip without a partial overlap or a gap under M1.b.
+fillers. It requires every cell's edge to continue each band, to carry
+Metal1 in each ring-side tie strip, and to meet every kit strip without a
+partial overlap or a gap under M1.b.
 `tests/kit/test_layers.py` holds the layer table to the kit's layer
 properties.
 
