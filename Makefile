@@ -6,7 +6,7 @@ PYTHON ?= /usr/bin/python3.11
 VENV   := .venv
 PY     := $(VENV)/bin/python
 
-.PHONY: all venv build views test signoff clean
+.PHONY: all venv build views test signoff upset-range clean
 
 all: build
 
@@ -33,6 +33,13 @@ test: build
 
 signoff:
 	signoff run signoff/padring.toml
+
+# the upset study's single-node strikes up to 10 pC, for the datasheet;
+# outside CI, one corner a run
+CORNER ?= ss
+upset-range: build
+	signoff extract signoff/padring.toml rhio_inout_16ma
+	signoff sim signoff/upset_range.toml inout_16ma_upset_range --corner $(CORNER)
 
 clean:
 	rm -rf build

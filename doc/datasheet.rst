@@ -312,3 +312,120 @@ The wire resistance is not in the figures, because Magic's resistance
 extraction of this cell fails (``parasitics = "rc"`` makes Magic exit on a
 signal 11). The drain straps of the driver add a few millivolts at 16 mA
 (review D4), which the IOL and IOH figures do not include.
+
+1.6 Single-event upsets
+-----------------------
+
+The upset study (README, section 6) struck every node of the extracted cell
+that holds a junction, in six states into 2 pF, in the sign-off run in the development tree on the files of the commit that added the study. A figure is the least charge that upsets under its criterion over
+every node, polarity and state, found by a search in log charge to within
+10 %, and 2 pC means that every node held 2 pC. The pair figure is the
+nearest distance between the diffusions of a node pair that upsets when
+struck at 1 pC each where neither node does alone, at ss only. The kit's
+cell could not be run through the study (review, findings U2 and U3), so
+its columns are empty.
+
+.. list-table:: Least critical charge
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10
+
+   * - criterion
+     - limit
+     - tt
+     - ss
+     - kit tt
+     - kit ss
+   * - pad past mid-swing, driving (pC)
+     - 1.0
+     - 2.0
+     - 2.0
+     -
+     -
+   * - pad out of its 3.3 V CMOS level, driving or held by 2 mA (pC)
+     - 1.0
+     - **0.193**
+     - **0.160**
+     -
+     -
+   * - toggled edge more than 2 ns late (pC)
+     - 1.0
+     - 2.0
+     - 2.0
+     -
+     -
+   * - ``p2c`` flipped for 0.1 ns (pC)
+     - 1.0
+     - **0.1**
+     - **0.1**
+     -
+     -
+   * - nearest upsetting pair (um)
+     - 10
+     -
+     - **0.30**
+     -
+     -
+
+The table below gives the nodes that miss 1 pC, each with its lowest
+charge over the states and criteria at each corner. A figure of 0.1 pC is
+the search's lowest charge, so such a node upsets at 0.1 pC or less.
+
+.. list-table:: Nodes that miss 1 pC
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - node
+     - tt: least charge (pC), polarity, state, criterion
+     - ss: least charge (pC), polarity, state, criterion
+   * - ``rx_dn``
+     - 0.1 or less, -, ``drive_high``, ``p2c``
+     - 0.1 or less, +, ``drive_low``, ``p2c``
+   * - ``p2c`` buffer's inner node
+     - 0.1 or less, +, ``drive_high``, ``p2c``
+     - 0.1 or less, +, ``drive_high``, ``p2c``
+   * - ``p2c``
+     - 0.121, -, ``drive_high``, ``p2c``
+     - 0.1 or less, -, ``drive_high``, ``p2c``
+   * - ``pu_m_a``, ``pu_m_b``
+     - 0.211, -, ``hold_low``, level
+     - 0.160, -, ``hold_low``, level
+   * - ``pd_lsb_b``
+     - 0.193, -, ``hold_high``, level
+     - 0.160, -, ``hold_high``, level
+   * - ``pd_lsb_a``
+     - 0.211, -, ``hold_high``, level
+     - 0.175, -, ``hold_high``, level
+   * - ``nx_a``, ``nx_b``
+     - 0.211, -, ``hold_low``, level
+     - 0.193, -, ``hold_low``, level
+   * - ``rx_st``
+     - 0.255, +, ``drive_high``, ``p2c``
+     - 0.193, +, ``drive_high``, ``p2c``
+   * - ``pd_m_b``
+     - 0.371, +, ``hold_high``, level
+     - 0.280, +, ``hold_high``, level
+   * - ``pd_m_a``
+     - 0.371, +, ``hold_high``, level
+     - 0.307, +, ``hold_high``, level
+   * - ``pd_c_b``
+     - 0.592, +, ``hold_high``, level
+     - 0.371, +, ``hold_high``, level
+   * - ``pd_c_a``
+     - 0.592, +, ``hold_high``, level
+     - 0.407, +, ``hold_high``, level
+   * - ``pd_1_a``, ``pd_1_b``
+     - 0.539, -, ``hold_high``, level
+     - 0.407, -, ``hold_high``, level
+   * - ``pu_lsb_a``, ``pu_lsb_b``
+     - 0.714, +, ``hold_low``, level
+     - 0.447, +, ``hold_low``, level
+   * - ``pu_1_a``, ``pu_1_b``
+     - 0.861, +, ``hold_low``, level
+     - 0.714, +, ``hold_low``, level
+
+The misses fall in two groups. With OE low the PD path of one copy turns
+half the NMOS driver on against the 2 mA finger that holds the pad high,
+and the PU path turns half the PMOS driver on against a pad held low. The
+receiver's nodes on ``vdd`` (``rx_dn``, the ``p2c`` buffer and ``p2c``) and
+its Schmitt trigger output flip ``p2c``. Both are the subject of the
+hardening.

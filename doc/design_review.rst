@@ -97,9 +97,15 @@ The table below gives each finding with its fix and its cover.
        on. Each node runs at 1 pC and 10 pC and is bisected only where it
        upsets. A run that does not finish fails the study, and the solver
        options are proved on the kit's cell (architecture, section 5).
-     - Not built yet. The upset study of build-order step 5 reports its run
-       count per cell and corner, and one 1 pC run on the kit's driver gate
-       must finish.
+     - The upset study in the sign-off (``inout_16ma_upset`` and
+       ``kit_upset``, run named in the datasheet) prints its run count per
+       cell and corner: 786 runs at tt and 2,935 at ss for
+       ``rhio_inout_16ma``, each under the 4,000 of the study's limit, which
+       stops the study before it is passed. Nodes are struck once at 2 pC
+       and searched only where they upset, and pairs are struck at ss only.
+       On the kit's cell the driver-gate strikes from 0.1 to 2 pC finish at
+       tt with the study's options, but 4 of its 351 runs at tt and its
+       unstruck rising edge at ss do not (findings U2 and U3).
    * - R6
      - The delay bound was taken at one point of the kit's table and
        outside its rating. The kit's c2p to pad delay at 4 pF spans 1.71 to
@@ -182,8 +188,13 @@ The table below gives each finding with its fix and its cover.
        charge that moves a pad held through 1 kOhm past mid-swing is
        reported without a target (architecture, section 5). Case 2 of
        the second review gives a figure for this state.
-     - Not built yet. The OE-low runs of the upset study, build-order
-       step 5.
+     - The ``hold_high`` and ``hold_low`` states of the upset study, with
+       the pad held by one 2 mA finger: the least charge that moves the
+       pad out of its level is 0.193 pC at tt (``pd_lsb_b`` struck low, pad
+       held high) and 0.160 pC at ss (``pd_lsb_b`` so, and ``pu_m_a`` and
+       ``pu_m_b`` struck low with the pad held low), in the run named in the
+       datasheet. The row ``inout_16ma_qcrit_level`` stays pending until
+       the hardening.
 
 
 2 Second review
@@ -292,8 +303,12 @@ that follows from it.
        PMOS band, and PD_A lies 3.36 um from PU_B in the NMOS band, so the
        case stays open for the ring side (same-function paths are at least
        20.9 um apart, see D1).
-     - ``case1_copy_pair_ss.sp``, ``case1_copy_pair_tt.sp``. Later the
-       upset study, build-order step 5, not built yet.
+     - ``case1_copy_pair_ss.sp``, ``case1_copy_pair_tt.sp``, and the pair
+       runs of the upset study at ss (run named in the datasheet), which
+       strike every pair within 10 um, PU with PD of one copy included. 69
+       pair runs upset where neither node does alone, the nearest 0.30 um
+       apart, and PU pairs of copies A and B 31.24 um apart lift a pad
+       driven low past mid-swing.
    * - 2
      - With ``c2p_en`` low the pad is held high by a 2 mA thick-oxide
        pull-up on another chip, which sources 1.99 mA at a 0.4 V drop and
@@ -315,8 +330,10 @@ that follows from it.
        for how long. Hardening the off state needs every node of the PU
        and PD paths to hold 1 pC, as the gate line does, which changes the
        pre-driver and is not part of this issue.
-     - ``case2_disabled_ss.sp``. Later the upset study, build-order step 5,
-       not built yet.
+     - ``case2_disabled_ss.sp``, and the ``hold_high`` state of the upset
+       study (run named in the datasheet): PD path nodes of one copy
+       (``pd_lsb``, ``pd_m``, ``pd_1``, ``pd_c``) move the pad out of its
+       high level at 0.16 to 0.41 pC at ss.
    * - 3
      - A 1 pC strike (peak 3.87 mA) on the output of a minimum thick-oxide
        inverter on ``iovdd`` at ss flips the node for 0.93 ns when it is
@@ -339,8 +356,11 @@ that follows from it.
        and ``rhio_in`` must keep ``p2c`` steady after a 1 pC strike. The
        receiver stages are sized or duplicated until they do, and the
        specification gains a critical-charge row on ``p2c`` for both cells.
-     - ``case3_receiver_ss.sp``. Later the upset study, build-order steps 5
-       and 7, not built yet.
+     - ``case3_receiver_ss.sp``, and the ``p2c`` criterion of the upset
+       study (run named in the datasheet): the down-shift inverter output
+       ``rx_dn``, the ``p2c`` buffer's inner node and ``p2c`` itself flip
+       ``p2c`` at 0.1 pC or less at tt and ss, and the Schmitt trigger output
+       ``rx_st`` at 0.19 to 0.31 pC. ``rhio_in`` is not built yet.
    * - 4
      - With ``iovdd`` up and ``vdd`` at 0 V the level shifters get no
        valid input. On the kit's 16 mA cell (its gate decoder and drivers)
@@ -374,9 +394,11 @@ that follows from it.
        a receiver with a lower threshold on the same line, such as the
        kit's at 0.56 V at ss (R7), would read a false 1, so the datasheet
        must give these single-strike pad levels.
-     - ``case5_pad_low_ss.sp``, ``case5_pad_low_tt.sp``, and the
+     - ``case5_pad_low_ss.sp``, ``case5_pad_low_tt.sp``, the
        receiver bench on the extracted cell (``inout_16ma_receiver``) in the
-       sign-off.
+       sign-off, and the upset study's driving states: no single node
+       moves a driven pad past mid-swing or out of its level at 2 pC at
+       tt or ss (run named in the datasheet).
    * - 6
      - A pad discharge must reach a rail before a rail clamp can carry it.
        The case holds for the cells of the second release. ``rhio_in`` has
@@ -1338,3 +1360,123 @@ The table below gives each finding with its fix and its cover.
      - None. Each is named at the head of its module, and the rule
        behind a margin is named beside it.
      - Reading only.
+
+
+9 Findings of the upset study
+=============================
+
+The upset study was built on the extracted ``rhio_inout_16ma`` and on the
+kit's cell from its netlist. The findings below came up while it was built
+and run. The figures are those of the sign-off run named in the datasheet,
+and the runs named in each row.
+
+.. list-table:: Findings of the upset study
+   :header-rows: 1
+   :widths: 5 35 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - U1
+     - The extracted devices' drain junctions barely clamp a struck node.
+       A ``sg13_hv_pmos`` drain of 0.114 um\ :sup:`2` passes 0.85 uA at
+       1 V forward at tt. A 1 pC strike on ``pdn_s_a`` (positive, driving
+       high, ss) drove the node to 13.5 V, and it still stood at 4.7 V
+       29 ns later, so a strike moved charge that a real junction would
+       have carried to its well.
+     - high
+     - Each strike runs between the node and the substrate or well of
+       its diffusion, with a diode (1e-15 A, n = 1) across it that stands
+       for the struck junction in forward bias.
+     - ``tests/upset/test_study.py`` (test_strike_runs_across_its_junction),
+       and every run of the study.
+   * - U2
+     - The kit's ``dantenna`` model (``darea``: transit time 0.70 us,
+       breakdown emission coefficient 48.9) collapses the time step. With
+       the default options the kit's cell stalled at tt even unstruck, and
+       at ss its operating point failed. With ``rshunt=1e12`` alone a
+       1 pC strike on ``ngate`` stopped on a time step too small in the
+       gate diode. ``gmin`` of 1e-9 carried 1 pC but not 2 pC, 1e-8
+       carried 2 and 10 pC but not the unstruck falling edge at tt, which
+       had not finished 100,000 time points after 150 s.
+     - high
+     - ``gmin=1e-7 rshunt=1e12`` for every run of the study. The kit's
+       MOS models take no ``gmin``. Six runs of the drawn cell (``pdn_s_a``
+       struck high at 0.1, 0.3 and 1 pC while ``c2p`` rises, tt) reached
+       the new pad level at 3.74 ns with ``gmin`` at 1e-7 and at 1e-12.
+     - ``kit_upset`` and ``inout_16ma_upset`` in the sign-off.
+   * - U3
+     - The options of U2 do not carry every run of the kit's cell. At tt
+       4 of 351 runs stop on a time step too small in the ``dantenna`` of
+       its secondary protection (strikes on ``pgate`` and on the PU level
+       shifter's ``lvld_n`` with the pad low). At ss the unstruck rising
+       edge did not finish within its 20,400 time points, nor within
+       400,000 in 5 minutes. ``gmin`` of 5e-7 left 1 of 354 tt runs
+       failing, and 1e-6 left 6 at tt and 7 at ss, some of them on the
+       rppd model's warning that a terminal voltage passes its ``vmax``.
+     - medium
+     - None. The kit's cell is reported only. Its bench fails and prints
+       the failed runs, and the sign-off reports its stretch row
+       ``kit_inout_16ma_qcrit`` as not measured.
+     - ``kit_upset`` in the sign-off.
+   * - U4
+     - The probe's strikes that turn a PMOS half on against a pad held
+       low, which ran for 15 minutes, did not stall here. With
+       trapezoidal integration, a 10 ps step limit and the strike across
+       its junction, every strike of ``pu_a``, ``pu_b`` and their paths
+       with the pad held low finished in about 2 s at tt and ss. The
+       probe's gear integration with a 5 ps limit, without the junction,
+       was tried on ``pu_a`` struck low at 1 and 2 pC with the pad held
+       low, at tt and ss, for 10 ns. Each run finished in about 20 s, so
+       the probe's stall was not reproduced and its cause is not
+       established.
+     - medium
+     - Every run is bounded by ngspice's own counts (``stop after`` 20
+       times the stop time over the step, ``itl4=10``), so a run that
+       stalls ends as a failure and fails the study.
+     - ``tests/upset/test_study.py`` (a stalled run fails the study), and
+       the failed-run count of every study run.
+   * - U5
+     - Pairs that hold a node which upsets alone say nothing of the pair.
+       Counting them put the pair figure at the nearest node pair of the
+       cell that holds such a node, and 247 pair runs upset at ss.
+     - medium
+     - A pair runs only on the criteria that neither of its nodes upsets
+       alone at 1 pC in that state, and only an upset there counts. 69
+       pair runs upset so at ss, the nearest 0.30 um apart (``pd_m`` and
+       ``pd_1`` of one copy with OE low and the pad held high, on ``p2c``),
+       and 137 pair runs were left out.
+     - ``inout_16ma_upset`` at ss, and the pending row
+       ``inout_16ma_pair_spacing``.
+   * - U6
+     - Pairs are struck at ss only, as the architecture's section 5 sets
+       out, so the pair row has no figure at tt.
+     - low
+     - None. The row stays pending at tt with that reason.
+     - The pending row ``inout_16ma_pair_spacing``.
+   * - U7
+     - The split fault is caught at tt by the mid-swing row: with both
+       driver halves on copy A's gate lines, ``pu_m_a`` struck low at
+       0.232 pC lifts a pad driven low past mid-swing, where the landed
+       cell holds 2 pC, and a positive strike on ``pdn_s_a`` delays a
+       rising edge by more than 2 ns at 0.1 pC.
+     - none
+     - The fault is a ``[[fault]]`` of the sign-off.
+     - ``tests/faults/split_tied.patch`` in the sign-off's fault check.
+   * - U8
+     - With the guard rings 1.2 um wide (``tests/cells/test_inputs.py``),
+       the PMOS driver widens by 0.8 um and moves the gate lines and its
+       iovdd strap at their right by as much. The strap (Metal2, x 75.04
+       to 75.64 um) then overlaps the ``rx_st`` line, which the receiver
+       draws at x 75.6 um whatever the driver's width. The build of issue
+       10 wrote that layout without a complaint. The diffusion trace of the
+       build now finds ``rx_st`` joined to ``iovdd`` and stops it.
+     - medium
+     - None yet. The ``rx_st`` corridor and the down-shift inverter's
+       columns are fixed x positions; placing them from the drivers'
+       widths is left for a later change. The case stays in as a listed
+       miss.
+     - ``tests/cells/test_inputs.py``
+       (test_sizing_value_reaches_the_guard_rings, an expected failure).

@@ -14,6 +14,7 @@ from .kit.frame import read_frame
 from .kit.measured import kit_bands, kit_layout, kit_ties
 from .kit.rules import read_rules
 from .layout.padframe import core_span
+from .views.diffusion import write_diffusion_map
 from .views.export import write_cdl, write_gds
 from .views.lef import DEFAULT_PINS, write_lef
 
@@ -30,6 +31,9 @@ def fillers(name, sizing, kit):
 def inouts(name, sizing, kit):
     return [inout_spec(name, sizing, kit.frame, kit.rules, kit.bands, kit.ties)]
 
+
+# cells whose upset study reads the diffusion of each net from the GDS
+STUDIED = ("rhio_inout_16ma",)
 
 # every cell family: sizing file, LEF class, specifications and generator
 CELLS = (
@@ -65,8 +69,10 @@ def build(out, kit, sizing_dir=SIZING, only=None):
         canvas = generator(spec)
         gds = write_gds(canvas, out / "gds" / f"{canvas.name}.gds", spec.width, kit.frame.height,
                         islands=getattr(canvas, "islands", ()))
-        write_cdl(canvas, out / "cells" / f"{canvas.name}.cdl",
-                  subcircuits=getattr(canvas, "subcircuits", ()))
+        cdl = write_cdl(canvas, out / "cells" / f"{canvas.name}.cdl",
+                        subcircuits=getattr(canvas, "subcircuits", ()))
+        if canvas.name in STUDIED:
+            write_diffusion_map(gds, cdl, canvas.name, out / "upset" / f"{canvas.name}.json")
         pins = {name: DEFAULT_PINS[name] for name in canvas.ports}
         write_lef(gds, canvas.name, pins, lef_class, out / "lef" / f"{canvas.name}.lef")
         built.append(canvas.name)

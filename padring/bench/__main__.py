@@ -5,8 +5,14 @@
 import sys
 
 from ..spice.runner import Setting, SpiceError
-from .inout import BENCHES
+from ..upset.benches import inout_upset, inout_upset_range, kit_upset
+from ..upset.netlist import NetlistError
+from ..upset.study import StudyError
+from .inout import BENCHES as INOUT_BENCHES
 from .measure import MeasureError
+
+BENCHES = dict(INOUT_BENCHES, inout_16ma_upset=inout_upset,
+               inout_16ma_upset_range=inout_upset_range, kit_upset=kit_upset)
 
 
 def main(argv=None):
@@ -18,7 +24,7 @@ def main(argv=None):
     try:
         setting = Setting.from_environment()
         figures = BENCHES[argv[0]](setting)
-    except (SpiceError, MeasureError) as error:
+    except (SpiceError, MeasureError, StudyError, NetlistError) as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

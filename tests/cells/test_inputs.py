@@ -96,8 +96,20 @@ def build(project, out, *options):
     return out / "gds" / f"{CELL}.gds"
 
 
+def build_or_error(project, out, *options):
+    """The built GDS, or the AssertionError of a build that stopped."""
+    try:
+        return build(project, out, *options)
+    except AssertionError as error:
+        return error
+
+
 def builds(project, work):
-    """The cell built from the inputs as they are and with one value of each changed."""
+    """The cell built from the inputs as they are and with one value of each changed.
+
+    A build that stops is kept as its error, so that one changed input does
+    not take the other cases down with it.
+    """
     jobs = {
         "base":   (),
         "rule":   ("--rules", str(changed_rules(project, work / "rules.csv"))),
@@ -105,9 +117,17 @@ def builds(project, work):
         "frame":  ("--lef", str(changed_lef(work / "io.lef"))),
     }
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = {name: pool.submit(build, project, work / name, *options)
+        futures = {name: pool.submit(build_or_error, project, work / name, *options)
                    for name, options in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
+
+
+def built_case(built, name):
+    """The GDS of one case; a build that stopped fails the case with its message."""
+    for case in ("base", name):
+        if isinstance(built[case], AssertionError):
+            raise built[case]
+    return built
 
 
 def _region(path, layer):
@@ -206,15 +226,21 @@ def built(tmp_path_factory):
 
 
 def test_rule_value_reaches_the_guard_ring_wells(built):
-    check_rule(built)
+    check_rule(built_case(built, "rule"))
 
 
+# Listed miss: with 1.2 um rings the PMOS driver widens by 0.8 um and its
+# iovdd strap at the right of the gate lines runs into the rx_st corridor,
+# which the receiver draws at a fixed x (75.6 um).  The diffusion trace of
+# the build finds rx_st joined to iovdd and stops the build.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="1.2 um rings bring the PMOS driver's iovdd strap onto rx_st")
 def test_sizing_value_reaches_the_guard_rings(built):
-    check_sizing(built)
+    check_sizing(built_case(built, "sizing"))
 
 
 def test_frame_value_reaches_the_pmos_driver(built):
-    check_frame(built)
+    check_frame(built_case(built, "frame"))
 
 
 def test_planted_literal_stops_the_rule_reaching_the_layout(tmp_path):

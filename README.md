@@ -20,6 +20,9 @@ The library is built and tested with two commands.
 | `make` | sets up `.venv` on `/usr/bin/python3.11` with the pinned packages of `requirements.txt`, then builds every cell into `build/` (GDS, CDL, LEF) |
 | `make test` | sets up and builds as above, runs the pytest tests, then the whole sign-off, `signoff run signoff/padring.toml`, then the tests of `tests/figures`, which compare the sign-off's bench figures with second simulations and plant faults in copies of its extracted netlist |
 
+`make upset-range CORNER=ss` runs the upset study's single-node strikes up
+to 10 pC at one corner, outside CI (section 6).
+
 `make views` copies the rebuilt CDL and LEF over the committed ones in
 `cells/` and `lef/` after a change of the generator. `.ci/run` installs what
 it needs, calls `make test` and prints `signoff/pending`.
@@ -226,9 +229,10 @@ builder and generator.
 | `padring/kit/` | the kit's inputs: frame reader of the kit's I/O LEF (`frame.py`), rule table (`rules.py`), bands, tie strips and overhang measured from the kit's GDS (`measured.py`), and the one table of GDS layer numbers (`layers.py`) |
 | `padring/layout/` | drawing helpers: canvas (`canvas.py`), MOS row, gate matrix, routing channel, guard ring, and the pad frame's rails, pad strip and keep-out (`padframe.py`) |
 | `padring/cells/` | one module per cell family with its specification object (`filler.py`, `inout.py`), the blocks they share (`driver.py`, `predriver.py`, `receiver.py`, `core.py`) and the sizing reader |
-| `padring/views/` | GDS and CDL (`export.py`) and LEF (`lef.py`) writers |
+| `padring/views/` | GDS and CDL (`export.py`) and LEF (`lef.py`) writers, and the diffusion map of each studied cell, traced in its GDS (`diffusion.py`) |
 | `padring/spice/` | the one ngspice runner with its failure policy |
 | `padring/bench/` | the benches of the cells and their measurements, the schematic benches, the finger sizing bench and the review decks' runner |
+| `padring/upset/` | the upset study: node list and net matching (`netlist.py`), criteria (`judge.py`), strikes, searches and pairs (`study.py`), and its benches (`benches.py`) |
 | `padring/checks/` | the project's own checks: marking, originality, pair spacing, LEF comparison, ring probe and its net trace |
 | `padring/spec.py` | reader of the locked specification's rows |
 
@@ -256,7 +260,10 @@ width moved from 1.0 to 1.2 um in a copy of the sizing file, and with the
 lower iovdd rail moved from 66.0 to 66.5 um in a copy of the kit's LEF. It
 requires the NWell of both ntap guard rings to reach 0.40 um past them,
 all four guard rings to come out 1.2 um wide, and the PMOS driver's rings
-to rise by 0.5 um. With the planted fault
+to rise by 0.5 um. The 1.2 um case is a listed miss: the wider PMOS
+driver brings its iovdd strap onto the `rx_st` corridor, which the receiver
+draws at a fixed x, and the build stops when its diffusion trace finds the
+two nets joined (review, finding U8). With the planted fault
 `tests/faults/literal_ring_well.patch` (0.31 typed back for NW.c) the
 first check must fail. Rail moves that bring the power-down strip within
 NW.f1 of the gate matrix must stop the build. `tests/kit/test_edges.py`
@@ -292,13 +299,114 @@ The other folders hold the inputs, views and records.
   the pending list.
 - `tests/` mirrors the package folders (`tests/kit/`, `tests/layout/`,
   `tests/cells/`, `tests/views/`, `tests/spice/`, `tests/bench/`,
-  `tests/checks/`). `tests/figures/` compares the sign-off's bench figures
+  `tests/upset/`, `tests/checks/`). `tests/figures/` compares the sign-off's bench figures
   with second simulations and hand calculations, `tests/cases/` holds the
   inputs written here and `tests/faults/` the planted faults.
 - `doc/design_review.rst` holds the review table and `doc/datasheet.rst`
   the measured figures.
 
-## 6 Run time
+## 6 Upset study
+
+The upset study (`padring/upset/`) strikes every node of the extracted
+`rhio_inout_16ma` that holds a junction and reports its critical charge
+under each criterion of the architecture's section 5. It is the sign-off
+bench `inout_16ma_upset`, run at tt and ss on the netlist that
+`signoff extract` writes. The same bench runs on the kit's
+`sg13g2_IOPadInOut16mA`, flattened from the kit's SPICE netlist, as
+`kit_upset`, which is reported and never gates.
+
+The node list comes from the extracted netlist. Magic names the labelled
+nets (the pins, the gate lines and the level-shifter outputs), and the
+others take their schematic names by matching their devices to the
+committed CDL, net by net, from the labelled ones outward
+(`padring/upset/netlist.py`). A net that does not match exactly one
+schematic net fails the study. The copy (A, B, or shared) and the function
+(PU, PD, power-down control, receiver, pad) follow from the schematic name.
+A net with n-diffusion is struck with a negative pulse and one with
+p-diffusion with a positive pulse, and a net with both is struck each way.
+The supplies and the nets that hold no diffusion (`c2p`, `c2p_en`) are
+listed and not struck. For the landed cell this gives 52 struck nodes and
+94 node polarities.
+
+Each strike is a double-exponential current (20 ps rise and 200 ps fall
+time constants) between the node and the substrate or well of its
+diffusion. A diode there stands for the struck junction in forward bias.
+It is a bench element, because the extracted devices' own drain junctions
+pass about 1 uA at 1 V forward and let an ideal source drive the node to
+11 to 13 V. The cell is struck 0.2 ns after its operating point in six
+states, each into 2 pF, as the table below lists.
+
+| state | c2p_en, c2p | pad | criteria |
+|---|---|---|---|
+| `drive_high`, `drive_low` | 1, 1 or 0 | driven | mid-swing (0.2 ns past vddio / 2), level (0.2 ns past 2.0 V or 0.8 V), `p2c` (0.1 ns past vdd / 2) |
+| `hold_high`, `hold_low` | 0 | held by one 2 mA finger of the sizing's `[driver]` | level, `p2c` |
+| `toggle_rise`, `toggle_fall` | 1, edge 1 ns after the strike | driven | edge (the new level reached more than 2 ns later than without the strike), `p2c` (every pad edge followed within 1.5 ns, and no other) |
+
+Every node is struck at 2 pC in every state. Where it upsets, the least
+charge is searched in log charge from 0.1 pC until its bounds lie within
+10 %, and the upper bound is reported, so a figure never overstates. A
+node that holds counts as 2 pC. At ss, pairs are struck at 1 pC each:
+every pair whose diffusions lie within 10 um in the GDS and every pair of
+copy A and copy B on one function. A pair runs in a state only where both
+single strikes at 2 pC move one watched net (the pad, `p2c` or a gate
+line) the same way by at least 10 mV, and only on the criteria that
+neither node upsets alone at 1 pC. The build traces the source and drain
+diffusion of every net in the GDS with KLayout and writes it to
+`build/upset/rhio_inout_16ma.json` (`padring/views/diffusion.py`), from
+which the pair distances are measured.
+
+Every run is bounded by ngspice's own counts, `stop after` 20 times its
+stop time over the 10 ps step and `itl4=10`. The solver options
+`gmin=1e-7 rshunt=1e12` were chosen on the kit's cell, whose unstruck
+edges and driver-gate strikes otherwise stop on time-step errors in its
+`dantenna` diodes. The kit's MOS models take no gmin, so in the drawn cell
+these options act only on the receiver's `dpantenna` and the strike's own
+diode. A run that fails fails the study, and its node and state are
+printed. The study stops before it passes 4,000 runs of one cell and
+corner.
+
+`make upset-range CORNER=ss` runs the same single-node strikes up to
+10 pC for the datasheet's range, outside CI.
+
+`tests/upset/` tests the criteria just inside and just past each time and
+level, the searches, the least figures in both orders, the pair selection
+at 10 um, the node list of a garbled or unknown netlist, and failed and
+garbled runs, which must fail. `tests/views/test_diffusion.py` measures
+one pair distance again from the GDS's Activ and GatPoly, and
+`tests/figures/test_upset_hand.py` holds the critical charge of `p2c`
+struck high against the charge that the buffer's sink current at vdd / 2
+predicts for the criterion's 0.1 ns. The planted fault
+`tests/faults/split_tied.patch` ties both driver halves to copy A's gate
+lines and must fail the row `inout_16ma_qcrit`.
+
+The table below gives the study's figures and its cost in the sign-off run
+named in the datasheet (section 1.6), in which the two corners ran side by
+side with the other benches and the kit's study on the 8 cores.
+
+| figure | tt | ss |
+|---|---|---|
+| pad past mid-swing, driving (pC) | 2 (every node held) | 2 |
+| pad out of its level (pC) | 0.193 | 0.160 |
+| toggled edge 2 ns late (pC) | 2 | 2 |
+| `p2c` flipped (pC) | 0.1 or less | 0.1 or less |
+| nearest pair that upsets where neither node does alone (um) | not struck | 0.30 |
+| runs, of them pair runs | 786, none | 2,935, 2,150 |
+| failed runs | 0 | 0 |
+| mean time of a run, wall time | 5.0 s, 505 s | 2.9 s, 1,089 s |
+
+Alone on the 8 cores, the same study took 179 s at tt (1.75 s a run) and
+822 s at ss (2.21 s a run). The kit's study at tt made 351 runs, of which 4
+failed (review, finding U3), and at ss its unstruck rising edge did not
+finish, so the sign-off reports the kit's row as not measured. With the
+planted split fault the sign-off's fault check found 0.232 pC at tt and
+0.193 pC at ss on the mid-swing row, and took 822 s.
+
+The hand calculation of `tests/figures/test_upset_hand.py` puts the
+buffer's sink current at vdd / 2 at 0.759 mA (tt) and 0.412 mA (ss), which
+predicts 0.251 pC and 0.136 pC for `p2c` struck high. The study found
+0.255 pC and 0.145 pC.
+
+## 7 Run time
 
 One whole `.ci/run` on a clean clone of commit `4da240c`, with an empty
 HOME and the locked specification beside it, took 11 min 52 s on the
