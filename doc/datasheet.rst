@@ -175,7 +175,7 @@ figure in bold misses its limit and stands in ``signoff/pending``.
      - **0.633**
      - 0.265
      - 0.272
-   * - largest pad current, ``vdd`` at 0 V (uA)
+   * - largest pad current, ``vdd`` at 0 V, 10 us ``iovdd`` ramp (uA)
      - at most 1
      - **2.89**
      - **1.24**
@@ -303,10 +303,14 @@ copy's control 0.550 uA at tt and 0.299 uA at ss with ``vdd`` up
 rest of the cell draws next to nothing from ``iovdd``. The kit's cell draws
 at most 0.16 nA there.
 
-The power-down peak is a spike of one to two nanoseconds while ``iovdd``
-passes about 0.84 V. The currents settle under 0.01 uA, so no driver
-conducts, but the spike exceeds the 1 uA limit, and its height depends on
-the time step (the sign-off run uses 1 ns steps).
+On the bench's 10 us ramp the power-down peak is a spike of one to two
+nanoseconds while ``iovdd`` passes about 0.84 V. The currents settle under
+0.01 uA, so no driver conducts once ``iovdd`` is up, but the spike exceeds
+the 1 uA limit, and its height depends on the time step (the sign-off run
+uses 1 ns steps). A faster ``iovdd`` ramp gives a larger peak, because the
+PD gate lines rise with ``iovdd`` before the power-down control holds them
+low. On a 100 ns ramp the NMOS driver conducts briefly into a pad held at
+``iovdd``.
 
 The wire resistance is not in the figures, because Magic's resistance
 extraction of this cell fails (``parasitics = "rc"`` makes Magic exit on a

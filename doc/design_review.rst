@@ -81,10 +81,11 @@ The table below gives each finding with its fix and its cover.
        ``rhio_inout_16ma`` and matches its CDL in lvs, and
        ``tests/bench/test_sizing_benches.py`` holds the drawn devices of each copy
        equal to the bench's, both ways. The power-down bench on the extracted cell
-       (``inout_16ma_powerdown``): the pad currents settle under 0.01 uA at
-       tt and ss, so no driver conducts with ``vdd`` absent, but a spike of
-       2.89 uA (tt) and 1.24 uA (ss) while ``iovdd`` passes 0.84 V misses
-       the 1 uA row, which stays pending (finding G3).
+       (``inout_16ma_powerdown``, 10 us ramp): the pad currents settle under
+       0.01 uA at tt and ss, so no driver conducts with ``vdd`` absent once
+       ``iovdd`` is up, but a spike of 2.89 uA (tt) and 1.24 uA (ss) while
+       ``iovdd`` passes 0.84 V misses the 1 uA row, which stays pending
+       (findings G3 and G7).
    * - R5
      - The upset study overruns its budget and stalls. Striking every
        cross-copy pair in both polarities needs 1,568 to 2,048 runs per
@@ -695,11 +696,11 @@ sign-off run named in the datasheet.
      - With ``vdd`` at 0 V and ``iovdd`` ramping in 10 us, the pad current
        spikes for one to two nanoseconds while ``iovdd`` passes about
        0.84 V: 2.89 uA at tt and 1.24 uA at ss, against 1 uA. The settled
-       currents are under 0.01 uA, so no driver conducts. With Gear's method
-       the spike at tt was 1.56 uA with 10 ns steps and 2.82 uA with 1 ns
-       steps (runs made while the bench was built, on the cell before the
-       ring trial of section 5, the second one the bench as signed off
-       then), so its height is not yet resolved.
+       currents are under 0.01 uA, so no driver conducts once ``iovdd`` is
+       up. With Gear's method the spike at tt was 1.56 uA with 10 ns steps
+       and 2.82 uA with 1 ns steps (runs made while the bench was built, on
+       the cell before the ring trial of section 5, the second one the bench
+       as signed off then), so its height is not yet resolved.
      - medium
      - None yet. The row stays pending with its figures. The node that
        switches at 0.84 V was not probed.
@@ -739,6 +740,13 @@ sign-off run named in the datasheet.
      - ``inout_16ma_toggle``, and ``tests/figures/test_second_runs.py``,
        which requires the figure to lie between half of and the rate
        reckoned from single edges.
+   * - G7
+     - With ``vdd`` at 0 V, faster ``iovdd`` ramps give larger peaks, and a
+       100 ns ramp turns the NMOS driver briefly on into a pad held at
+       ``iovdd``.
+     - low
+     - None. 10 us is the fastest supported ramp.
+     - Not covered.
 
 
 5 Findings of the ring trial
